@@ -124,6 +124,7 @@ def test_record_written_beside_layout(built):
     ({"nets_b": {"d": "DB", "g": "GA", "s": "SB"}}, "different nets"),
     ({"nets_a": {"d": "DA", "g": "GA"}}, "needs nets"),
     ({"w": None}, "missing"),
+    ({"nets_a": {"d": "DA", "g": "GA", "s": "VSS"}}, "substrate net"),
 ])
 def test_pair_bad_parameters(tmp_path, change, message):
     arguments = {"name": "bad", "model": "sg13_lv_nmos", "w": 1.0, "l": 0.2,

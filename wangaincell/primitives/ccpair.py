@@ -44,6 +44,9 @@ def draw(name, model, w, l, nets_a, nets_b, groups=1, dummy=None, substrate="VSS
     if length < 130:
         raise LayoutError(f"gate length {l} um is under the kit's 0.13 um")
     a, b = _nets(nets_a, "A"), _nets(nets_b, "B")
+    if substrate in (*a.values(), *b.values()):
+        raise LayoutError(f"a terminal on the substrate net {substrate} is not drawn yet; "
+                          "the track would not reach the tie ring")
     pmos = model == "sg13_lv_pmos"
     dummy = dummy or ("VDD" if pmos else substrate)
     if dummy == substrate and pmos:
