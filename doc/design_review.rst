@@ -87,7 +87,8 @@ Found while writing the design equations
 The gain equation of the plan applies A/(1 + A) of equation (3) of the VGA paper ("Design of a 2.5V
 300MHz 80dB CMOS VGA Using a New Variable Degeneration Resistor") on top of the (1 + 1/A) on R_c of
 its equation (7). Multiplied out, equation (3) is equation (7), so the plan counts the same loss
-twice and would predict about -0.56 dB at A = 30 where R7 and the paper give -0.28 dB.
+twice and would predict about -0.57 dB at A = 30 (a hand calculation, 20·log(31/30) twice) where
+R7 and the paper give -0.28 dB.
 ``design.py`` uses equation (7) times k_copy, and ``tests/test_design.py`` holds the hand-computed
 case. The coefficient 1/A on R_c also assumes g_m1 = g_m3, as equation (3) of the paper does; with
 M1 wide and in moderate inversion the real term is smaller, which the ac bench will show.
@@ -98,7 +99,8 @@ of 0.25 V at tt and 0.03 V at slow_cold, so code 0 is short at every corner but 
 only code 4 fits at slow_cold. This is R3 in numbers. These voltages are estimates, and the ac bench
 must replace them with operating points.
 
-A string unit of R_L/4 leaves -0.52 dB at code 4 once A = 30 is counted, close to the gain_error
+A string unit of R_L/4 leaves -0.52 dB at code 4 once A = 30 is counted (``design_string`` of
+``design.py`` with a 500 ohm unit at g_m1 = 2 mS), close to the gain_error
 limit. The string is therefore drawn in units of 238 ohm (rppd, 1 um by 0.65 um), two to the code-4
 tap. At the design point of ``design.py`` (g_m1 = 2 mS, A = 30) the rounded string lies within
 0.11 dB of every nominal gain, as ``python -m wangaincell.design`` prints.

@@ -42,12 +42,7 @@ DEVICES = {
     "sg13_lv_nmos": "nmos",
     "sg13_lv_pmos": "pmos",
     "rppd": "rppd",
-    "ptap1": "ptap1",
-    "ntap1": "ntap1",
 }
-
-# Latch-up distance of the kit (LU.a, LU.b) in um
-LATCHUP_UM = 20.0
 
 # Via cut and the metal around it, in nm
 VIA_NM = 190

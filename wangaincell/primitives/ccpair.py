@@ -125,8 +125,7 @@ def draw(name, model, w, l, nets_a, nets_b, groups=1, dummy=None, substrate="VSS
                     track = gate_track[dummy]
                     pdk.rect(top, "Metal1", centre - 130, to_y(row, -490), centre + 130, to_y(row, track))
                     pdk.via(top, 1, centre, to_y(row, track))
-                bulk = dummy
-                netlist.mos(label, dummy, dummy, dummy, bulk, model, width / 1000, length / 1000)
+                netlist.mos(label, dummy, dummy, dummy, dummy, model, width / 1000, length / 1000)
                 record["units"].append({"name": label, "group": "dummy", "row": row, "index": index,
                                         "x_nm": centre, "y_nm": to_y(row, width // 2)})
                 continue

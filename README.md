@@ -50,7 +50,7 @@ code from the drawing, so LVS compares two independent views.
 | Primitive | Contents | Signed-off instance |
 |---|---|---|
 | `ccpair` | Two devices as ABBA and BAAB rows with one dummy at each end of each row, a p+ ring | `ccpair_m3`, the follower pair M3/M4: PMOS, four units of 4 um by 0.5 um each, every unit in an n-well on its own source |
-| `rstring` | Identical rppd units in series with taps, one dummy unit at each end, a p+ ring | `rstring_half`, one half of the degeneration string: 32 units of 1 um by 0.65 um (238 ohm), segments 2, 2, 4, 8 and 16 units from the centre |
+| `rstring` | Identical rppd units in series with taps, one dummy unit at each end, a p+ ring | `rstring_half`, one half of the degeneration string: 32 units of 1 um by 0.65 um (238 ohm, as `python -m wangaincell.design` prints it), segments 2, 2, 4, 8 and 16 units from the centre |
 
 A bad parameter raises `LayoutError` before anything is drawn: a dimension off the 5 nm grid, a
 finger under 0.3 um that is not a multiple of 10 nm, a segment of no units, or an unknown device.
