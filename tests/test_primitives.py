@@ -1,7 +1,12 @@
 """Primitive generators."""
 
 import json
+import os
 import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -10,8 +15,16 @@ from wangaincell import pdk
 from wangaincell.pdk import LayoutError
 from wangaincell.primitives import ccpair, rstring
 
+import gdsread
+
+ROOT = Path(__file__).resolve().parents[1]
+
 A_NETS = {"d": "DA", "g": "GA", "s": "SA"}
 B_NETS = {"d": "DB", "g": "GB", "s": "SB"}
+
+
+PAIRS = {"pmos": "pair_p", "nmos": "pair_n"}
+GROUPS = {"pmos": {"GA": "A", "GB": "B", "VDD": "D"}, "nmos": {"GA": "A", "GB": "B", "VSS": "D"}}
 
 
 @pytest.fixture(scope="module")
@@ -27,44 +40,123 @@ def built(tmp_path_factory):
     return folder, records
 
 
+@pytest.fixture(scope="module")
+def gates(built):
+    folder, _ = built
+    return {kind: gdsread.pair_gates(folder / "gds" / f"{name}.gds") for kind, name in PAIRS.items()}
+
+
 def read(folder, name):
     layout = db.Layout()
     layout.read(str(folder / "gds" / f"{name}.gds"))
     return layout
 
 
-def centroid(units, group):
+def record_centroid(units, group):
     members = [unit for unit in units if unit["group"] == group]
     return (sum(unit["x_nm"] for unit in members) / len(members),
             sum(unit["y_nm"] for unit in members) / len(members))
 
 
-# Common-centroid pair
+def centroid_gap(gates):
+    a, b = gdsread.centroid(gates, "GA"), gdsread.centroid(gates, "GB")
+    print(f"A at {a}, B at {b} nm")
+    return max(abs(a[0] - b[0]), abs(a[1] - b[1]))
+
+
+# Common-centroid pair, read back from the GDS
 
 @pytest.mark.parametrize("kind", ["pmos", "nmos"])
-def test_pair_rows_have_end_dummies(built, kind):
-    _, records = built
-    assert records[kind]["rows"] == ["DABBAD", "DBAABD"]
+def test_pair_rows_have_end_dummies(gates, kind):
+    assert gdsread.rows(gates[kind], GROUPS[kind]) == ["DABBAD", "DBAABD"]
 
 
 @pytest.mark.parametrize("kind", ["pmos", "nmos"])
-def test_pair_centroids_coincide(built, kind):
-    _, records = built
-    a, b = centroid(records[kind]["units"], "A"), centroid(records[kind]["units"], "B")
-    print(f"{kind}: A at {a}, B at {b}")
-    assert abs(a[0] - b[0]) <= pdk.GRID_NM and abs(a[1] - b[1]) <= pdk.GRID_NM
+def test_pair_centroids_coincide(gates, kind):
+    assert centroid_gap(gates[kind]) <= pdk.GRID_NM
 
 
-def test_pair_centroid_against_hand_calculation(built):
+@pytest.mark.parametrize("kind,source", [("pmos", "SA"), ("nmos", "S")])
+def test_pair_channels_reach_their_tracks(gates, kind, source):
+    sides = {"GA": {source, "DA"}, "GB": {source.replace("A", "B"), "DB"}}
+    for gate in gates[kind]:
+        if gate.gate in sides:
+            assert {gate.left, gate.right} == sides[gate.gate], gate
+        else:
+            assert gate.left == gate.right == gate.gate, gate
+
+
+def test_pair_centroid_against_hand_calculation(gates):
     # A 0.5 um gate gives 0.34 + 0.5 + 0.34 = 1.18 um of diffusion, so the pitch is the 1.0 um
     # well tie, its 0.45 um gap, 1.18 um, two 0.31 um well edges and 1.9 um between wells,
-    # 5.15 um. A sits at indices 1 and 4 in row 0 and 2 and 3 in row 1, mean index 2.5.
-    _, records = built
-    units = records["pmos"]["units"]
-    pitch = units[1]["x_nm"] - units[0]["x_nm"]
-    assert pitch == 5150
-    first_gate = units[0]["x_nm"]
-    assert centroid(units, "A")[0] == pytest.approx(first_gate + 2.5 * pitch)
+    # 5.15 um. The first gate centre is 1.0 + 0.45 + 0.34 + 0.25 = 2.04 um. A sits at indices 1
+    # and 4 in row 0 and 2 and 3 in row 1, mean index 2.5, so A is at x = 2.04 + 2.5 * 5.15 =
+    # 14.915 um. Row 0 gates are centred at w/2 = 1.0 um. The four channel tracks sit at
+    # 2.0 + 0.6 + 0.5 k um, so row 1 is mirrored about 2 * 4.1 + 0.6 = 8.8 um and its gates are
+    # at 7.8 um, which puts both centroids at y = 4.4 um.
+    pmos = gates["pmos"]
+    xs = sorted({gate.x_nm for gate in pmos})
+    assert xs[1] - xs[0] == 5150
+    assert xs[0] == 2040
+    assert gdsread.centroid(pmos, "GA") == pytest.approx((14915, 4400))
+    assert gdsread.centroid(pmos, "GB") == pytest.approx((14915, 4400))
+
+
+@pytest.mark.parametrize("kind", ["pmos", "nmos"])
+def test_pair_gate_counts_and_sizes(gates, kind):
+    found = [gate.gate for gate in gates[kind]]
+    assert len(found) == 12
+    assert found.count("GA") == 4 and found.count("GB") == 4
+    sizes = {(gate.width_nm, gate.length_nm) for gate in gates[kind]}
+    assert sizes == ({(2000, 500)} if kind == "pmos" else {(1000, 130)})
+
+
+def test_shifted_unit_is_seen_in_the_gds(tmp_path):
+    # Apply the planted shift to a copy of the package and draw the pair from it
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "wangaincell", copy / "wangaincell",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    run = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests/faults/ccpair_shifted_b.patch")],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    script = ("from wangaincell.primitives import ccpair\n"
+              f"ccpair.draw('pair_p', 'sg13_lv_pmos', 2.0, 0.5, {A_NETS!r}, {B_NETS!r}, build={str(tmp_path)!r})\n")
+    run = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert run.returncode == 0, run.stderr
+
+    # The record still says the centroids coincide, the GDS does not
+    record = json.loads((tmp_path / "gds" / "pair_p.json").read_text())
+    a, b = record_centroid(record["units"], "A"), record_centroid(record["units"], "B")
+    assert a == pytest.approx(b)
+    shifted = gdsread.pair_gates(tmp_path / "gds" / "pair_p.gds")
+    assert centroid_gap(shifted) == pytest.approx(2000)
+
+
+def test_dummy_net_on_the_source_is_one_net(tmp_path):
+    # Matched top sources: dummies and sources both on VDD
+    ccpair.draw("p_vdd", "sg13_lv_pmos", 2.0, 0.5, {"d": "DA", "g": "GA", "s": "VDD"},
+                {"d": "DB", "g": "GB", "s": "VDD"}, build=tmp_path)
+    path = tmp_path / "gds" / "p_vdd.gds"
+    found = gdsread.pair_gates(path)
+    for gate in found:
+        drain = {"GA": "DA", "GB": "DB", "VDD": "VDD"}[gate.gate]
+        assert {gate.left, gate.right} == {"VDD", drain}, gate
+    assert gdsread.Extraction(path).label_nets("VDD") == 1
+
+
+def test_gate_on_a_channel_net_is_one_net(tmp_path):
+    # Cross-coupled pair: each gate is the other's drain
+    ccpair.draw("cross", "sg13_lv_nmos", 1.0, 0.13, {"d": "GB", "g": "GA", "s": "S"},
+                {"d": "GA", "g": "GB", "s": "S"}, build=tmp_path)
+    path = tmp_path / "gds" / "cross.gds"
+    for gate in gdsread.pair_gates(path):
+        if gate.gate != "VSS":
+            assert {gate.left, gate.right} == {"S", {"GA": "GB", "GB": "GA"}[gate.gate]}, gate
+    extraction = gdsread.Extraction(path)
+    assert extraction.label_nets("GA") == 1 and extraction.label_nets("GB") == 1
 
 
 @pytest.mark.parametrize("kind,name", [("pmos", "pair_p"), ("nmos", "pair_n")])
@@ -88,13 +180,7 @@ def test_pmos_units_sit_on_their_own_source(built):
                                         ("string", {"C", "T0", "T1", "T2", "T3", "T4", "VSS"})])
 def test_ports_are_labelled_on_metal(built, name, ports):
     folder, _ = built
-    layout = read(folder, name)
-    top = layout.top_cell()
-    found = set()
-    for metal in pdk.METALS:
-        for shape in top.shapes(layout.layer(*pdk.LAYERS[f"{metal}.text"])).each():
-            found.add(shape.text.string)
-    assert found == ports
+    assert gdsread.Extraction(folder / "gds" / f"{name}.gds").labels() == ports
 
 
 @pytest.mark.parametrize("name", ["pair_p", "pair_n", "string"])
@@ -136,21 +222,34 @@ def test_pair_bad_parameters(tmp_path, change, message):
 
 # Tapped string
 
-def test_string_units_identical_with_dummies(built):
-    folder, records = built
-    units = records["string"]["units"]
-    assert units[0]["group"] == "dummy" and units[-1]["group"] == "dummy"
-    assert sum(1 for unit in units if unit["group"] == "unit") == 32
+@pytest.fixture(scope="module")
+def bodies(built):
+    folder, _ = built
+    return gdsread.string_bodies(folder / "gds" / "string.gds")
+
+
+def test_string_units_identical_with_dummies(built, bodies):
+    folder, _ = built
+    assert len(bodies) == 34
+    assert {(body.width_nm, body.length_nm) for body in bodies} == {(1000, 650)}
+    for dummy in (bodies[0], bodies[-1]):
+        assert dummy.bottom == dummy.top == "VSS", dummy
     sizes = set(re.findall(r"rppd (w=\S+ l=\S+)", (folder / "netlist" / "string.spice").read_text()))
     assert sizes == {"w=1u l=0.65u"}
 
 
-def test_string_taps_follow_segments(built):
+def test_string_taps_follow_segments(built, bodies):
+    # Segments 2, 2, 4, 8 and 16 from the centre put the taps at 2, 4, 8, 16 and 32 units
+    expected = {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 16, "T0": 32}
+    nets, left = gdsread.chain(bodies, "C")
+    assert left == [bodies[0], bodies[-1]]
+    assert {net: index for index, net in enumerate(nets) if not net.startswith("$")} == expected
+
+    # The netlist is written apart from the drawing, so read it too
     folder, _ = built
     lines = re.findall(r"^XR\d+ (\S+) (\S+) ", (folder / "netlist" / "string.spice").read_text(), re.M)
     chain = [lines[0][0]] + [end for _, end in lines]
-    positions = {net: index for index, net in enumerate(chain) if not net.startswith("n")}
-    assert positions == {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 16, "T0": 32}
+    assert {net: index for index, net in enumerate(chain) if not net.startswith("n")} == expected
 
 
 @pytest.mark.parametrize("change,message", [
@@ -188,3 +287,30 @@ def test_unknown_kit_device_and_missing_kit(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
     with pytest.raises(LayoutError, match="no SG13G2 KLayout library"):
         pdk.kit_python_path()
+
+
+def test_extent_of_an_undrawn_layer_raises():
+    layout = pdk.new_layout()
+    unit = pdk.device(layout, "sg13_lv_nmos", w=1.0, l=0.13, ng=1)
+    assert pdk.extent(unit, "Activ").width() == 810
+    with pytest.raises(LayoutError, match="draws nothing on NWell"):
+        pdk.extent(unit, "NWell")
+
+
+# Reading a GDS back
+
+def test_garbled_or_empty_gds_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a gds")
+    with pytest.raises(ValueError, match="cannot be read"):
+        gdsread.pair_gates(garbled)
+
+    layout = pdk.new_layout()
+    layout.create_cell("empty")
+    layout.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(ValueError, match="no MOS gate"):
+        gdsread.pair_gates(tmp_path / "empty.gds")
+    with pytest.raises(ValueError, match="no rppd body"):
+        gdsread.string_bodies(tmp_path / "empty.gds")
+    with pytest.raises(ValueError, match="cannot be read"):
+        gdsread.pair_gates(tmp_path / "absent.gds")

@@ -122,7 +122,7 @@ def layer(layout, name):
 
 
 def device(layout, kind, **params):
-    """A kit PCell variant; kind is a model name or a tie."""
+    """A kit PCell variant of a device in DEVICES."""
     if kind not in DEVICES:
         raise LayoutError(f"unknown device {kind}; known: {', '.join(DEVICES)}")
     text = {key: (f"{value}u" if key in ("w", "l") else value) for key, value in params.items()}
@@ -136,7 +136,10 @@ def device(layout, kind, **params):
 
 def extent(cell, name):
     """Bounding box of one layer in a cell and its children."""
-    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).bbox()
+    region = db.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
+    if region.is_empty():
+        raise LayoutError(f"cell {cell.name} draws nothing on {name}")
+    return region.bbox()
 
 
 def rect(cell, name, x1, y1, x2, y2):

@@ -158,6 +158,12 @@ def draw(name, model, w, l, nets_a, nets_b, groups=1, dummy=None, substrate="VSS
             pdk.rect(top, "Metal3", column - 150, min(local, to_y(1, local)) - TRACK_HALF,
                      column + 150, max(local, to_y(1, local)) + TRACK_HALF)
 
+    # Join a net that has both kinds of track, such as dummies on the source net
+    for column, net in zip(gate_columns, gate_track):
+        if net in channel_track:
+            for row in (0, 1):
+                pdk.via(top, 2, column, to_y(row, channel_track[net]), (290, 290))
+
     # Substrate ring of ties
     bottom = min(gate_track.values()) - 700
     top_edge = to_y(1, min(gate_track.values()) - 700)

@@ -1,0 +1,172 @@
+"""Devices and nets read back from a written GDS."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from wangaincell import pdk
+
+# Label layers of each metal
+TEXTS = {metal: f"{metal}.text" for metal in pdk.METALS}
+
+# Probe this far outside a gate or resistor body, in um
+STEP_UM = 0.1
+
+
+@dataclass(frozen=True)
+class Gate:
+    x_nm: int
+    y_nm: int
+    width_nm: int
+    length_nm: int
+    gate: str
+    left: str
+    right: str
+
+
+@dataclass(frozen=True)
+class Body:
+    x_nm: int
+    y_nm: int
+    width_nm: int
+    length_nm: int
+    bottom: str
+    top: str
+
+
+class Extraction:
+    """Connectivity of one top cell, from Activ and GatPoly up to Metal3."""
+
+    def __init__(self, path):
+        self.path = path
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise ValueError(f"{path} cannot be read as GDS: {error}") from None
+        tops = self.layout.top_cells()
+        if len(tops) != 1:
+            raise ValueError(f"{path} has {len(tops)} top cells, not one")
+        self.top = tops[0]
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+
+        # Drawn layers, and the derived ones that carry current
+        drawn = {name: self.l2n.make_layer(self._index(name), name)
+                 for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+                              "PolyRes")}
+        texts = {metal: self.l2n.make_text_layer(self._index(text), text) for metal, text in TEXTS.items()}
+        self.gates = drawn["Activ"] & drawn["GatPoly"]
+        # The kit's rppd draws no GatPoly under its body, only PolyRes
+        self.bodies = drawn["PolyRes"]
+        self.diffusion = drawn["Activ"] - drawn["GatPoly"]
+        self.poly = drawn["GatPoly"] - drawn["PolyRes"]
+        for name in ("gates", "diffusion", "poly"):
+            self.l2n.register(getattr(self, name), name)
+
+        # Connect contacts and vias up the stack
+        stack = [self.diffusion, self.poly, drawn["Cont"], drawn["Metal1"], drawn["Via1"], drawn["Metal2"],
+                 drawn["Via2"], drawn["Metal3"]]
+        for region in stack:
+            self.l2n.connect(region)
+        for low in (self.diffusion, self.poly):
+            self.l2n.connect(low, drawn["Cont"])
+        for low, high in zip(stack[2:], stack[3:]):
+            self.l2n.connect(low, high)
+        for metal, text in texts.items():
+            self.l2n.connect(drawn[metal], text)
+        self.l2n.extract_netlist()
+
+    def _index(self, name):
+        return self.layout.layer(*pdk.LAYERS[name])
+
+    def net(self, region, x_um, y_um):
+        """Label of the net under a point, $N for an unlabelled net, None for no shape."""
+        found = self.l2n.probe_net(region, db.DPoint(x_um, y_um))
+        return None if found is None else found.expanded_name()
+
+    def boxes(self, region, what):
+        """Bounding boxes of the merged shapes of a region, in dbu and in um."""
+        found = [(polygon.bbox(), polygon.bbox().to_dtype(self.layout.dbu)) for polygon in region.merged().each()]
+        if not found:
+            raise ValueError(f"{self.path} holds no {what}")
+        return found
+
+    def labels(self):
+        """Every label text on a metal of the top cell."""
+        names = set()
+        for text in TEXTS.values():
+            for shape in self.top.shapes(self._index(text)).each():
+                names.add(shape.text.string)
+        return names
+
+    def label_nets(self, name):
+        """Count of separate nets that carry a label of this name."""
+        nets = set()
+        for metal, text in TEXTS.items():
+            for shape in self.top.shapes(self._index(text)).each():
+                if shape.text.string == name:
+                    point = shape.text.trans.disp.to_dtype(self.layout.dbu)
+                    region = self.l2n.layer_by_name(metal)
+                    found = self.l2n.probe_net(region, point)
+                    nets.add(found.cluster_id if found is not None else None)
+        return len(nets)
+
+
+def pair_gates(path):
+    """Every MOS gate of a written pair, with the nets of its gate and of each side."""
+    extraction = Extraction(path)
+    gates = []
+    for box, um in extraction.boxes(extraction.gates, "MOS gate"):
+        y = um.center().y
+        gates.append(Gate(box.center().x, box.center().y, box.height(), box.width(),
+                          extraction.net(extraction.poly, um.center().x, y),
+                          extraction.net(extraction.diffusion, um.left - STEP_UM, y),
+                          extraction.net(extraction.diffusion, um.right + STEP_UM, y)))
+    return gates
+
+
+def string_bodies(path):
+    """Every rppd body of a written string, with the nets at its two heads."""
+    extraction = Extraction(path)
+    bodies = []
+    for box, um in extraction.boxes(extraction.bodies, "rppd body"):
+        x = um.center().x
+        bodies.append(Body(box.center().x, box.center().y, box.width(), box.height(),
+                           extraction.net(extraction.poly, x, um.bottom - STEP_UM),
+                           extraction.net(extraction.poly, x, um.top + STEP_UM)))
+    return sorted(bodies, key=lambda body: body.x_nm)
+
+
+def rows(gates, groups):
+    """Gates in rows from the bottom, each left to right, as a group letter each.
+
+    groups maps a gate net to its letter; a gate on any other net reads '?'.
+    """
+    by_row = {}
+    for gate in gates:
+        by_row.setdefault(gate.y_nm, []).append(gate)
+    return ["".join(groups.get(gate.gate, "?") for gate in sorted(row, key=lambda gate: gate.x_nm))
+            for _, row in sorted(by_row.items())]
+
+
+def centroid(gates, net):
+    """Mean gate centre, in nm, of the gates on one gate net."""
+    members = [gate for gate in gates if gate.gate == net]
+    if not members:
+        raise ValueError(f"no gate on net {net}")
+    return (sum(gate.x_nm for gate in members) / len(members),
+            sum(gate.y_nm for gate in members) / len(members))
+
+
+def chain(bodies, start):
+    """Nets along a series string from start, and the bodies left off it."""
+    left = list(bodies)
+    nets = [start]
+    while True:
+        step = [body for body in left if nets[-1] in (body.bottom, body.top)]
+        if len(step) != 1:
+            break
+        body = step[0]
+        left.remove(body)
+        nets.append(body.top if body.bottom == nets[-1] else body.bottom)
+    return nets, left
