@@ -142,10 +142,12 @@ def test_code0_just_short_and_just_met():
     swing = design.s_swing(-12.0, 0.2)
     assert swing == pytest.approx(0.4, abs=0.002)
 
+    # S at the centre of its window, which is then exactly as wide as the room
     for offset, met in ((-1e-4, False), (1e-4, True)):
         corners = {"tt": _corner_at(swing + offset)}
-        window = design.corner_window("tt", corners, {"tt": VOLTS}, 0.2)
-        code0 = window.codes[0]
+        window = design.corner_window("tt", corners, {"tt": VOLTS})
+        centre = (window.floor + window.ceiling) / 2 - window.v_sg3
+        code0 = design.code_swings(window, centre, 0.2)[0]
         assert code0.code == 0
         assert code0.met is met
         assert code0.margin == pytest.approx(offset, abs=1e-9)
@@ -155,13 +157,49 @@ def test_code1_swing():
     assert design.s_swing(-6.0, 0.2) == pytest.approx(0.2, abs=0.001)
 
 
-def test_window_and_vcm():
-    window = design.corner_window("tt", {"tt": 1.2}, {"tt": VOLTS}, 0.2)
+def test_window_at_tt():
+    window = design.corner_window("tt", {"tt": 1.2}, {"tt": VOLTS})
     assert window.s_low == pytest.approx(0.65)
     assert window.s_high == pytest.approx(0.90)
     assert window.width == pytest.approx(0.25)
-    assert window.v_cm == pytest.approx(0.225)
+    assert (window.input_low, window.input_high) == pytest.approx((0.10, 0.35))
     assert window.vdd_min == pytest.approx(0.95)
+
+
+def test_margin_at_an_off_centre_common_mode():
+    # tt with V_CM = 0.115 V: S = 0.665 V, 15 mV over its 0.650 V floor and 235 mV under the
+    # 0.900 V ceiling, so the room is 2 x 15 = 30 mV. Code 4 needs 25 mV and code 3 50 mV.
+    window = design.corner_window("tt", {"tt": 1.2}, {"tt": VOLTS})
+    swings = {swing.code: swing for swing in design.code_swings(window, 0.115, 0.2)}
+    assert swings[4].margin == pytest.approx(0.030 - 0.2 / 10 ** 0.6 / 2)
+    assert swings[4].met
+    assert swings[3].margin == pytest.approx(0.030 - 0.2 / 10 ** 0.3 / 2)
+    assert not swings[3].met
+
+    # Near the ceiling the top edge sets the room: S = 0.88 V leaves 2 x 20 mV
+    swings = design.code_swings(window, 0.33, 0.2)
+    assert swings[4].margin == pytest.approx(0.040 - 0.2 / 10 ** 0.6 / 2)
+
+
+def test_icmr_above_the_floor_sets_the_lower_end():
+    # A string drop of 491.9 ohm x 1.1 mA = 0.541 V puts ICMR- at 0.541 + 0.15 - 0.55 = 0.141 V,
+    # over the window's own 0.100 V, so the floor of S rises to 0.691 V.
+    window = design.corner_window("tt", {"tt": 1.2}, {"tt": VOLTS},
+                                  r_r=7500.0, r_sw=250.0, i_b1=1.2e-3, i_b2=100e-6)
+    drop = (7500.0 * 250.0 / 7750.0 + 250.0) * 1.1e-3
+    assert window.icmr_low == pytest.approx(drop + 0.15 - 0.55)
+    assert window.input_low == pytest.approx(window.icmr_low)
+    assert window.floor == pytest.approx(drop + 0.15)
+    assert window.width == pytest.approx(0.90 - drop - 0.15)
+
+    # The shared lower end is this corner's, whichever order the corners come in
+    plain = dict(VOLTS, v_sg3=0.55)
+    for order in (("tt", "fast_hot"), ("fast_hot", "tt")):
+        windows = {"tt": window,
+                   "fast_hot": design.corner_window("fast_hot", {"fast_hot": 1.32}, {"fast_hot": plain})}
+        common = design.common_vcm([windows[name] for name in order])
+        assert common.low == pytest.approx(window.icmr_low)
+        assert common.low_corners == ("tt",)
 
 
 @pytest.mark.parametrize("order", [("tt", "slow_cold"), ("slow_cold", "tt")])
@@ -169,16 +207,16 @@ def test_worst_corner_either_order(order):
     vdd = {"tt": 1.2, "slow_cold": 1.08}
     volts = {"tt": VOLTS, "slow_cold": dict(VOLTS, v_gs1=0.60, v_sg3=0.62)}
     corners = {name: vdd[name] for name in order}
-    windows = design.corner_windows(corners, volts, 0.2)
+    windows = design.corner_windows(corners, volts)
 
     assert [window.corner for window in windows] == list(order)
-    worst = design.worst_corner(windows)
-    assert worst.corner == "slow_cold"
-    assert worst.width == pytest.approx(0.03)
+    width, worst = design.worst_corners(windows)
+    assert worst == ("slow_cold",)
+    assert width == pytest.approx(0.03)
 
     # tt: input 0.10 to 0.35, slow_cold: 0.13 to 0.16
     common = design.common_vcm(windows)
-    assert (common.low_corner, common.high_corner) == ("slow_cold", "slow_cold")
+    assert (common.low_corners, common.high_corners) == (("slow_cold",), ("slow_cold",))
     assert common.v_cm == pytest.approx(0.145)
     assert common.margin == pytest.approx(0.015)
 
@@ -188,12 +226,32 @@ def test_common_vcm_from_two_corners(order):
     vdd = {"fast_hot": 1.32, "slow_hot": 1.08}
     volts = {"fast_hot": dict(VOLTS, v_sg3=0.35), "slow_hot": dict(VOLTS, v_sg3=0.70)}
     corners = {name: vdd[name] for name in order}
-    common = design.common_vcm(design.corner_windows(corners, volts, 0.2))
+    common = design.common_vcm(design.corner_windows(corners, volts))
 
     # fast_hot: input 0.30 to 0.67, slow_hot: -0.05 to 0.08, so no overlap
-    assert (common.low_corner, common.high_corner) == ("fast_hot", "slow_hot")
+    assert (common.low_corners, common.high_corners) == (("fast_hot",), ("slow_hot",))
     assert common.margin == pytest.approx(-0.11)
     assert common.v_cm == pytest.approx(0.19)
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_hot"), ("slow_hot", "tt")])
+def test_ties_name_every_corner_in_order(order):
+    # 0.5 + 0.15 - 0.55 and 0.55 + 0.15 - 0.6 differ only by rounding, so both corners set the
+    # lower end; 1 uV apart is still a tie, 2 uV apart is not.
+    vdd = {"tt": 1.2, "slow_hot": 1.2}
+    corners = {name: vdd[name] for name in order}
+    for shift, named in ((0.0, order), (1e-6 * 0.9, order), (2e-6, ("slow_hot",))):
+        volts = {"tt": VOLTS, "slow_hot": dict(VOLTS, v_gs1=0.55 + shift, v_sg3=0.60)}
+        common = design.common_vcm(design.corner_windows(corners, volts))
+        assert common.low_corners == named, shift
+
+    # Windows of 0.25 V against 0.25 V less a rounding step, then less 2 uV
+    for shift, named in ((0.0, order), (2e-6, ("slow_hot",))):
+        volts = {"tt": VOLTS, "slow_hot": dict(VOLTS, v_gs1=0.55 + shift, v_sg3=0.60)}
+        corners = {name: {"tt": 1.2, "slow_hot": 1.25}[name] for name in order}
+        width, worst = design.worst_corners(design.corner_windows(corners, volts))
+        assert worst == named, shift
+        assert width == pytest.approx(0.25 - shift)
 
 
 # Invalid input
@@ -238,33 +296,36 @@ def test_none_and_nan_raise():
 
 def test_unknown_corner_raises():
     with pytest.raises(ValueError, match="unknown corner 'nokit'"):
-        design.corner_window("nokit", {"tt": 1.2}, {"tt": VOLTS}, 0.2)
+        design.corner_window("nokit", {"tt": 1.2}, {"tt": VOLTS})
     with pytest.raises(ValueError, match="unknown corner 'nokit'"):
-        design.corner_windows({"tt": 1.2}, {"tt": VOLTS, "nokit": VOLTS}, 0.2)
+        design.corner_windows({"tt": 1.2}, {"tt": VOLTS, "nokit": VOLTS})
 
 
 def test_missing_device_voltage_raises():
     partial = {key: value for key, value in VOLTS.items() if key != "v_gs1"}
     with pytest.raises(ValueError, match="lack v_gs1"):
-        design.corner_window("tt", {"tt": 1.2}, {"tt": partial}, 0.2)
+        design.corner_window("tt", {"tt": 1.2}, {"tt": partial})
     with pytest.raises(ValueError, match="v_sg3 at tt is missing"):
-        design.corner_window("tt", {"tt": 1.2}, {"tt": dict(VOLTS, v_sg3=None)}, 0.2)
+        design.corner_window("tt", {"tt": 1.2}, {"tt": dict(VOLTS, v_sg3=None)})
     with pytest.raises(ValueError, match="no device voltages given for corner slow_hot"):
-        design.corner_windows({"tt": 1.2, "slow_hot": 1.08}, {"tt": VOLTS}, 0.2)
+        design.corner_windows({"tt": 1.2, "slow_hot": 1.08}, {"tt": VOLTS})
     with pytest.raises(ValueError, match="must both be given"):
-        design.corner_windows({"tt": 1.2}, None, 0.2)
+        design.corner_windows({"tt": 1.2}, None)
+    window = design.corner_window("tt", {"tt": 1.2}, {"tt": VOLTS})
     with pytest.raises(ValueError, match="output swing is missing"):
-        design.corner_window("tt", {"tt": 1.2}, {"tt": VOLTS}, None)
+        design.code_swings(window, 0.2, None)
+    with pytest.raises(ValueError, match="V_CM is NaN"):
+        design.code_swings(window, math.nan, 0.2)
 
 
 def test_partial_string_inputs_raise():
     with pytest.raises(ValueError, match="given together"):
-        design.corner_window("tt", {"tt": 1.2}, {"tt": VOLTS}, 0.2, r_r=7500.0)
+        design.corner_window("tt", {"tt": 1.2}, {"tt": VOLTS}, r_r=7500.0)
 
 
 def test_empty_windows_raise():
     with pytest.raises(ValueError, match="no corner windows"):
-        design.worst_corner([])
+        design.worst_corners([])
     with pytest.raises(ValueError, match="no corner windows"):
         design.common_vcm([])
 
@@ -315,10 +376,65 @@ def test_missing_hd3_row_raises(tmp_path):
 
 # Printed tables
 
-def test_module_prints_tables():
+def printed_design():
     result = subprocess.run([sys.executable, "-m", "wangaincell.design"], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
-    for heading in ("Degeneration string per half", "Minimum supply", "Window of node S",
-                    "Common V_CM", "Worst corner: slow_cold"):
-        assert heading in result.stdout
+    print(result.stdout)
+    return result.stdout
+
+
+def printed_row(text, heading, first):
+    """Cells of the row that starts with first, in the table under heading."""
+    block = text[text.index(heading):]
+    for line in block.splitlines()[1:]:
+        if not line.strip():
+            break
+        cells = line.split()
+        if cells[0] == first:
+            return cells
+    raise AssertionError(f"no row {first!r} under {heading!r}")
+
+
+def test_printed_string_against_hand_calculation():
+    # R_c = (R_L / 10^(G/20) - 1/(g_m1·A)) / (1 + 1/A) with 1/(g_m1·A) = 1/0.06 = 16.667 ohm:
+    # code 4: (2000/3.98107 - 16.667) / 1.03333 = 470.0 ohm. The unit is
+    # 260 x 0.65/1.006 + 2 x 35 = 238.0 ohm, so the tap rounds to 2 units (476.0 ohm), which gives
+    # 2000 / (16.667 + 1.03333 x 476.0) = 3.9330, 11.894 dB, an error of -0.106 dB.
+    text = printed_design()
+    assert "unit 1 x 0.65 um = 238.0 ohm" in text
+    row = printed_row(text, "Degeneration string per half", "4")
+    assert row == ["4", "+12", "470.0", "470.0", "0.2350", "2", "476", "-0.106"]
+
+
+def test_printed_supply_against_hand_calculation():
+    # R_r = 3.75 x 2000 = 7500 ohm, R_sw = 250 ohm, 0.3 + 0.15 V for MIB1 and M1 at tt.
+    # Equation (5): 7750 x 100 uA + 0.45 = 1.225 V, and 7750 x 4 uA + 0.45 = 0.481 V.
+    # Equation (8): (7500 || 250 + 250) = 491.9 ohm, so 0.499 V and 0.452 V.
+    # Equation (9): 0.3 + 0.15 + 0.5 = 0.950 V.
+    text = printed_design()
+    assert printed_row(text, "Minimum supply", "M1")[-4:] == ["100", "1.225", "0.499", "0.950"]
+    assert printed_row(text, "Minimum supply", "4")[-4:] == ["4", "0.481", "0.452", "0.950"]
+
+
+def test_printed_window_against_hand_calculation():
+    # slow_cold: S from 0.60 + 0.15 = 0.750 V to 1.08 - 0.30 = 0.780 V. Its input window is
+    # 0.100 to 0.130 V, the narrowest top of all corners, and every corner's input floor is
+    # 0.100 V, so V_CM = 0.115 V and S rests at 0.115 + 0.65 = 0.765 V.
+    text = printed_design()
+    row = printed_row(text, "Window of node S", "slow_cold")
+    assert row == ["slow_cold", "1.08", "1.050", "0.750", "0.780", "0.100", "0.130", "0.100", "0.130", "0.765"]
+    assert "V_CM = 0.115 V at every corner" in text
+    assert "Common V_CM: 0.115 V, worst-case margin +15 mV" in text
+    assert "Worst corner: slow_cold (window of S 30 mV)" in text
+
+
+def test_printed_swing_against_hand_calculation():
+    # 200 mVpp differential is 100 mVpp a side at the output, so S swings 0.1 / 10^(G/20):
+    # 0.398, 0.200, 0.100, 0.050 and 0.025 Vpp. At tt S rests at 0.665 V over a 0.650 V floor,
+    # so the room is 30 mV and the margins are 0.030 less each swing.
+    text = printed_design()
+    heading = "Swing at S per side"
+    assert printed_row(text, heading, "swing")[1:] == ["0.398", "0.200", "0.100", "0.050", "0.025"]
+    assert printed_row(text, heading, "tt")[1:] == ["SHORT", "-0.368", "SHORT", "-0.170", "SHORT", "-0.070",
+                                                  "SHORT", "-0.020", "met", "+0.005"]

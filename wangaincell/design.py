@@ -313,6 +313,10 @@ def s_swing(nominal_db, vout_pp):
     return vout_pp / 10.0 ** (nominal_db / 20.0) / 2.0
 
 
+# Two limits closer than this are one limit, and every corner that sets it is named
+TIE_V = 1e-6
+
+
 @dataclass(frozen=True)
 class CodeSwing:
     code: int
@@ -334,23 +338,28 @@ class CornerWindow:
     v_sg3: float
     icmr_low: float
     icmr_high: float
-    codes: tuple
-
-    @property
-    def width(self):
-        return self.s_high - self.s_low
 
     @property
     def input_low(self):
-        return self.s_low - self.v_sg3
+        """Lowest input common mode, the larger of the window's floor and ICMR-."""
+        return max(self.s_low - self.v_sg3, self.icmr_low)
 
     @property
     def input_high(self):
-        return self.s_high - self.v_sg3
+        return min(self.s_high - self.v_sg3, self.icmr_high)
 
     @property
-    def v_cm(self):
-        return (self.s_low + self.s_high) / 2.0 - self.v_sg3
+    def floor(self):
+        """Lowest voltage of S that both lower limits allow."""
+        return self.input_low + self.v_sg3
+
+    @property
+    def ceiling(self):
+        return self.input_high + self.v_sg3
+
+    @property
+    def width(self):
+        return self.ceiling - self.floor
 
 
 def _device_volts(corner, device_volts):
@@ -367,16 +376,13 @@ def _device_volts(corner, device_volts):
     return {key: _number(f"{key} at {corner}", volts[key]) for key in DEVICE_KEYS}
 
 
-def corner_window(corner, corners, device_volts, vout_pp, nominal_db=None,
-                  r_r=None, r_sw=None, i_b1=None, i_b2=None):
-    """Window of node S, V_CM and the swing of each code at one corner.
+def corner_window(corner, corners, device_volts, r_r=None, r_sw=None, i_b1=None, i_b2=None):
+    """Window of node S and of the input common mode at one corner.
 
     S must lie between V_GS1 + dV_M3 (M3 saturated) and VDD - dV_IB1 (top
     source saturated). The string term of ICMR- is counted only when r_r,
     r_sw, i_b1 and i_b2 are all given.
     """
-    if nominal_db is None:
-        nominal_db = NOMINAL_GAIN_DB
     if corners is None:
         raise ValueError("corners are missing (None)")
     if corner not in corners:
@@ -386,9 +392,6 @@ def corner_window(corner, corners, device_volts, vout_pp, nominal_db=None,
 
     s_low = volts["v_gs1"] + volts["dv_m3"]
     s_high = vdd - volts["dv_ib1"]
-    codes = tuple(CodeSwing(code, swing, s_high - s_low - swing)
-                  for code, swing in ((code, s_swing(nominal_db[code], vout_pp))
-                                      for code in sorted(nominal_db)))
 
     string = (r_r, r_sw, i_b1, i_b2)
     if all(value is None for value in string):
@@ -404,10 +407,10 @@ def corner_window(corner, corners, device_volts, vout_pp, nominal_db=None,
 
     return CornerWindow(corner, vdd, vdd_min_follower(volts["dv_ib1"], volts["dv_m3"],
                                                       volts["v_gs1"]),
-                        s_low, s_high, volts["v_sg3"], icmr_low, icmr_high, codes)
+                        s_low, s_high, volts["v_sg3"], icmr_low, icmr_high)
 
 
-def corner_windows(corners, device_volts, vout_pp, nominal_db=None, **string):
+def corner_windows(corners, device_volts, **string):
     """corner_window() at every corner, in the order of corners."""
     if corners is None or device_volts is None:
         raise ValueError("corners and device voltages must both be given")
@@ -415,16 +418,41 @@ def corner_windows(corners, device_volts, vout_pp, nominal_db=None, **string):
     if unknown:
         raise ValueError(f"unknown corner {unknown[0]!r} in the device voltages; "
                          f"the locked corners are {', '.join(corners)}")
-    return [corner_window(name, corners, device_volts, vout_pp, nominal_db, **string)
-            for name in corners]
+    return [corner_window(name, corners, device_volts, **string) for name in corners]
 
 
-def worst_corner(windows):
-    """Corner with the narrowest window of S."""
+def code_swings(window, v_cm, vout_pp, nominal_db=None):
+    """Swing at S and its margin for each code, with the input at v_cm.
+
+    S rests at v_cm + V_SG3, so each side of the swing has the smaller
+    distance from S to the floor or the ceiling of the window.
+    """
+    if nominal_db is None:
+        nominal_db = NOMINAL_GAIN_DB
+    if window is None:
+        raise ValueError("corner window is missing (None)")
+    v_cm = _number("V_CM", v_cm, signed=True)
+    s_rest = v_cm + window.v_sg3
+    room = 2.0 * min(s_rest - window.floor, window.ceiling - s_rest)
+    return tuple(CodeSwing(code, swing, room - swing)
+                 for code, swing in ((code, s_swing(nominal_db[code], vout_pp))
+                                     for code in sorted(nominal_db)))
+
+
+def _extreme(windows, value, largest):
+    """The extreme value over the windows, and every corner within TIE_V of it, in order."""
+    values = [value(window) for window in windows]
+    extreme = max(values) if largest else min(values)
+    return extreme, tuple(window.corner for window, found in zip(windows, values)
+                          if abs(found - extreme) <= TIE_V)
+
+
+def worst_corners(windows):
+    """Narrowest window of S, and the corners that have it."""
     windows = list(windows or [])
     if not windows:
         raise ValueError("no corner windows given")
-    return min(windows, key=lambda window: window.width)
+    return _extreme(windows, lambda window: window.width, largest=False)
 
 
 @dataclass(frozen=True)
@@ -432,8 +460,8 @@ class CommonMode:
     v_cm: float
     low: float
     high: float
-    low_corner: str
-    high_corner: str
+    low_corners: tuple
+    high_corners: tuple
 
     @property
     def margin(self):
@@ -448,10 +476,9 @@ def common_vcm(windows):
     windows = list(windows or [])
     if not windows:
         raise ValueError("no corner windows given")
-    lowest = max(windows, key=lambda window: window.input_low)
-    highest = min(windows, key=lambda window: window.input_high)
-    low, high = lowest.input_low, highest.input_high
-    return CommonMode((low + high) / 2.0, low, high, lowest.corner, highest.corner)
+    low, low_corners = _extreme(windows, lambda window: window.input_low, largest=True)
+    high, high_corners = _extreme(windows, lambda window: window.input_high, largest=False)
+    return CommonMode((low + high) / 2.0, low, high, low_corners, high_corners)
 
 
 # Printed tables
@@ -507,36 +534,37 @@ def main():
                   for name in limits_corners])
     print()
 
-    # Window of S at each corner
-    windows = corner_windows(limits_corners, STARTING_DEVICE_VOLTS, vout_pp,
+    # Window of S at each corner and the shared common mode
+    windows = corner_windows(limits_corners, STARTING_DEVICE_VOLTS,
                              r_r=r_r, r_sw=r_sw, i_b1=104e-6, i_b2=i_b2)
-    print("Window of node S and input common mode")
-    _print_table(["Corner", "VDD", "VDD,min (9)", "S low", "S high", "Window",
-                  "ICMR-", "ICMR+", "V_CM"],
+    common = common_vcm(windows)
+    print(f"Window of node S and input common mode (V_CM = {common.v_cm:.3f} V at every corner)")
+    _print_table(["Corner", "VDD", "VDD,min (9)", "S low", "S high", "ICMR- (10)", "ICMR+",
+                  "Input low", "Input high", "S at V_CM"],
                  [[window.corner, f"{window.vdd:.2f}", f"{window.vdd_min:.3f}",
-                   f"{window.s_low:.3f}", f"{window.s_high:.3f}", f"{window.width:.3f}",
-                   f"{window.icmr_low:.3f}", f"{window.icmr_high:.3f}", f"{window.v_cm:.3f}"]
+                   f"{window.s_low:.3f}", f"{window.s_high:.3f}", f"{window.icmr_low:.3f}",
+                   f"{window.icmr_high:.3f}", f"{window.input_low:.3f}", f"{window.input_high:.3f}",
+                   f"{common.v_cm + window.v_sg3:.3f}"]
                   for window in windows])
     print()
 
-    print(f"Swing at S per side, Vpp, for {vout_pp * 1e3:g} mVpp differential out; "
-          "margin is window less swing")
+    print(f"Swing at S per side, Vpp, for {vout_pp * 1e3:g} mVpp differential out; margin is twice "
+          "the room from S to the nearer edge, less the swing")
     header = ["Corner"] + [f"Code {code} ({NOMINAL_GAIN_DB[code]:+.0f} dB)"
                            for code in sorted(NOMINAL_GAIN_DB)]
-    rows = [["swing"] + [f"{swing.swing:.3f}" for swing in windows[0].codes]]
+    rows = [["swing"] + [f"{swing.swing:.3f}" for swing in code_swings(windows[0], common.v_cm, vout_pp)]]
     for window in windows:
         rows.append([window.corner] + [f"{'met' if swing.met else 'SHORT'} {swing.margin:+.3f}"
-                                       for swing in window.codes])
+                                       for swing in code_swings(window, common.v_cm, vout_pp)])
     _print_table(header, rows)
     print()
 
     # Common mode and worst corner
-    common = common_vcm(windows)
-    worst = worst_corner(windows)
+    width, worst = worst_corners(windows)
     print(f"Common V_CM: {common.v_cm:.3f} V, worst-case margin {common.margin * 1e3:+.0f} mV")
-    print(f"Shared input window: {common.low:.3f} V (set by {common.low_corner}) "
-          f"to {common.high:.3f} V (set by {common.high_corner})")
-    print(f"Worst corner: {worst.corner} (window of S {worst.width * 1e3:.0f} mV)")
+    print(f"Shared input window: {common.low:.3f} V (set by {', '.join(common.low_corners)}) "
+          f"to {common.high:.3f} V (set by {', '.join(common.high_corners)})")
+    print(f"Worst corner: {', '.join(worst)} (window of S {width * 1e3:.0f} mV)")
     return 0
 
 

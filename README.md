@@ -65,11 +65,16 @@ rstring.draw("string", 1.0, 0.65, [2, 2, 4, 8, 16])
 
 NMOS pairs sit on the substrate and their dummies are tied to VSS. PMOS pairs give each unit its
 own n-well tied to its source, as the follower pair needs, and tie the dummies to VDD. A PMOS pair
-in one shared well is not drawn yet.
+in one shared well is not drawn yet. A net that has both a gate track and a channel track, such as
+VDD in a pair of top current sources whose dummies sit on their sources, has its two tracks joined
+through its Metal3 column, so it is one net with one label.
 
 ## Design equations
 
 `python -m wangaincell.design` prints the string of one half, the minimum supply of equations (5),
-(8) and (9) of the paper, and the window of node S with V_CM at each locked corner. The gain uses
+(8) and (9) of the paper, the window of node S at each locked corner, and the margin of each code's
+swing with S resting at the one V_CM that every corner shares. That V_CM is the centre of the input
+window common to all corners, whose lower end is the larger of the window's floor and ICMR- of
+equation (10). Where two corners set a limit within 1 uV of each other, both are named. The gain uses
 equation (7) of the paper with the R_c/A term, times the copy ratio. The device voltages in
 `design.py` are starting estimates until the ac bench measures them.
