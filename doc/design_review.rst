@@ -1,17 +1,19 @@
 Design review
 =============
 
-This table carries the findings of the design review of the plan (R1 to R10) into the project.
-Each row gives the case that fails, its severity, the fix that the plan adopted, and the test or
-run that covers it here. "Not built yet" means that the bench or part that must show it does not
-exist yet; the part's row stays in ``signoff/pending`` until it does.
+The plan of gaincell6 was reviewed three times by reading and hand calculation, and two more faults
+were found here while the design equations were built. The findings and their figures are those of
+"Design review of the plan" (sections Findings, Second review, Found while the design equations
+were built, and Review of the revision), unless a row names a run of this project. You can find
+below what covers each finding in this project today. "Not built yet" means that the bench or part
+that must show it does not exist, and its row stays in ``signoff/pending``.
 
-Findings of the first review
-----------------------------
+First review
+------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 24 8 26 36
+   :widths: 6 28 8 26 32
 
    * - Row
      - Failing case
@@ -20,138 +22,189 @@ Findings of the first review
      - Covered by
    * - R1
      - DC current through an on bypass switch puts its resistance into the gain (+1.5 dB at
-       codes 1 to 4, -41 dBc HD3 at code 1)
+       codes 1 to 4 and -41 dBc HD3 at code 1, by the reviewers' hand calculation)
      - blocker
      - MIB1 feeds only M3, MIT feeds M1's DC current at MD, so no DC crosses a switch or segment
      - Not built yet: the ac and hd3 benches, and the schematic run with the bypass switches at
-       half width (code-4 gain must move by less than 0.05 dB)
+       half width (the code-4 gain must move by less than 0.05 dB)
    * - R2
      - Input and output common modes disagree, so the cell cannot take its own output
      - blocker
-     - V_CM is the centre of the window of S less V_SG3, written once in ``benches/common.inc``
-     - ``tests/test_design.py`` (window and V_CM at every locked corner, common V_CM); the ac
-       bench printing the output common mode is not built yet
+     - V_CM is the centre of the shared input window, written once in ``benches/common.inc``
+     - Partly. ``tests/test_design.py`` checks the window arithmetic with voltages given in the
+       test, at tt and at pairs of corners whose voltages are made up, and checks the printed
+       slow_cold row and the common V_CM of ``python -m wangaincell.design`` against a hand
+       calculation. That run uses the starting estimates of ``design.py``, not measured device
+       voltages. Not built yet: the op bench that measures them and the ac bench that prints the
+       output common mode
    * - R3
      - Node S has no room for the code-0 and code-1 swing at the slow corners
-     - blocker, open risk
-     - Window computed at every corner before drawing; low saturation voltages, M1 in moderate
-       inversion, M3 on its own source; a switched attenuator as the next attempt
-     - ``tests/test_design.py`` (a window just short of the code-0 swing is short, one just wide
-       enough is met); ``python -m wangaincell.design`` prints the window table; the hd3 row is not
-       built yet
+     - blocker
+     - The code-0 attenuator (D2), and the window computed at every corner from measured device
+       voltages
+     - ``tests/test_design.py`` checks that a window just short of the code-0 swing is short and
+       one just wide enough is met, and the margins at an off-centre V_CM. The table that
+       ``python -m wangaincell.design`` prints uses starting estimates. Not built yet: the
+       attenuator, the op bench and the hd3 row
    * - R4
      - NMOS compensation switches on string nodes have no overdrive
      - major
      - Each bank unit has one plate on its node and the other on an NMOS switch to VSS
-     - Not built yet: the mimbank primitive, the ac bench per code, the run with the bank removed
+     - Not built yet: the mimbank primitive, the ac bench per code and the run with the bank
+       removed
    * - R5
-     - The gm-boosting loop can ring at code 0 and no row sees it
+     - The gm-boosting loop can ring at code 0 and no row sees it (about 19 degrees of phase
+       margin by the reviewers' hand calculation)
      - major
-     - CD3 sized for code 0, the loop in the bandwidth budget, the peaking row
+     - CD3 and the per-code bank, the loop in the bandwidth budget, the peaking row
      - Not built yet: the peaking row of the ac bench
    * - R6
-     - PSRR closes near 32 dB
+     - PSRR closes near 32 dB (reviewers' hand calculation)
      - major
      - CBP of about 3 pF from the PMOS bias line to VDD
      - Not built yet: the psrr row and the long_load fault
    * - R7
-     - The simplified gain equation drops the R_c/A term
+     - The simplified gain equation drops the R_c/A term (-0.28 dB at A = 30)
      - major
      - ``design.py`` uses the full equation
      - ``tests/test_design.py``: the hand-computed case at A = 30 (11.549 dB against 11.827 dB
-       without the term, -0.278 dB) and the errors of Table 1 of the VGA paper within 0.01 dB;
-       the A printed by an operating-point run at slow_hot is not built yet
+       without the term) and the errors of Table 1 of the VGA paper within 0.01 dB. Not built
+       yet: the A printed by an operating-point run at slow_hot
    * - R8
      - CI may not end within 60 minutes on two cores
      - blocker for the flow
-     - A core-minute budget per bench in ``doc/benches.rst``; transient records cut to their
-       coherent minimum; spur at tt only
-     - Not built yet: no bench exists; the present CI time is given in the closing note of each
-       landing
+     - A core-minute budget per bench in ``doc/benches.rst``, transient records cut to their
+       coherent minimum, the spur row at tt only
+     - Not built yet: no bench exists. The CI time of each landing is given in its closing note
    * - R9
      - Work units too large
      - major
      - Order of work split into units of about three hours
      - The issues themselves
    * - R10
-     - The output resistance of the sources at S and MD shunts R_c at code 0
+     - The output resistance of the sources at S and MD shunts R_c at code 0 (-8.8 dB in place of
+       -12 dB in the reviewers' sketch)
      - major
-     - Sources with output resistance above about 100 R_c,max, saturated over the code-0 swing;
-       R_L chosen with all error terms together
+     - Sources with output resistance above about 100 R_c,max, saturated over the code-0 swing
      - Not built yet: the gain_error and hd3 rows at code 0, and the run with MIB1 and MIT at twice
-       their length (code-0 gain must move by less than 0.1 dB)
+       their length (the code-0 gain must move by less than 0.1 dB)
 
-Found while writing the design equations
-----------------------------------------
-
-The gain equation of the plan applies A/(1 + A) of equation (3) of the VGA paper ("Design of a 2.5V
-300MHz 80dB CMOS VGA Using a New Variable Degeneration Resistor") on top of the (1 + 1/A) on R_c of
-its equation (7). Multiplied out, equation (3) is equation (7), so the plan counts the same loss
-twice and would predict about -0.57 dB at A = 30 (a hand calculation, 20·log(31/30) twice) where
-R7 and the paper give -0.28 dB.
-``design.py`` uses equation (7) times k_copy, and ``tests/test_design.py`` holds the hand-computed
-case. The coefficient 1/A on R_c also assumes g_m1 = g_m3, as equation (3) of the paper does; with
-M1 wide and in moderate inversion the real term is smaller, which the ac bench will show.
-
-With the starting device voltages of ``design.py`` (0.15 V for each saturated device, 0.3 V for
-the cascoded MIB1, V_GS1 from 0.42 V to 0.6 V), ``python -m wangaincell.design`` gives a window of S
-of 0.25 V at tt and 0.03 V at slow_cold, so code 0 is short at every corner but the fast ones and
-only code 4 fits at slow_cold. This is R3 in numbers. These voltages are estimates, and the ac bench
-must replace them with operating points.
-
-A string unit of R_L/4 leaves -0.52 dB at code 4 once A = 30 is counted (``design_string`` of
-``design.py`` with a 500 ohm unit at g_m1 = 2 mS), close to the gain_error
-limit. The string is therefore drawn in units of 238 ohm (rppd, 1 um by 0.65 um), two to the code-4
-tap. At the design point of ``design.py`` (g_m1 = 2 mS, A = 30) the rounded string lies within
-0.11 dB of every nominal gain, as ``python -m wangaincell.design`` prints.
-
-Cases of the second review
---------------------------
-
-The second review worked from the plan and the specification, and nothing was simulated. The cases
-below held for the plan as it stands. None of the parts they concern exists yet, so each one is a
-rule that the part must meet when it is built, and the part's row in ``signoff/pending`` names it.
+Second review
+-------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 30 24
+   :widths: 6 40 20 34
 
-   * - Case
-     - What fails
-     - Rule for the part
-     - State
-   * - 1
-     - M1a cannot sit at M1's drain voltage. M1's drain follows the selected tap (0.65 V or more,
-       swinging at code 0) while M1a's drain is held below about 0.46 V under the diode M7, so
-       M1's output conductance shunts R_c and moves the code-0 gain by 0.7 to 1.3 dB.
-     - Cascode M1 as well as M1a, from one gate bias, so both drains sit low and neither follows
-       the signal; the gain_error row at code 0 and every corner shows it.
-     - Not built yet (gaincell6 schematic)
-   * - 2
-     - In common mode the string carries no current, so the loop gain of the gm-boosting loop is
-       about 2.5 times the differential one at code 4 and its pole at S lower. The common-mode
-       margin can fall near 45 degrees, and a balanced ringing cancels in every differential row.
-     - Size the compensation for both differential and common-mode phase margin at every code and
-       corner, with switch resistances, print both, and run a common-mode input step.
-     - Not built yet (gaincell6 schematic and ac bench)
-   * - 3
-     - The output common mode I_out·R_L follows the rppd corner and the mirror errors (0.30 V
-       becomes about 0.33 V at slow_cold), while every deck drives a fixed V_CM, so a cell whose
-       output common mode is off would still pass.
-     - Drive each deck at the cell's own output common mode at that corner, from an
-       operating-point run, and print it.
-     - Not built yet (benches)
-   * - 4
-     - An attenuator of 10 R_L per side loads a preceding cell's R_L output by
-       20·log(10/11) = -0.83 dB, and by 20·log(5/6) = -1.58 dB if 10 R_L is read as differential.
-       Both exceed the gain_error limit, and the step from code 1 to code 2 is wrong by as much.
-     - An input attenuator, if built, keeps at least 100 R_L per side (0.09 dB) with a compensated
-       divider, and a cell's gain is measured loaded by a second cell at codes 0 and 1.
-     - Not built yet (attenuator, second attempt of the hd3 row)
-   * - 5
-     - A 2.56 us record holds 51.2 cycles of 20 MHz. A plain transform of a pure tone then puts
-       -12 dBc in the next bin and -52 dBc 100 bins away, so a clean cell misses the -60 dBc spur
-       row (``tests/test_review_cases.py``, 10 GS/s, rectangular window).
-     - Use a 12.8 us record after settling (256 output cycles, five counter periods) and budget
-       its run time.
-     - Not built yet (spur bench)
+   * - Row
+     - Failing case
+     - Severity
+     - Covered by
+   * - S1
+     - M1a's drain tops out near 0.46 V under the mirror diode, while M1's drain sits at the tap
+       and follows S at code 1, so M1's output conductance of 10 to 20 uS shunts R_c (0.7 to
+       1.3 dB at the old code 0). The figures are the second review's hand calculation.
+     - major
+     - Not built yet: the cascode M1C in the schematic, the gain_error row at codes 0 and 1, and
+       the run with M1C shorted
+   * - S2
+     - The common-mode loop has more gain and a lower pole at S than the differential one, and a
+       balanced ringing cancels in every differential row. T2 gives its size.
+     - major
+     - Not built yet: the cm_overshoot and dm_overshoot rows of the step bench
+   * - S3
+     - The output common mode moves with the rppd corner and the mirror errors (about ±15 mV by
+       "wangaincell architecture", section Budgets), while a bench with a fixed V_CM would not
+       see a cell that hands the next one a wrong common mode
+     - major
+     - Not built yet: the bench common-mode follower and the cascade_gain_error row
+   * - S4
+     - An attenuator of 10 R_L per side loads the driving cell's R_L by 20·log(10/11) = -0.83 dB,
+       or 20·log(5/6) = -1.58 dB if read as differential (hand calculation)
+     - major
+     - Not built yet: the attenuator with at least 100 R_L per side, the pytest that refuses one
+       just under, and the cascade_gain_error row at codes 0 and 1
+   * - S5
+     - A 2.56 us record holds 51.2 cycles of the 20 MHz output, so the tone lies 0.2 bins off a
+       bin centre. By the kernel of the rectangular window, sin(πδ)/(πδ), it leaks
+       20·log(0.2/0.8) = -12.0 dBc into the next bin and 20·log(0.2/99.8) = -54 dBc 100 bins away
+       (hand calculation, counting the positive-frequency term only), so a clean cell misses the
+       -60 dBc spur row. A 12.8 us record holds 256 whole cycles and puts the tone on a bin.
+     - major
+     - Not built yet: the spur bench, which is to use the 12.8 us record after settling
+
+Found while the design equations were built
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 14 36
+
+   * - Row
+     - Failing case
+     - Severity
+     - Covered by
+   * - D1
+     - The plan applied the A/(1 + A) of equation (3) of the VGA paper on top of the (1 + 1/A) on
+       R_c of its equation (7). Multiplied out, equation (3) is equation (7), so the loss was
+       counted twice, about -0.57 dB at A = 30 (20·log(31/30) twice, by hand) where the paper
+       gives -0.28 dB.
+     - major
+     - ``tests/test_design.py``, the hand-computed case at A = 30, which also checks that
+       equation (3) written out equals equation (7)
+   * - D2
+     - The plan's headroom figures did not follow from its own inputs. With the starting device
+       voltages of ``design.py``, ``python -m wangaincell.design`` gives a window of S of 0.25 V
+       at tt and 0.03 V at slow_cold, against the 0.4 V that code 0 needs for its swing alone.
+     - blocker
+     - The printed slow_cold window is checked against a hand calculation in
+       ``tests/test_design.py``. Not built yet: the attenuator, the op bench that replaces the
+       estimates, and the hd3 row
+
+The coefficient 1/A on R_c assumes g_m1 = g_m3, as equation (3) of the VGA paper does. With M1
+wide and in moderate inversion the real term is smaller, which the ac bench will show.
+
+A string unit of R_L/4 leaves -0.52 dB at code 4 once A = 30 is counted (``design_string`` of
+``design.py`` with a 500 ohm unit at g_m1 = 2 mS), close to the gain_error limit. The string is
+therefore drawn in units of 238 ohm (rppd, 1 um by 0.65 um), two to the code-4 tap. At the design
+point of ``design.py`` (g_m1 = 2 mS, A = 30) the rounded string lies within 0.11 dB of every
+nominal gain, as ``python -m wangaincell.design`` prints.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 14 36
+
+   * - Row
+     - Failing case
+     - Severity
+     - Covered by
+   * - T1
+     - With I_out·R_L = 0.25 V, S rests at 0.91 V at slow_cold under a window top of 0.98 V, and
+       the code-1 swing takes MIB1 out of saturation
+     - major
+     - Not built yet: the op bench, and the gain_error and hd3 rows at code 1 at the slow
+       corners. ``design.py`` does not yet set I_out·R_L from the window
+   * - T2
+     - At code 4 the common-mode loop is about four times faster than the differential one, for
+       +2 to -26 degrees of common-mode margin
+     - major
+     - Not built yet: the centre capacitor, and the cm_overshoot and dm_overshoot rows at every
+       code and corner
+   * - T3
+     - Code 0 selected no tap, so the loop was open, and equal driver edges break before they make
+     - blocker
+     - Not built yet: the NOR-driven t1 switch, every row at code 0, and the settling row for the
+       changes 0 to 1 and 1 to 4
+   * - T4
+     - The gain equation had no bypass term, so the missing_bypass fault may pass the gain row
+     - major
+     - Not built yet: the bypass term in ``design.py``, the run with BYP4 removed from one half,
+       and the missing_bypass fault entries
+   * - T5
+     - The new rows were not in the reviewer's copy of the lock
+     - checked, not taken
+     - The lock now holds cascade_gain_error, cm_overshoot and dm_overshoot, and
+       ``signoff/pending`` lists all three as not met
