@@ -103,7 +103,7 @@ Second review
    * - S1
      - M1a's drain tops out near 0.46 V under the mirror diode, while M1's drain sits at the tap
        and follows S at code 1, so M1's output conductance of 10 to 20 uS shunts R_c (0.7 to
-       1.3 dB at the old code 0). The figures are the second review's hand calculation.
+       1.3 dB at the old code 0). The figures are those of the second review.
      - major
      - Not built yet: the cascode M1C in the schematic, the gain_error row at codes 0 and 1, and
        the run with M1C shorted
@@ -147,7 +147,7 @@ Found while the design equations were built
    * - D1
      - The plan applied the A/(1 + A) of equation (3) of the VGA paper on top of the (1 + 1/A) on
        R_c of its equation (7). Multiplied out, equation (3) is equation (7), so the loss was
-       counted twice, about -0.57 dB at A = 30 (20·log(31/30) twice, by hand) where the paper
+       counted twice, about -0.57 dB at A = 30 (a hand calculation, 20·log(31/30) twice) where the paper
        gives -0.28 dB.
      - major
      - ``tests/test_design.py``, the hand-computed case at A = 30, which also checks that
