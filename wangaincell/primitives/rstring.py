@@ -26,8 +26,8 @@ def tap_names(segments):
 def draw(name, w, l, segments, device="rppd", centre="C", substrate="VSS", build="build"):
     """Draw the string, write build/gds/NAME.gds and build/netlist/NAME.spice, return the record.
 
-    segments counts the units of each segment from the centre outward. The centre is port C, and
-    the far end of each segment is a tap port, numbered as tap_names() gives.
+    segments counts the units of each segment from the centre outward. The centre is the port named
+    by centre, and the far end of each segment is a tap port, numbered as tap_names() gives.
     """
     if device != "rppd":
         raise LayoutError(f"unknown device {device}; an rstring is drawn in rppd")
