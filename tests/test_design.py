@@ -237,7 +237,7 @@ def test_common_vcm_from_two_corners(order):
 @pytest.mark.parametrize("order", [("tt", "slow_hot"), ("slow_hot", "tt")])
 def test_ties_name_every_corner_in_order(order):
     # 0.5 + 0.15 - 0.55 and 0.55 + 0.15 - 0.6 differ only by rounding, so both corners set the
-    # lower end; 1 uV apart is still a tie, 2 uV apart is not.
+    # lower end; 0.9 uV apart is still a tie, 2 uV apart is not.
     vdd = {"tt": 1.2, "slow_hot": 1.2}
     corners = {name: vdd[name] for name in order}
     for shift, named in ((0.0, order), (1e-6 * 0.9, order), (2e-6, ("slow_hot",))):

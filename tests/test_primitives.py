@@ -21,8 +21,6 @@ ROOT = Path(__file__).resolve().parents[1]
 
 A_NETS = {"d": "DA", "g": "GA", "s": "SA"}
 B_NETS = {"d": "DB", "g": "GB", "s": "SB"}
-
-
 PAIRS = {"pmos": "pair_p", "nmos": "pair_n"}
 GROUPS = {"pmos": {"GA": "A", "GB": "B", "VDD": "D"}, "nmos": {"GA": "A", "GB": "B", "VSS": "D"}}
 
