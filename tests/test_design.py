@@ -376,7 +376,8 @@ def test_missing_hd3_row_raises(tmp_path):
 
 # Printed tables
 
-def printed_design():
+@pytest.fixture(scope="module")
+def printed():
     result = subprocess.run([sys.executable, "-m", "wangaincell.design"], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
@@ -396,32 +397,32 @@ def printed_row(text, heading, first):
     raise AssertionError(f"no row {first!r} under {heading!r}")
 
 
-def test_printed_string_against_hand_calculation():
+def test_printed_string_against_hand_calculation(printed):
     # R_c = (R_L / 10^(G/20) - 1/(g_m1·A)) / (1 + 1/A) with 1/(g_m1·A) = 1/0.06 = 16.667 ohm:
     # code 4: (2000/3.98107 - 16.667) / 1.03333 = 470.0 ohm. The unit is
     # 260 x 0.65/1.006 + 2 x 35 = 238.0 ohm, so the tap rounds to 2 units (476.0 ohm), which gives
     # 2000 / (16.667 + 1.03333 x 476.0) = 3.9330, 11.894 dB, an error of -0.106 dB.
-    text = printed_design()
+    text = printed
     assert "unit 1 x 0.65 um = 238.0 ohm" in text
     row = printed_row(text, "Degeneration string per half", "4")
     assert row == ["4", "+12", "470.0", "470.0", "0.2350", "2", "476", "-0.106"]
 
 
-def test_printed_supply_against_hand_calculation():
+def test_printed_supply_against_hand_calculation(printed):
     # R_r = 3.75 x 2000 = 7500 ohm, R_sw = 250 ohm, 0.3 + 0.15 V for MIB1 and M1 at tt.
     # Equation (5): 7750 x 100 uA + 0.45 = 1.225 V, and 7750 x 4 uA + 0.45 = 0.481 V.
     # Equation (8): (7500 || 250 + 250) = 491.9 ohm, so 0.499 V and 0.452 V.
     # Equation (9): 0.3 + 0.15 + 0.5 = 0.950 V.
-    text = printed_design()
+    text = printed
     assert printed_row(text, "Minimum supply", "M1")[-4:] == ["100", "1.225", "0.499", "0.950"]
     assert printed_row(text, "Minimum supply", "4")[-4:] == ["4", "0.481", "0.452", "0.950"]
 
 
-def test_printed_window_against_hand_calculation():
+def test_printed_window_against_hand_calculation(printed):
     # slow_cold: S from 0.60 + 0.15 = 0.750 V to 1.08 - 0.30 = 0.780 V. Its input window is
     # 0.100 to 0.130 V, the narrowest top of all corners, and every corner's input floor is
     # 0.100 V, so V_CM = 0.115 V and S rests at 0.115 + 0.65 = 0.765 V.
-    text = printed_design()
+    text = printed
     row = printed_row(text, "Window of node S", "slow_cold")
     assert row == ["slow_cold", "1.08", "1.050", "0.750", "0.780", "0.100", "0.130", "0.100", "0.130", "0.765"]
     assert "V_CM = 0.115 V at every corner" in text
@@ -429,11 +430,11 @@ def test_printed_window_against_hand_calculation():
     assert "Worst corner: slow_cold (window of S 30 mV)" in text
 
 
-def test_printed_swing_against_hand_calculation():
+def test_printed_swing_against_hand_calculation(printed):
     # 200 mVpp differential is 100 mVpp a side at the output, so S swings 0.1 / 10^(G/20):
     # 0.398, 0.200, 0.100, 0.050 and 0.025 Vpp. At tt S rests at 0.665 V over a 0.650 V floor,
     # so the room is 30 mV and the margins are 0.030 less each swing.
-    text = printed_design()
+    text = printed
     heading = "Swing at S per side"
     assert printed_row(text, heading, "swing")[1:] == ["0.398", "0.200", "0.100", "0.050", "0.025"]
     assert printed_row(text, heading, "tt")[1:] == ["SHORT", "-0.368", "SHORT", "-0.170", "SHORT", "-0.070",

@@ -74,9 +74,9 @@ def test_pair_centroids_coincide(gates, kind):
     assert centroid_gap(gates[kind]) <= pdk.GRID_NM
 
 
-@pytest.mark.parametrize("kind,source", [("pmos", "SA"), ("nmos", "S")])
-def test_pair_channels_reach_their_tracks(gates, kind, source):
-    sides = {"GA": {source, "DA"}, "GB": {source.replace("A", "B"), "DB"}}
+@pytest.mark.parametrize("kind,source_a,source_b", [("pmos", "SA", "SB"), ("nmos", "S", "S")])
+def test_pair_channels_reach_their_tracks(gates, kind, source_a, source_b):
+    sides = {"GA": {source_a, "DA"}, "GB": {source_b, "DB"}}
     for gate in gates[kind]:
         if gate.gate in sides:
             assert {gate.left, gate.right} == sides[gate.gate], gate
