@@ -3,7 +3,7 @@
 PYTHON ?= python3
 STAMP := build/.installed
 
-.PHONY: all build test signoff design clean
+.PHONY: all build test signoff design common op clean
 
 all: build
 
@@ -24,6 +24,16 @@ signoff: build
 
 design: $(STAMP)
 	$(PYTHON) -m wangaincell.design
+
+# Bench constants, generated from design.py
+common: $(STAMP)
+	$(PYTHON) -m wangaincell.design --common benches/common.inc
+
+# Operating points of the schematic at every corner, read by design.py
+op:
+	echo "# written by make op from signoff sim signoff/gaincell6.toml op --schematic; do not edit" > benches/op.txt.new
+	signoff sim signoff/gaincell6.toml op --schematic | grep '^op ' >> benches/op.txt.new
+	mv benches/op.txt.new benches/op.txt
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,9 @@
 """Tests of the gain cell design equations."""
 
 import math
+import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +13,9 @@ import pytest
 from wangaincell import design
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "op"
 IDEAL = {"g_m1": math.inf, "a": math.inf}
+TWO_CORNERS = {"tt": 1.2, "slow_cold": 1.08}
 
 VOLTS = {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.50, "v_sg3": 0.55}
 
@@ -80,18 +85,99 @@ def test_unreachable_gain_raises():
         design.r_c_for_gain(40.0, 1e-4, 2.0, 2000.0)
 
 
+# Bypass term
+
+def test_bypass_term_against_hand_calculation():
+    # Code 4 with R_L = 1600 ohm, R_c = 400 ohm, g_m1 = 1.4 mS, A = 60, r_3 = 40 kohm and a
+    # 150 ohm bypass switch across R_r = 1400 ohm.
+    # R_byp = 150 x 1400 / 1550 = 135.484 ohm, g_m1·r_3 = 56, so R_byp/(g_m1·r_3) = 2.419 ohm.
+    # 1/(g_m1·A) = 11.905 ohm and (1 + 1/60) x 400 = 406.667 ohm.
+    # Without the bypass: 1600 / 418.571 = 3.82253 = 11.6470 dB
+    # With it:            1600 / 420.991 = 3.80056 = 11.5969 dB, 0.0501 dB lower
+    r_byp = design.bypass_resistance(150.0, 1400.0)
+    assert r_byp == pytest.approx(135.484, abs=1e-3)
+    plain = design.gain_db(1.4e-3, 60.0, 1600.0, 400.0)
+    bypassed = design.gain_db(1.4e-3, 60.0, 1600.0, 400.0, r_byp=r_byp, r_3=40e3)
+    assert plain == pytest.approx(11.6470, abs=1e-4)
+    assert bypassed == pytest.approx(11.5969, abs=1e-4)
+    assert design.gain(1.4e-3, 60.0, 1600.0, 400.0, 1.0, r_byp, 40e3) == pytest.approx(3.80056, abs=1e-5)
+    assert bypassed - plain == pytest.approx(-0.0501, abs=1e-4)
+
+    # The inverse gives 400 ohm back
+    r_c = design.r_c_for_gain(bypassed, 1.4e-3, 60.0, 1600.0, r_byp=r_byp, r_3=40e3)
+    assert r_c == pytest.approx(400.0, abs=1e-9)
+
+
+def test_bypass_term_vanishes():
+    plain = design.gain(1.4e-3, 60.0, 1600.0, 400.0)
+    assert design.gain(1.4e-3, 60.0, 1600.0, 400.0, r_byp=135.0) == plain
+    assert design.gain(1.4e-3, 60.0, 1600.0, 400.0, r_byp=0.0, r_3=40e3) == plain
+    assert design.bypass_resistance(0.0, 1400.0) == 0.0
+    assert design.bypass_resistance(150.0, 0.0) == 0.0
+    assert design.bypass_resistance(math.inf, 1400.0) == 1400.0
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"r_byp": -1.0}, "R_byp must be positive"),
+    ({"r_byp": math.nan}, "R_byp is NaN"),
+    ({"r_byp": math.inf}, "R_byp must be finite"),
+    ({"r_3": 0.0}, "r_3 must be positive"),
+    ({"r_3": -40e3}, "r_3 must be positive"),
+    ({"r_3": None}, "r_3 is missing"),
+])
+def test_bad_bypass_inputs_raise(change, message):
+    with pytest.raises(ValueError, match=message):
+        design.gain(1.4e-3, 60.0, 1600.0, 400.0, **change)
+    with pytest.raises(ValueError, match=message):
+        design.r_c_for_gain(6.0, 1.4e-3, 60.0, 1600.0, **change)
+
+
+def test_string_with_bypass_meets_every_nominal_gain():
+    taps = design.design_string(1.4e-3, 60.0, 1600.0, r_switch=150.0, r_3=40e3)
+    plain = design.design_string(1.4e-3, 60.0, 1600.0)
+    outer = taps[-1].r_c
+    assert taps[-1].code == 1 and taps[-1].r_byp == 0.0 and outer == plain[-1].r_c
+    for tap, ideal in zip(taps[:-1], plain[:-1]):
+        r_byp = design.bypass_resistance(150.0, outer - tap.r_c)
+        assert tap.r_byp == pytest.approx(r_byp)
+        assert design.gain_db(1.4e-3, 60.0, 1600.0, tap.r_c, 1.0, r_byp, 40e3) == \
+            pytest.approx(tap.nominal_db, abs=1e-9)
+        assert tap.error_db == pytest.approx(0.0, abs=1e-9)
+
+        # R_c gives up R_byp/(g_m1·r_3)/(1 + 1/A) to the bypass term
+        assert ideal.r_c - tap.r_c == pytest.approx(r_byp / 56 / (61 / 60), rel=1e-9)
+
+    # A missing switch leaves the whole R_r in the term, so the taps move further in
+    missing = design.design_string(1.4e-3, 60.0, 1600.0, r_switch=math.inf, r_3=40e3)
+    for tap, bypassed in zip(missing[:-1], taps[:-1]):
+        assert tap.r_c < bypassed.r_c
+        assert tap.r_byp == pytest.approx(outer - tap.r_c)
+
+
+def test_unreachable_gain_with_bypass_raises():
+    # g_m1·r_3 = 0.1 puts the 1400 ohm bypass at 14 kohm in the denominator
+    with pytest.raises(ValueError, match="cannot be reached"):
+        design.design_string(1e-3, 60.0, 1600.0, r_switch=math.inf, r_3=100.0)
+
+
 # Six-decibel string
 
 def test_six_db_string_ideal():
     taps = design.design_string(r_l=2000.0, r_unit=500.0, **IDEAL)
-    assert [tap.code for tap in taps] == [4, 3, 2, 1, 0]
-    assert [tap.units for tap in taps] == [1, 1, 2, 4, 8]
-    assert [tap.segment_rl for tap in taps] == pytest.approx([0.25, 0.25, 0.5, 1.0, 2.0], rel=0.01)
+    assert [tap.code for tap in taps] == [4, 3, 2, 1]
+    assert [tap.units for tap in taps] == [1, 1, 2, 4]
+    assert [tap.segment_rl for tap in taps] == pytest.approx([0.25, 0.25, 0.5, 1.0], rel=0.01)
+    assert [tap.r_byp for tap in taps] == [0.0] * 4
 
     # Check the drawn ratios of 2 against the integer nominal gains
     expected = [20 * math.log10(4.0 / 2 ** step) - gain
-                for step, gain in enumerate([12.0, 6.0, 0.0, -6.0, -12.0])]
+                for step, gain in enumerate([12.0, 6.0, 0.0, -6.0])]
     assert [tap.error_db for tap in taps] == pytest.approx(expected, abs=1e-9)
+
+
+def test_design_point_string():
+    assert design.half_string_units() == [2, 2, 4, 8]
+    assert design.R_L == pytest.approx(8 * design.rppd_ohms(1.0, 0.5))
 
 
 def test_six_db_string_finite_a_shrinks_taps():
@@ -105,6 +191,102 @@ def test_six_db_string_finite_a_shrinks_taps():
 def test_coarse_unit_raises():
     with pytest.raises(ValueError, match="too coarse"):
         design.design_string(r_l=2000.0, r_unit=2000.0, **IDEAL)
+
+
+# Attenuator of code 0
+
+def test_attenuator_against_hand_calculation():
+    # R_L = 1600 ohm, R_A = 120 kohm, R_B = 80 kohm, 150 fF drawn across R_B and 30 fF at the gate.
+    # Ratio 80/200 = 0.4 = -7.9588 dB. C_B = 180 fF, so C_A = 180 x 80/120 = 120 fF, and both
+    # time constants are 120k x 120f = 80k x 180f = 14.4 ns. R_A || R_B = 48 kohm with 300 fF is
+    # the same 14.4 ns, a corner of 1/(2 pi 14.4 ns) = 11.052 MHz. The 200 kohm load on 1600 ohm
+    # costs 20 log(200/201.6) = -0.0692 dB.
+    att = design.attenuator(1600.0, 120e3, 80e3, 150e-15, 30e-15)
+    assert att.ratio == pytest.approx(0.4)
+    assert att.ratio_db == pytest.approx(-7.9588, abs=1e-4)
+    assert att.c_b == pytest.approx(180e-15)
+    assert att.c_b_drawn == pytest.approx(150e-15)
+    assert att.c_a == pytest.approx(120e-15)
+    assert att.tau == pytest.approx(14.4e-9)
+    assert att.r_a * att.c_a == pytest.approx(att.r_b * att.c_b)
+    assert att.corner_hz == pytest.approx(11.052e6, rel=1e-4)
+    assert att.load_db == pytest.approx(-0.0692, abs=1e-4)
+
+
+def test_attenuator_of_the_plan_halves_the_input():
+    att = design.attenuator(1600.0, 80e3, 80e3, 100e-15, 20e-15)
+    assert att.ratio == design.ATTENUATOR_RATIO
+    assert att.c_a == pytest.approx(att.c_b)
+
+
+@pytest.mark.parametrize("scale, accepted", [(1 - 1e-6, False), (1.0, True), (1 + 1e-6, True)])
+def test_attenuator_at_100_r_l(scale, accepted):
+    # 100 x 1600 = 160 kohm per side, split evenly
+    r_half = 50 * 1600.0 * scale
+    if accepted:
+        att = design.attenuator(1600.0, r_half, r_half, 100e-15, 20e-15)
+        assert att.load_db == pytest.approx(20 * math.log10(100 * scale / (100 * scale + 1)))
+    else:
+        with pytest.raises(ValueError, match="under 100 R_L .* loads the driving cell"):
+            design.attenuator(1600.0, r_half, r_half, 100e-15, 20e-15)
+
+
+@pytest.mark.parametrize("index, name", [(0, "R_L"), (1, "R_A"), (2, "R_B"), (3, "drawn C_B"),
+                                         (4, "gate capacitance")])
+@pytest.mark.parametrize("bad, message", [(None, "is missing"), (math.nan, "is NaN"),
+                                          (0.0, "must be positive"), (-1.0, "must be positive")])
+def test_attenuator_bad_inputs_raise(index, name, bad, message):
+    arguments = [1600.0, 120e3, 80e3, 150e-15, 30e-15]
+    arguments[index] = bad
+    with pytest.raises(ValueError, match=f"{name} {message}"):
+        design.attenuator(*arguments)
+
+
+def test_attenuator_units_against_hand_calculation():
+    # 25 fF units on the attenuator above: C_B is 150/25 = 6 units plus the gate, 180 fF, and C_A
+    # wants 120 fF = 4.8 units, so 5 units of 125 fF. R_A·C_A / (R_B·C_B) = 15 ns / 14.4 ns, 4.17 %
+    # slow. Above the corner the ratio is 125/305 = 0.40984 against 0.4, +0.2110 dB.
+    att = design.attenuator(1600.0, 120e3, 80e3, 150e-15, 30e-15)
+    units = design.attenuator_units(att, 25e-15)
+    assert (units.units_a, units.units_b) == (5, 6)
+    assert units.c_a == pytest.approx(125e-15)
+    assert units.c_b == pytest.approx(180e-15)
+    assert units.tau_error == pytest.approx(0.041667, abs=1e-6)
+    assert units.high_db == pytest.approx(0.2110, abs=1e-4)
+
+
+def test_attenuator_units_too_coarse_or_missing_raise():
+    att = design.attenuator(1600.0, 120e3, 80e3, 150e-15, 30e-15)
+    with pytest.raises(ValueError, match="too coarse for a drawn C_B"):
+        design.attenuator_units(att, 400e-15)
+    with pytest.raises(ValueError, match="attenuator is missing"):
+        design.attenuator_units(None, 25e-15)
+    with pytest.raises(ValueError, match="unit capacitance must be positive"):
+        design.attenuator_units(att, 0.0)
+
+
+# Centre capacitor
+
+def test_centre_capacitor_against_hand_calculation():
+    # R_c = 400 ohm, f_cm = 1 GHz: C = 3/(pi x 400 x 1e9) = 2.387 pF, whose zero
+    # 1/(pi x 400 x 2.387 pF) is 333.3 MHz, a third of f_cm
+    c = design.centre_capacitor(400.0, 1e9)
+    assert c == pytest.approx(2.387e-12, abs=1e-15)
+    assert 1 / (math.pi * 400.0 * c) == pytest.approx(1e9 / 3)
+
+    # 1 % less capacitance puts the zero above f_cm/3
+    assert 1 / (math.pi * 400.0 * 0.99 * c) > 1e9 / 3
+
+
+@pytest.mark.parametrize("r_c, f_cm, message", [
+    (None, 1e9, "R_c is missing"),
+    (0.0, 1e9, "R_c must be positive"),
+    (400.0, -1e9, "crossover must be positive"),
+    (400.0, math.nan, "crossover is NaN"),
+])
+def test_centre_capacitor_bad_inputs_raise(r_c, f_cm, message):
+    with pytest.raises(ValueError, match=message):
+        design.centre_capacitor(r_c, f_cm)
 
 
 # Minimum supply and ICMR
@@ -139,18 +321,26 @@ def _corner_at(width):
 
 
 def test_code0_just_short_and_just_met():
-    swing = design.s_swing(-12.0, 0.2)
-    assert swing == pytest.approx(0.4, abs=0.002)
+    # Code 0 runs on the code-1 tap behind the attenuator, so S swings as at code 1
+    swing = design.s_swing(-6.0, 0.2)
+    assert swing == pytest.approx(0.2, abs=0.001)
 
     # S at the centre of its window, which is then exactly as wide as the room
     for offset, met in ((-1e-4, False), (1e-4, True)):
         corners = {"tt": _corner_at(swing + offset)}
         window = design.corner_window("tt", corners, {"tt": VOLTS})
         centre = (window.floor + window.ceiling) / 2 - window.v_sg3
-        code0 = design.code_swings(window, centre, 0.2)[0]
-        assert code0.code == 0
-        assert code0.met is met
+        code0, code1 = design.code_swings(window, centre, 0.2)[:2]
+        assert (code0.code, code1.code) == (0, 1)
+        assert code0.swing == pytest.approx(swing)
+        assert code0.met is met and code1.met is met
         assert code0.margin == pytest.approx(offset, abs=1e-9)
+
+
+def test_code0_without_code1_raises():
+    window = design.corner_window("tt", {"tt": 1.2}, {"tt": VOLTS})
+    with pytest.raises(ValueError, match="needs the nominal gain of code 1"):
+        design.code_swings(window, 0.2, 0.2, {0: -12.0, 2: 0.0})
 
 
 def test_code1_swing():
@@ -374,14 +564,151 @@ def test_missing_hd3_row_raises(tmp_path):
         design.load_hd3_swing(limits)
 
 
+# Operating points of the op bench
+
+def test_read_op_good_file():
+    op = design.read_op(CASES / "good.txt", design.load_corners())
+    assert list(op) == ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+    for values in op.values():
+        assert list(values) == list(design.OP_KEYS)
+    assert op["tt"]["vcm_out"] == 0.17751
+    assert op["tt"]["g_m1"] == 0.0014
+    assert op["slow_cold"]["loop_gain"] == 71.5
+
+
+def test_op_device_volts_against_hand_calculation():
+    # slow_cold: dV_M1 is M1 and its cascode, 0.11 + 0.11 V
+    volts = design.op_device_volts(design.read_op(CASES / "good.txt", design.load_corners()))
+    assert volts["slow_cold"] == pytest.approx(
+        {"dv_ib1": 0.13, "dv_m3": 0.12, "dv_m1": 0.22, "v_gs1": 0.46, "v_sg3": 0.64})
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_corner.txt", "no operating point for corner slow_cold"),
+    ("twice.txt", "line 4: corner tt is given twice"),
+    ("missing_key.txt", "corner slow_cold lacks g_m3"),
+    ("unit_in_value.txt", "v_s=0.78V of corner slow_cold is not a finite number"),
+    ("nan_value.txt", "loop_gain=nan of corner slow_cold is not a finite number"),
+    ("infinite_value.txt", "g_m1=1e999 of corner slow_cold is not a finite number"),
+    ("duplicate_key.txt", "v_s of corner tt is given twice"),
+    ("stray_line.txt", "line 3: cannot parse 'Warning: op did not converge"),
+    ("truncated.txt", "'vcm_out' of corner slow_cold is not key=value"),
+    ("no_colon.txt", "line 3: cannot parse 'op slow_cold vcm_in"),
+    ("unknown_corner.txt", "line 4: unknown corner 'typical'"),
+    ("empty_item.txt", "'' of corner slow_cold is not key=value"),
+])
+def test_bad_op_file_raises(name, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        design.read_op(CASES / name, TWO_CORNERS)
+
+
+def test_missing_op_file_raises(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        design.read_op(tmp_path / "op.txt", TWO_CORNERS)
+    with pytest.raises(ValueError, match="corners are missing"):
+        design.read_op(CASES / "pair.txt", None)
+
+
+def test_comment_only_op_file_raises():
+    with pytest.raises(ValueError, match="no operating point for corner tt, slow_cold"):
+        design.read_op(CASES / "comment_only.txt", TWO_CORNERS)
+
+
+def test_extra_op_key_is_read_and_left_out():
+    op = design.read_op(CASES / "extra_key.txt", TWO_CORNERS)
+    assert list(op["slow_cold"]) == list(design.OP_KEYS)
+    assert op["slow_cold"] == design.read_op(CASES / "pair.txt", TWO_CORNERS)["slow_cold"]
+
+
+def _pair_windows(name, order):
+    corners = {corner: TWO_CORNERS[corner] for corner in order}
+    op = design.read_op(CASES / name, corners)
+    return op, design.corner_windows(corners, design.op_device_volts(op))
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_cold"), ("slow_cold", "tt")])
+@pytest.mark.parametrize("name", ["pair.txt", "pair_reversed.txt"])
+def test_worst_corner_through_read_op(name, order):
+    # tt: S from 0.39771 + 0.15 = 0.54771 V to 1.2 - 0.155 = 1.045 V, 497.29 mV wide.
+    # slow_cold: S from 0.46 + 0.12 = 0.58 V to 1.08 - 0.13 = 0.95 V, 370 mV wide.
+    op, windows = _pair_windows(name, order)
+    assert [window.corner for window in windows] == list(order)
+    width, worst = design.worst_corners(windows)
+    assert worst == ("slow_cold",)
+    assert width == pytest.approx(0.370)
+
+    # Code-1 swing 0.1 / 10^(-6/20) = 0.19953 Vpp, 99.763 mV a side. tt: 706.90 - 99.763 - 547.71
+    # = 59.43 mV below. slow_cold: 950 - 780 - 99.763 = 70.24 mV above.
+    rooms = {room.corner: room for room in design.op_rooms(windows, op, 0.2)}
+    assert rooms["tt"].below == pytest.approx(0.059427, abs=1e-6)
+    assert rooms["tt"].above == pytest.approx(0.238337, abs=1e-6)
+    assert rooms["slow_cold"].below == pytest.approx(0.100237, abs=1e-6)
+    assert rooms["slow_cold"].above == pytest.approx(0.070237, abs=1e-6)
+    least, tight = design.least_room(rooms.values())
+    assert tight == ("tt",)
+    assert least == pytest.approx(0.059427, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_cold"), ("slow_cold", "tt")])
+@pytest.mark.parametrize("name", ["tie.txt", "tie_reversed.txt"])
+def test_tied_corners_through_read_op(name, order):
+    # tt: 0.55 to 0.95 V, slow_cold: 0.58 to 0.98 V, both 0.40 V wide. S sits at the centre of
+    # each, 0.75 and 0.78 V, so both have 200 - 99.763 = 100.24 mV of room a side.
+    op, windows = _pair_windows(name, order)
+    width, worst = design.worst_corners(windows)
+    assert worst == order
+    assert width == pytest.approx(0.40)
+    least, tight = design.least_room(design.op_rooms(windows, op, 0.2))
+    assert tight == order
+    assert least == pytest.approx(0.100237, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_cold"), ("slow_cold", "tt")])
+def test_least_room_either_order(order):
+    def room(corner, below, above):
+        return design.OpRoom(corner, 0.5, 1.0, 0.75, 0.15, 0.2, below, above)
+
+    # slow_cold is tighter above than tt is below, by 2 uV, then by 0.5 uV
+    for gap, named in ((2e-6, ("slow_cold",)), (0.5e-6, order)):
+        rooms = {"tt": room("tt", 0.05, 0.2), "slow_cold": room("slow_cold", 0.3, 0.05 - gap)}
+        least, tight = design.least_room([rooms[name] for name in order])
+        assert tight == named, gap
+        assert least == pytest.approx(0.05 - gap)
+
+
+def test_op_rooms_of_code_0_match_code_1():
+    op, windows = _pair_windows("pair.txt", ("tt", "slow_cold"))
+    assert design.op_rooms(windows, op, 0.2, code=0) == design.op_rooms(windows, op, 0.2, code=1)
+
+    # Code 4 swings S by 0.1 / 3.981 / 2 = 12.56 mV a side, so tt has 706.90 - 12.56 - 547.71
+    # = 146.63 mV below
+    tt = design.op_rooms(windows, op, 0.2, code=4)[0]
+    assert tt.below == pytest.approx(0.146631, abs=1e-6)
+
+
+def test_op_rooms_need_every_corner():
+    op, windows = _pair_windows("pair.txt", ("tt", "slow_cold"))
+    with pytest.raises(ValueError, match="no operating point for corner slow_cold"):
+        design.op_rooms(windows, {"tt": op["tt"]}, 0.2)
+    with pytest.raises(ValueError, match="no corner windows"):
+        design.op_rooms([], op, 0.2)
+    with pytest.raises(ValueError, match="no operating-point rooms"):
+        design.least_room([])
+
+
 # Printed tables
+
+def run_design(*arguments):
+    result = subprocess.run([sys.executable, "-m", "wangaincell.design", *arguments], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    return result
+
 
 @pytest.fixture(scope="module")
 def printed():
-    result = subprocess.run([sys.executable, "-m", "wangaincell.design"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
+    result = run_design("--op", str(CASES / "good.txt"))
     assert result.returncode == 0, result.stderr
-    print(result.stdout)
     return result.stdout
 
 
@@ -398,44 +725,192 @@ def printed_row(text, heading, first):
 
 
 def test_printed_string_against_hand_calculation(printed):
-    # R_c = (R_L / 10^(G/20) - 1/(g_m1·A)) / (1 + 1/A) with 1/(g_m1·A) = 1/0.06 = 16.667 ohm:
-    # code 4: (2000/3.98107 - 16.667) / 1.03333 = 470.0 ohm. The unit is
-    # 260 x 0.65/1.006 + 2 x 35 = 238.0 ohm, so the tap rounds to 2 units (476.0 ohm), which gives
-    # 2000 / (16.667 + 1.03333 x 476.0) = 3.9330, 11.894 dB, an error of -0.106 dB.
+    # The unit is 260 x 0.5/1.006 + 2 x 35 = 199.22 ohm and R_L = 8 units = 1593.80 ohm, with
+    # 1/(g_m1·A) = 1/(1.4 mS x 60) = 11.905 ohm.
+    # Code 1 has no bypass: R_c = (1593.80 x 1.99526 - 11.905) / (61/60) = 3116.2 ohm, drawn as
+    # 16 units, 3187.6 ohm: 1593.80 / (11.905 + 3240.72) = 0.49000, -6.196 dB.
+    # Code 4 is drawn as 2 units, 398.45 ohm, with R_byp = 150 || 14 units = 150 || 2789.15
+    # = 142.34 ohm and g_m1·r_3 = 56: 1593.80 / (405.09 + 11.905 + 2.542) = 3.79895, 11.593 dB.
+    # Code 0 is code 1 less 6.021 dB, -12.217 dB.
     text = printed
-    assert "unit 1 x 0.65 um = 238.0 ohm" in text
-    row = printed_row(text, "Degeneration string per half", "4")
-    assert row == ["4", "+12", "470.0", "470.0", "0.2350", "2", "476", "-0.106"]
+    assert "R_L = 8 units = 1593.8 ohm" in text
+    assert "unit 1 x 0.5 um = 199.2 ohm" in text
+    heading = "Degeneration string per half"
+    assert printed_row(text, heading, "1") == ["1", "-6", "3116.2", "1562.6", "0.9805", "8", "3188", "0.0",
+                                               "-0.196"]
+    row = printed_row(text, heading, "4")
+    assert row[5:] == ["2", "398", "142.3", "-0.407"]
+    assert "Code 0 runs on the tap of code 1" in text and "-12.217 dB, error -0.217 dB" in text
+
+    # The exact code-4 tap of 379.6 ohm meets 1593.80 / 10^0.6 = 400.344 ohm of denominator:
+    # (61/60) x 379.57 + 11.905 + (150 || (3116.20 - 379.57)) / 56 = 385.90 + 11.905 + 2.539
+    r_c = float(row[2])
+    r_byp = 150 * (3116.2 - r_c) / (150 + 3116.2 - r_c)
+    assert 61 / 60 * r_c + 1 / 0.084 + r_byp / 56 == pytest.approx(400.344, abs=0.1)
 
 
 def test_printed_supply_against_hand_calculation(printed):
-    # R_r = 3.75 x 2000 = 7500 ohm, R_sw = 250 ohm, 0.3 + 0.15 V for MIB1 and M1 at tt.
-    # Equation (5): 7750 x 100 uA + 0.45 = 1.225 V, and 7750 x 4 uA + 0.45 = 0.481 V.
-    # Equation (8): (7500 || 250 + 250) = 491.9 ohm, so 0.499 V and 0.452 V.
-    # Equation (9): 0.3 + 0.15 + 0.5 = 0.950 V.
+    # R_r = 16 - 2 = 14 units = 2789.1 ohm, R_sw = 150 ohm, and at tt dV_IB1 = 0.155 V and
+    # dV_M1 = 0.13 + 0.13 V from the op file.
+    # Equation (5): 2939.1 x 100 uA + 0.415 = 0.709 V, and 2939.1 x 4 uA + 0.415 = 0.427 V.
+    # Equation (8): (2789.1 || 150 + 150) = 292.3 ohm, so 0.444 V and 0.416 V.
+    # Equation (9): 0.155 + 0.15 + 0.39771 = 0.703 V.
     text = printed
-    assert printed_row(text, "Minimum supply", "M1")[-4:] == ["100", "1.225", "0.499", "0.950"]
-    assert printed_row(text, "Minimum supply", "4")[-4:] == ["4", "0.481", "0.452", "0.950"]
+    assert "R_r = 2789.1 ohm, R_sw = 150 ohm" in text
+    assert printed_row(text, "Minimum supply", "M1")[-4:] == ["100", "0.709", "0.444", "0.703"]
+    assert printed_row(text, "Minimum supply", "4")[-4:] == ["4", "0.427", "0.416", "0.703"]
 
 
 def test_printed_window_against_hand_calculation(printed):
-    # slow_cold: S from 0.60 + 0.15 = 0.750 V to 1.08 - 0.30 = 0.780 V. Its input window is
-    # 0.100 to 0.130 V, the narrowest top of all corners, and every corner's input floor is
-    # 0.100 V, so V_CM = 0.115 V and S rests at 0.115 + 0.65 = 0.765 V.
+    # slow_cold: S from 0.46 + 0.12 = 0.580 V to 1.08 - 0.13 = 0.950 V, input from 0.58 - 0.64
+    # = -0.060 V to 0.310 V. VDD,min is 0.13 + 0.12 + 0.46 = 0.710 V. The highest input floor is
+    # tt's, 0.54771 - 0.529 = 0.0187 V, and the lowest top slow_cold's, so
+    # V_CM = (0.0187 + 0.310) / 2 = 0.164 V and S rests at 0.164 + 0.64 = 0.804 V at slow_cold.
     text = printed
+    assert text.startswith("Degeneration string")
+    assert f"Device voltages from {CASES / 'good.txt'}" in text
+    assert printed_row(text, "Device voltages from", "slow_cold")[1:] == \
+        ["0.130", "0.120", "0.220", "0.460", "0.640"]
     row = printed_row(text, "Window of node S", "slow_cold")
-    assert row == ["slow_cold", "1.08", "1.050", "0.750", "0.780", "0.100", "0.130", "0.100", "0.130", "0.765"]
-    assert "V_CM = 0.115 V at every corner" in text
-    assert "Common V_CM: 0.115 V, worst-case margin +15 mV" in text
-    assert "Worst corner: slow_cold (window of S 30 mV)" in text
+    assert row == ["slow_cold", "1.08", "0.710", "0.580", "0.950", "-0.060", "0.310", "-0.060", "0.310",
+                   "0.804"]
+    assert "V_CM = 0.164 V at every corner" in text
+    assert "Common V_CM: 0.164 V, worst-case margin +146 mV" in text
+    assert "Shared input window: 0.019 V (set by tt) to 0.310 V (set by slow_cold)" in text
+    assert "Worst corner: slow_cold (window of S 370 mV)" in text
 
 
 def test_printed_swing_against_hand_calculation(printed):
     # 200 mVpp differential is 100 mVpp a side at the output, so S swings 0.1 / 10^(G/20):
-    # 0.398, 0.200, 0.100, 0.050 and 0.025 Vpp. At tt S rests at 0.665 V over a 0.650 V floor,
-    # so the room is 30 mV and the margins are 0.030 less each swing.
+    # 0.200, 0.100, 0.050 and 0.025 Vpp at codes 1 to 4, and code 0 swings as code 1. At
+    # slow_cold S rests at 0.804 V, 0.1456 V under its 0.950 V ceiling, so the room is
+    # 0.2913 V and the margins are 0.2913 less each swing.
     text = printed
     heading = "Swing at S per side"
-    assert printed_row(text, heading, "swing")[1:] == ["0.398", "0.200", "0.100", "0.050", "0.025"]
-    assert printed_row(text, heading, "tt")[1:] == ["SHORT", "-0.368", "SHORT", "-0.170", "SHORT", "-0.070",
-                                                  "SHORT", "-0.020", "met", "+0.005"]
+    assert printed_row(text, heading, "swing")[1:] == ["0.200", "0.200", "0.100", "0.050", "0.025"]
+    assert printed_row(text, heading, "slow_cold")[1:] == ["met", "+0.092", "met", "+0.092", "met", "+0.191",
+                                                         "met", "+0.241", "met", "+0.266"]
+
+
+def test_printed_operating_point_against_hand_calculation(printed):
+    # Code 1 swings S by 99.76 mV a side. tt: 706.90 - 99.76 - 547.71 = 59.4 mV below and
+    # 1045.00 - 706.90 - 99.76 = 238.3 mV above. slow_cold: 780 - 99.76 - 580 = 100.2 mV below
+    # and 950 - 780 - 99.76 = 70.2 mV above.
+    text = printed
+    heading = "S at its operating point"
+    assert "code-1 swing of 200 mVpp" in text
+    assert printed_row(text, heading, "tt")[1:] == ["0.548", "1.045", "0.707", "0.178", "+0.059", "+0.238"]
+    assert printed_row(text, heading, "slow_cold")[1:] == ["0.580", "0.950", "0.780", "0.140", "+0.100",
+                                                         "+0.070"]
+    assert "Least room at code 1: +59 mV at tt" in text
+
+
+def test_printed_fallback_names_the_starting_estimates(monkeypatch, capsys):
+    # The window of the starting estimates at slow_cold is 0.60 + 0.15 = 0.750 V to
+    # 1.08 - 0.30 = 0.780 V, 30 mV
+    monkeypatch.setattr(design, "OP_FILE", Path("tests/cases/op/absent.txt"))
+    assert design.main([]) == 0
+    text = capsys.readouterr().out
+    print(text)
+    assert "tests/cases/op/absent.txt not found, so these are the starting estimates" in text
+    assert "S at its operating point: not printed" in text
+    assert "Worst corner: slow_cold (window of S 30 mV)" in text
+
+
+def test_printed_default_op_file(monkeypatch, capsys):
+    monkeypatch.setattr(design, "OP_FILE", Path("tests/cases/op/good.txt"))
+    assert design.main([]) == 0
+    text = capsys.readouterr().out
+    assert "Least room at code 1: +59 mV at tt" in text
+
+
+def test_named_op_file_that_is_missing_fails(tmp_path):
+    result = run_design("--op", str(tmp_path / "op.txt"))
+    assert result.returncode == 1
+    assert "not found" in result.stderr
+    assert result.stdout.count("Window of node S") == 0
+
+
+def test_garbled_op_file_fails_the_printout():
+    result = run_design("--op", str(CASES / "stray_line.txt"))
+    assert result.returncode == 1
+    assert "cannot parse" in result.stderr
+
+
+# Bench constants
+
+def test_common_inc_is_regenerated_byte_for_byte(tmp_path):
+    target = tmp_path / "common.inc"
+    result = run_design("--common", str(target))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+    committed = ROOT / "benches" / "common.inc"
+    assert committed.exists(), "benches/common.inc is missing"
+    assert target.read_bytes() == committed.read_bytes()
+    assert target.read_text().splitlines()[0] == (
+        "* Bench constants of gaincell6, written by python -m wangaincell.design --common "
+        "benches/common.inc; do not edit")
+
+
+def test_follower_corner_and_resistor():
+    # 1/(2 pi x 5 kohm x 32 uF) = 0.9947 Hz
+    assert design.follower_corner_hz() == pytest.approx(0.9947, abs=1e-4)
+    assert design.follower_corner_hz() < 1.0
+    assert 1e3 <= design.R_FOLLOW <= 20e3
+    with pytest.raises(ValueError, match="C_follow must be positive"):
+        design.follower_corner_hz(5e3, 0.0)
+
+
+@pytest.mark.parametrize("scale, accepted", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_follower_at_1_hz(monkeypatch, scale, accepted):
+    # 5 kohm with 1/(2 pi x 5 kohm x 1 Hz) = 31.831 uF puts the corner at 1 Hz
+    monkeypatch.setattr(design, "C_FOLLOW", 1 / (2 * math.pi * 5e3 * scale))
+    if accepted:
+        assert "cfollow=31.831" in design.common_text()
+    else:
+        with pytest.raises(ValueError, match="is not below 1 Hz"):
+            design.common_text()
+
+
+def test_uneven_gain_steps_are_refused(monkeypatch):
+    monkeypatch.setattr(design, "NOMINAL_GAIN_DB", {0: -12.0, 1: -6.0, 2: 0.0, 3: 6.0, 4: 11.0})
+    with pytest.raises(ValueError, match="do not step evenly"):
+        design.common_text()
+
+
+COMMON_DECK = """common.inc in ngspice
+.include {common}
+IP 0 OUTP DC 100u AC 1
+RP OUTP 0 2k
+IN 0 OUTN DC 50u AC 1
+RN OUTN 0 2k
+XF OUTP OUTN VCM gc6_cmfollow
+VG G 0 {{nominal_db(4)}}
+.control
+op
+print v(vcm) v(g)
+ac lin 1 {corner} {corner}
+print vm(vcm)
+.endc
+.end
+"""
+
+
+def test_common_inc_runs_in_ngspice(tmp_path):
+    # 100 uA and 50 uA into 2 kohm put OUTP at 0.2 V and OUTN at 0.1 V, so VCM is 0.15 V. The AC
+    # current of 1 A into each gives 2 kV at both, which the follower passes as 2 kV / sqrt(2)
+    # = 1414.2 V at its corner. nominal_db(4) is -12 + 6 x 4 = 12.
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "common.sp"
+    deck.write_text(COMMON_DECK.format(common=ROOT / "benches" / "common.inc",
+                                       corner=design.follower_corner_hz()))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
+                         cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    print(run.stdout)
+    found = {name: float(value) for name, value in re.findall(r"^(v\(\w+\)|vm\(\w+\)) = (\S+)",
+                                                              run.stdout, re.M)}
+    assert run.returncode == 0, run.stderr
+    assert found["v(vcm)"] == pytest.approx(0.15, abs=1e-9)
+    assert found["v(g)"] == pytest.approx(12.0)
+    assert found["vm(vcm)"] == pytest.approx(2000 / math.sqrt(2), rel=1e-4)

@@ -33,7 +33,7 @@ def built(tmp_path_factory):
         "pmos": ccpair.draw("pair_p", "sg13_lv_pmos", 2.0, 0.5, A_NETS, B_NETS, build=folder),
         "nmos": ccpair.draw("pair_n", "sg13_lv_nmos", 1.0, 0.13,
                             {"d": "DA", "g": "GA", "s": "S"}, {"d": "DB", "g": "GB", "s": "S"}, build=folder),
-        "string": rstring.draw("string", 1.0, 0.65, [2, 2, 4, 8, 16], build=folder),
+        "string": rstring.draw("string", 1.0, 0.5, [2, 2, 4, 8], build=folder),
     }
     return folder, records
 
@@ -175,7 +175,7 @@ def test_pmos_units_sit_on_their_own_source(built):
 
 
 @pytest.mark.parametrize("name,ports", [("pair_p", {"DA", "GA", "SA", "DB", "GB", "SB", "VDD", "VSS"}),
-                                        ("string", {"C", "T0", "T1", "T2", "T3", "T4", "VSS"})])
+                                        ("string", {"C", "T1", "T2", "T3", "T4", "VSS"})])
 def test_ports_are_labelled_on_metal(built, name, ports):
     folder, _ = built
     assert gdsread.Extraction(folder / "gds" / f"{name}.gds").labels() == ports
@@ -228,17 +228,17 @@ def bodies(built):
 
 def test_string_units_identical_with_dummies(built, bodies):
     folder, _ = built
-    assert len(bodies) == 34
-    assert {(body.width_nm, body.length_nm) for body in bodies} == {(1000, 650)}
+    assert len(bodies) == 18
+    assert {(body.width_nm, body.length_nm) for body in bodies} == {(1000, 500)}
     for dummy in (bodies[0], bodies[-1]):
         assert dummy.bottom == dummy.top == "VSS", dummy
     sizes = set(re.findall(r"rppd (w=\S+ l=\S+)", (folder / "netlist" / "string.spice").read_text()))
-    assert sizes == {"w=1u l=0.65u"}
+    assert sizes == {"w=1u l=0.5u"}
 
 
 def test_string_taps_follow_segments(built, bodies):
-    # Segments 2, 2, 4, 8 and 16 from the centre put the taps at 2, 4, 8, 16 and 32 units
-    expected = {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 16, "T0": 32}
+    # Segments 2, 2, 4 and 8 from the centre put the taps T4 to T1 at 2, 4, 8 and 16 units
+    expected = {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 16}
     nets, left = gdsread.chain(bodies, "C")
     assert left == [bodies[0], bodies[-1]]
     assert {net: index for index, net in enumerate(nets) if not net.startswith("$")} == expected
@@ -248,6 +248,11 @@ def test_string_taps_follow_segments(built, bodies):
     lines = re.findall(r"^XR\d+ (\S+) (\S+) ", (folder / "netlist" / "string.spice").read_text(), re.M)
     chain = [lines[0][0]] + [end for _, end in lines]
     assert {net: index for index, net in enumerate(chain) if not net.startswith("n")} == expected
+
+
+def test_tap_names_count_from_the_outer_end():
+    assert rstring.tap_names([2, 2, 4, 8]) == ["T4", "T3", "T2", "T1"]
+    assert rstring.tap_names([5]) == ["T1"]
 
 
 @pytest.mark.parametrize("change,message", [

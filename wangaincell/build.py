@@ -22,9 +22,11 @@ def build_all(folder="build"):
                 dummy="VDD", build=folder)
     cells.append("ccpair_m3")
 
-    # Degeneration string of one half
+    # Degeneration string of one half, tap Tk for code k and T1 at node S
     units = design.half_string_units()
-    print(f"building rstring_half with segments {units} from the centre", flush=True)
+    taps = rstring.tap_names(units)
+    print(f"building rstring_half with segments {units} from the centre, taps {' '.join(taps)}",
+          flush=True)
     rstring.draw("rstring_half", design.UNIT_W, design.UNIT_L, units, build=folder)
     cells.append("rstring_half")
     return cells

@@ -1,39 +1,62 @@
 """Gain cell design equations."""
 
+import argparse
 import math
 import numbers
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy.optimize import brentq
+
 PROJECT_ROOT = Path(__file__).resolve().parents[1]
 LIMITS_FILE = Path("signoff/gaincell6.limits.toml")
+OP_FILE = Path("benches/op.txt")
+COMMON_FILE = Path("benches/common.inc")
 
 # Codes and nominal gains
 NOMINAL_GAIN_DB = {0: -12.0, 1: -6.0, 2: 0.0, 3: 6.0, 4: 12.0}
 
-# Design point of gaincell6 until the ac bench measures g_m1 and A
-R_L = 2000.0
-G_M1 = 2e-3
-LOOP_GAIN = 30.0
-K_COPY = 1.0
+# Codes 1 to 4 each pick a tap. Code 0 runs on the tap of code 1 behind the attenuator.
+STRING_CODES = (1, 2, 3, 4)
+ATTENUATED_CODE = 0
+ATTENUATED_TAP = 1
+ATTENUATOR_RATIO = 0.5
 
-# String unit in rppd, um
+# String unit in rppd, um, and R_L in string units
 UNIT_W = 1.0
-UNIT_L = 0.65
+UNIT_L = 0.5
+R_L_UNITS = 8
 
 # rppd model constants at the typical corner (sheet ohm/sq, head ohm*m, width bias m)
 RPPD_SHEET = 260.0
 RPPD_HEAD = 35e-6
 RPPD_WIDTH_BIAS = 0.006e-6
 
+# Design point of gaincell6 until the op bench measures it at every corner
+G_M1 = 1.4e-3
+LOOP_GAIN = 60.0
+R_3 = 40e3
+R_BYPASS = 150.0
+K_COPY = 1.0
+
+# R_A + R_B of each half of the attenuator, in R_L of the driving cell
+ATTENUATOR_MIN_LOAD = 100.0
+
+# Bench constants of benches/common.inc
+IBIAS = 10e-6
+R_FOLLOW = 5e3
+C_FOLLOW = 32e-6
+FOLLOW_CORNER_MAX_HZ = 1.0
+
 # Device voltages at each corner
 DEVICE_KEYS = ("dv_ib1", "dv_m3", "dv_m1", "v_gs1", "v_sg3")
 
-# These are starting estimates, not measurements. Replace them with the
-# operating points of the ac bench once it runs. Every saturated device is
-# given 0.15 V, and dv_ib1 holds MIB1 and its cascode.
+# These are starting estimates, not measurements. main() uses them only when
+# benches/op.txt does not exist. Every saturated device is given 0.15 V, and
+# dv_ib1 holds MIB1 and its cascode.
 STARTING_DEVICE_VOLTS = {
     "tt": {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.50, "v_sg3": 0.55},
     "slow_hot": {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.55, "v_sg3": 0.60},
@@ -41,6 +64,10 @@ STARTING_DEVICE_VOLTS = {
     "fast_cold": {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.47, "v_sg3": 0.52},
     "fast_hot": {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.42, "v_sg3": 0.47},
 }
+
+# Keys of each line of benches/op.txt
+OP_KEYS = ("vcm_in", "vcm_out", "v_s", "v_gs1", "v_sg3", "v_dsat_ib1", "v_sd_ib1", "v_dsat_mit",
+           "v_sd_mit", "v_dsat_m3", "v_sd_m3", "v_dsat_m1", "v_dsat_m1c", "g_m1", "g_m3", "loop_gain")
 
 
 def _number(name, value, *, zero=False, infinite=False, signed=False):
@@ -71,51 +98,78 @@ def rppd_ohms(w_um, l_um):
     return RPPD_SHEET * l / (w + RPPD_WIDTH_BIAS) + 2 * RPPD_HEAD / w
 
 
+# R_L is drawn from the string unit, so it follows the unit
+R_L = R_L_UNITS * rppd_ohms(UNIT_W, UNIT_L)
+
+
 def half_string_units():
     """Units of each segment of one half string, centre outward, at the design point."""
-    taps = design_string(G_M1, LOOP_GAIN, R_L, K_COPY, rppd_ohms(UNIT_W, UNIT_L))
+    taps = design_string(G_M1, LOOP_GAIN, R_L, K_COPY, rppd_ohms(UNIT_W, UNIT_L),
+                         r_switch=R_BYPASS, r_3=R_3)
     return [tap.units for tap in taps]
 
 
 # Gain equation
 
-def gain(g_m1, a, r_l, r_c, k_copy=1.0):
+def _loop_terms(g_m1, a, r_byp, r_3):
+    g_m1 = _number("g_m1", g_m1, infinite=True)
+    a = _number("A", a, infinite=True)
+    r_byp = _number("R_byp", r_byp, zero=True)
+    r_3 = _number("r_3", r_3, infinite=True)
+    return g_m1, a, 1.0 / (g_m1 * a) + r_byp / (g_m1 * r_3)
+
+
+def gain(g_m1, a, r_l, r_c, k_copy=1.0, r_byp=0.0, r_3=math.inf):
     """Linear gain of the cell from per-half R_L and R_c.
 
     This is equation (7) of "Design of a 2.5V 300MHz 80dB CMOS VGA Using a
-    New Variable Degeneration Resistor" times k_copy. A and g_m1 may be
-    math.inf for the ideal limit k_copy·R_L/R_c.
+    New Variable Degeneration Resistor" times k_copy, plus R_byp/(g_m1·r_3)
+    for a bypass switch, where r_byp is the switch in parallel with the
+    bypassed R_r and r_3 the resistance at D3. A and g_m1 may be math.inf
+    for the ideal limit k_copy·R_L/R_c.
     """
-    g_m1 = _number("g_m1", g_m1, infinite=True)
-    a = _number("A", a, infinite=True)
+    g_m1, a, loop = _loop_terms(g_m1, a, r_byp, r_3)
     r_l = _number("R_L", r_l)
     r_c = _number("R_c", r_c)
     k_copy = _number("k_copy", k_copy)
 
     # The A/(1 + A) factor of equation (3) is the same factor as the
     # (1 + 1/A) on R_c of equation (7), so it must not be applied again.
-    return k_copy * r_l / (1.0 / (g_m1 * a) + (1.0 + 1.0 / a) * r_c)
+    return k_copy * r_l / (loop + (1.0 + 1.0 / a) * r_c)
 
 
-def gain_db(g_m1, a, r_l, r_c, k_copy=1.0):
-    return _db(gain(g_m1, a, r_l, r_c, k_copy))
+def gain_db(g_m1, a, r_l, r_c, k_copy=1.0, r_byp=0.0, r_3=math.inf):
+    return _db(gain(g_m1, a, r_l, r_c, k_copy, r_byp, r_3))
 
 
-def r_c_for_gain(wanted_db, g_m1, a, r_l, k_copy=1.0):
+def r_c_for_gain(wanted_db, g_m1, a, r_l, k_copy=1.0, r_byp=0.0, r_3=math.inf):
     """R_c per half that gives wanted_db, from the inverse of gain()."""
     wanted_db = _number("wanted gain (dB)", wanted_db, signed=True)
-    g_m1 = _number("g_m1", g_m1, infinite=True)
-    a = _number("A", a, infinite=True)
+    g_m1, a, loop = _loop_terms(g_m1, a, r_byp, r_3)
     r_l = _number("R_L", r_l)
     k_copy = _number("k_copy", k_copy)
 
     target = 10.0 ** (wanted_db / 20.0)
-    r_c = (k_copy * r_l / target - 1.0 / (g_m1 * a)) / (1.0 + 1.0 / a)
+    r_c = (k_copy * r_l / target - loop) / (1.0 + 1.0 / a)
     if r_c <= 0:
         raise ValueError(
-            f"{wanted_db:+.2f} dB cannot be reached: 1/(g_m1·A) = "
-            f"{1.0 / (g_m1 * a):.4g} ohm already exceeds k_copy·R_L/G")
+            f"{wanted_db:+.2f} dB cannot be reached: the loop terms "
+            f"{loop:.4g} ohm already exceed k_copy·R_L/G")
     return r_c
+
+
+def bypass_resistance(r_switch, r_r):
+    """Bypass switch in parallel with the bypassed part of the string.
+
+    r_switch = 0 is an ideal switch and math.inf a missing one.
+    """
+    r_switch = _number("R_switch", r_switch, zero=True, infinite=True)
+    r_r = _number("R_r", r_r, zero=True)
+    if r_switch == 0.0 or r_r == 0.0:
+        return 0.0
+    if math.isinf(r_switch):
+        return r_r
+    return _parallel(r_switch, r_r)
 
 
 # Degeneration string
@@ -130,22 +184,41 @@ class Tap:
     units: int | None
     drawn_r_c: float
     error_db: float
+    r_byp: float
 
 
-def design_string(g_m1, a, r_l, k_copy=1.0, r_unit=None, nominal_db=None):
+def _bypassed_tap(wanted_db, g_m1, a, r_l, k_copy, r_switch, r_3, r_outer):
+    """R_c of a tap whose bypass switch shunts the string from it out to r_outer."""
+    def excess(r_c):
+        r_byp = bypass_resistance(r_switch, r_outer - r_c)
+        return gain_db(g_m1, a, r_l, r_c, k_copy, r_byp, r_3) - wanted_db
+
+    # The gain falls as the tap moves out, and at r_outer it is the outer tap's
+    low = r_outer * 1e-12
+    if excess(low) <= 0.0:
+        raise ValueError(f"{wanted_db:+.2f} dB cannot be reached with a {r_switch:g} ohm bypass")
+    return brentq(excess, low, r_outer, xtol=1e-12, rtol=1e-15)
+
+
+def design_string(g_m1, a, r_l, k_copy=1.0, r_unit=None, nominal_db=None,
+                  r_switch=0.0, r_3=math.inf):
     """Taps of one half string, from the centre outward.
 
-    Each tap's R_c is solved from the full gain equation. With r_unit, the
-    tap positions are rounded to whole rppd units and error_db is the gain
-    of the rounded string less nominal.
+    Each tap's R_c is solved from the full gain equation. Every tap but the
+    outermost has a bypass switch of r_switch ohm from the outermost tap, so
+    it carries R_byp = r_switch in parallel with the string between the two.
+    With r_unit, the tap positions are rounded to whole rppd units and
+    error_db is the gain of the rounded string less nominal.
     """
     if nominal_db is None:
-        nominal_db = NOMINAL_GAIN_DB
+        nominal_db = {code: NOMINAL_GAIN_DB[code] for code in STRING_CODES}
     if not nominal_db:
         raise ValueError("no codes given for the string")
     r_l = _number("R_L", r_l)
     if r_unit is not None:
         r_unit = _number("unit resistance", r_unit)
+    r_switch = _number("R_switch", r_switch, zero=True, infinite=True)
+    r_3 = _number("r_3", r_3, infinite=True)
 
     # Order taps by falling gain
     gains = {code: _number(f"nominal gain of code {code}", value, signed=True)
@@ -153,7 +226,15 @@ def design_string(g_m1, a, r_l, k_copy=1.0, r_unit=None, nominal_db=None):
     if len(set(gains.values())) != len(gains):
         raise ValueError(f"two codes share one nominal gain: {gains}")
     codes = sorted(gains, key=lambda code: -gains[code])
-    exact = [r_c_for_gain(gains[code], g_m1, a, r_l, k_copy) for code in codes]
+
+    # Solve the outer tap first, then the bypassed ones inside it
+    r_outer = r_c_for_gain(gains[codes[-1]], g_m1, a, r_l, k_copy)
+    if r_switch == 0.0 or math.isinf(r_3):
+        exact = [r_c_for_gain(gains[code], g_m1, a, r_l, k_copy) for code in codes[:-1]]
+    else:
+        exact = [_bypassed_tap(gains[code], g_m1, a, r_l, k_copy, r_switch, r_3, r_outer)
+                 for code in codes[:-1]]
+    exact.append(r_outer)
 
     # Round tap positions, not segments, so errors do not accumulate
     if r_unit is None:
@@ -174,9 +255,10 @@ def design_string(g_m1, a, r_l, k_copy=1.0, r_unit=None, nominal_db=None):
     for code, r_c, count, drawn_r_c in zip(codes, exact, units, drawn):
         segment = r_c - inner_exact
         inner_exact = r_c
-        error = gain_db(g_m1, a, r_l, drawn_r_c, k_copy) - gains[code]
+        r_byp = bypass_resistance(r_switch, drawn[-1] - drawn_r_c)
+        error = gain_db(g_m1, a, r_l, drawn_r_c, k_copy, r_byp, r_3) - gains[code]
         taps.append(Tap(code, gains[code], r_c, segment, segment / r_l,
-                        count, drawn_r_c, error))
+                        count, drawn_r_c, error, r_byp))
     return taps
 
 
@@ -198,6 +280,98 @@ def string_gain_errors(segments, nominal_db, g_m1, a, r_l, k_copy=1.0):
         nominal = _number(f"nominal gain {index + 1}", nominal, signed=True)
         errors.append(gain_db(g_m1, a, r_l, r_c, k_copy) - nominal)
     return errors
+
+
+# Input attenuator of code 0
+
+@dataclass(frozen=True)
+class Attenuator:
+    r_a: float
+    r_b: float
+    ratio: float
+    ratio_db: float
+    c_gate: float
+    c_b: float
+    c_a: float
+    tau: float
+    corner_hz: float
+    load_db: float
+
+    @property
+    def c_b_drawn(self):
+        return self.c_b - self.c_gate
+
+
+def attenuator(r_l, r_a, r_b, c_b_drawn, c_gate):
+    """One half of the attenuator, compensated so that C_A·R_A = C_B·R_B.
+
+    R_A runs from the input pin to the gate of M3 and R_B from the gate to
+    the centre node. C_B is the drawn capacitor plus the gate's own, and c_a
+    is the C_A to draw. load_db is the loss into a driving cell of R_L.
+    """
+    r_l = _number("R_L", r_l)
+    r_a = _number("R_A", r_a)
+    r_b = _number("R_B", r_b)
+    c_b_drawn = _number("drawn C_B", c_b_drawn)
+    c_gate = _number("gate capacitance", c_gate)
+
+    # A smaller string loads the driving cell by more than the gain row allows
+    if r_a + r_b < ATTENUATOR_MIN_LOAD * r_l:
+        raise ValueError(
+            f"R_A + R_B = {r_a + r_b:.6g} ohm is under {ATTENUATOR_MIN_LOAD:g} R_L = "
+            f"{ATTENUATOR_MIN_LOAD * r_l:.6g} ohm per side, so it loads the driving cell too much")
+
+    ratio = r_b / (r_a + r_b)
+    c_b = c_b_drawn + c_gate
+    c_a = c_b * r_b / r_a
+    corner = 1.0 / (2.0 * math.pi * _parallel(r_a, r_b) * (c_a + c_b))
+    return Attenuator(r_a, r_b, ratio, _db(ratio), c_gate, c_b, c_a, r_b * c_b, corner,
+                      _db((r_a + r_b) / (r_a + r_b + r_l)))
+
+
+@dataclass(frozen=True)
+class AttenuatorUnits:
+    units_a: int
+    units_b: int
+    c_a: float
+    c_b: float
+    tau_error: float
+    high_db: float
+
+
+def attenuator_units(att, c_unit):
+    """C_A and C_B of an attenuator rounded to whole cap_cmim units of c_unit.
+
+    tau_error is R_A·C_A/(R_B·C_B) - 1 after rounding, and high_db the
+    capacitive ratio C_A/(C_A + C_B) above the corner less the resistive one.
+    """
+    if att is None:
+        raise ValueError("attenuator is missing (None)")
+    c_unit = _number("unit capacitance", c_unit)
+    units_b = round(att.c_b_drawn / c_unit)
+    if units_b < 1:
+        raise ValueError(f"unit capacitance {c_unit:g} F is too coarse for a drawn C_B of "
+                         f"{att.c_b_drawn:g} F")
+    c_b = units_b * c_unit + att.c_gate
+    units_a = round(c_b * att.r_b / att.r_a / c_unit)
+    if units_a < 1:
+        raise ValueError(f"unit capacitance {c_unit:g} F is too coarse for C_A")
+    c_a = units_a * c_unit
+    return AttenuatorUnits(units_a, units_b, c_a, c_b, att.r_a * c_a / (att.r_b * c_b) - 1.0,
+                           _db(c_a / (c_a + c_b)) - att.ratio_db)
+
+
+# Centre capacitor of the string
+
+def centre_capacitor(r_c, f_cm):
+    """Smallest capacitor from the string centre to VSS whose zero lies at f_cm/3.
+
+    The centre sees the R_c of both halves in parallel, so the zero is at
+    1/(pi·R_c·C).
+    """
+    r_c = _number("R_c", r_c)
+    f_cm = _number("common-mode crossover", f_cm)
+    return 3.0 / (math.pi * r_c * f_cm)
 
 
 # Minimum supply, VGA paper equations (5), (8) and (9)
@@ -304,7 +478,91 @@ def load_hd3_swing(path=None):
     return _number(f"vout_pp of the hd3 row in {path}", at.get("vout_pp"))
 
 
+# Operating points of the op bench
+
+_OP_LINE = re.compile(r"op\s+([A-Za-z_][A-Za-z0-9_]*):\s*(.*)")
+_OP_PAIR = re.compile(r"([a-z_][a-z0-9_]*)=(\S+)")
+_OP_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def _op_values(path, number, corner, body):
+    values = {}
+    for item in body.split(","):
+        pair = _OP_PAIR.fullmatch(item.strip())
+        if pair is None:
+            raise ValueError(f"{path}, line {number}: {item.strip()!r} of corner {corner} "
+                             "is not key=value")
+        key, text = pair.groups()
+        if key in values:
+            raise ValueError(f"{path}, line {number}: {key} of corner {corner} is given twice")
+        value = float(text) if _OP_NUMBER.fullmatch(text) else math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"{path}, line {number}: {key}={text} of corner {corner} "
+                             "is not a finite number")
+        values[key] = value
+    return values
+
+
+def read_op(path, corners):
+    """Operating point of each locked corner from the op printout, {corner: {key: value}}.
+
+    Every line is blank, a # comment or 'op CORNER: key=value, ...', and
+    every corner of corners must appear once with every key of OP_KEYS.
+    Other keys must hold numbers too, and are left out of the result.
+    """
+    if corners is None:
+        raise ValueError("corners are missing (None)")
+    corners = list(corners)
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise ValueError(f"operating points {path} not found; make op writes it") from None
+
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        match = _OP_LINE.fullmatch(text)
+        if match is None:
+            raise ValueError(f"{path}, line {number}: cannot parse {text!r}")
+        corner, body = match.groups()
+        if corner not in corners:
+            raise ValueError(f"{path}, line {number}: unknown corner {corner!r}; "
+                             f"the locked corners are {', '.join(corners)}")
+        if corner in found:
+            raise ValueError(f"{path}, line {number}: corner {corner} is given twice")
+        found[corner] = _op_values(path, number, corner, body)
+
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise ValueError(f"{path} has no operating point for corner {', '.join(missing)}")
+    for corner, values in found.items():
+        lacking = [key for key in OP_KEYS if key not in values]
+        if lacking:
+            raise ValueError(f"{path}: corner {corner} lacks {', '.join(lacking)}")
+    return {corner: {key: found[corner][key] for key in OP_KEYS} for corner in corners}
+
+
+def op_device_volts(op):
+    """Device voltages of the window, {corner: {DEVICE_KEYS}}, from read_op()."""
+    if op is None:
+        raise ValueError("operating points are missing (None)")
+    return {corner: {"dv_ib1": values["v_dsat_ib1"],
+                     "dv_m3": values["v_dsat_m3"],
+                     "dv_m1": values["v_dsat_m1"] + values["v_dsat_m1c"],
+                     "v_gs1": values["v_gs1"],
+                     "v_sg3": values["v_sg3"]}
+            for corner, values in op.items()}
+
+
 # Window of node S
+
+def tap_code(code):
+    """Code whose tap a code runs on, which sets the swing at S."""
+    return ATTENUATED_TAP if code == ATTENUATED_CODE else code
+
 
 def s_swing(nominal_db, vout_pp):
     """Peak-to-peak swing at S on each side for a differential output vout_pp."""
@@ -425,18 +683,25 @@ def code_swings(window, v_cm, vout_pp, nominal_db=None):
     """Swing at S and its margin for each code, with the input at v_cm.
 
     S rests at v_cm + V_SG3, so each side of the swing has the smaller
-    distance from S to the floor or the ceiling of the window.
+    distance from S to the floor or the ceiling of the window. The
+    attenuated code runs on the tap of its shared code, so S swings as at
+    that code.
     """
     if nominal_db is None:
         nominal_db = NOMINAL_GAIN_DB
     if window is None:
         raise ValueError("corner window is missing (None)")
+    if ATTENUATED_CODE in nominal_db and ATTENUATED_TAP not in nominal_db:
+        raise ValueError(f"code {ATTENUATED_CODE} needs the nominal gain of code {ATTENUATED_TAP}, "
+                         "whose tap it runs on")
     v_cm = _number("V_CM", v_cm, signed=True)
     s_rest = v_cm + window.v_sg3
     room = 2.0 * min(s_rest - window.floor, window.ceiling - s_rest)
-    return tuple(CodeSwing(code, swing, room - swing)
-                 for code, swing in ((code, s_swing(nominal_db[code], vout_pp))
-                                     for code in sorted(nominal_db)))
+    swings = []
+    for code in sorted(nominal_db):
+        swing = s_swing(nominal_db[tap_code(code)], vout_pp)
+        swings.append(CodeSwing(code, swing, room - swing))
+    return tuple(swings)
 
 
 def _extreme(windows, value, largest):
@@ -481,6 +746,110 @@ def common_vcm(windows):
     return CommonMode((low + high) / 2.0, low, high, low_corners, high_corners)
 
 
+# Node S at its operating point
+
+@dataclass(frozen=True)
+class OpRoom:
+    corner: str
+    floor: float
+    ceiling: float
+    v_s: float
+    vcm_out: float
+    swing: float
+    below: float
+    above: float
+
+    @property
+    def least(self):
+        return min(self.below, self.above)
+
+
+def op_rooms(windows, op, vout_pp, code=1):
+    """Room left below and above each peak of S, with S at its measured operating point.
+
+    S swings by half the peak-to-peak swing of code on each side, between
+    the floor and the ceiling of each corner's window. The attenuated code
+    swings as the code whose tap it shares.
+    """
+    windows = list(windows or [])
+    if not windows:
+        raise ValueError("no corner windows given")
+    if op is None:
+        raise ValueError("operating points are missing (None)")
+    if code not in NOMINAL_GAIN_DB:
+        raise ValueError(f"unknown code {code!r}")
+    half = s_swing(NOMINAL_GAIN_DB[tap_code(code)], vout_pp) / 2.0
+    rooms = []
+    for window in windows:
+        if window.corner not in op:
+            raise ValueError(f"no operating point for corner {window.corner}")
+        values = op[window.corner]
+        v_s = _number(f"v_s at {window.corner}", values.get("v_s"))
+        vcm_out = _number(f"vcm_out at {window.corner}", values.get("vcm_out"))
+        rooms.append(OpRoom(window.corner, window.floor, window.ceiling, v_s, vcm_out, 2.0 * half,
+                            v_s - half - window.floor, window.ceiling - v_s - half))
+    return rooms
+
+
+def least_room(rooms):
+    """Least room on either side of S, and the corners that have it."""
+    rooms = list(rooms or [])
+    if not rooms:
+        raise ValueError("no operating-point rooms given")
+    return _extreme(rooms, lambda room: room.least, largest=False)
+
+
+# Bench constants
+
+def _spice_number(value):
+    for scale, suffix in ((1e12, "T"), (1e9, "G"), (1e6, "Meg"), (1e3, "k"), (1.0, ""),
+                          (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
+        if abs(value) >= scale * (1.0 - 1e-9):
+            return f"{value / scale:.6g}{suffix}"
+    return f"{value:.6g}"
+
+
+def follower_corner_hz(r_follow=None, c_follow=None):
+    """Corner of the bench common-mode follower."""
+    r_follow = _number("R_follow", R_FOLLOW if r_follow is None else r_follow)
+    c_follow = _number("C_follow", C_FOLLOW if c_follow is None else c_follow)
+    return 1.0 / (2.0 * math.pi * r_follow * c_follow)
+
+
+def common_text():
+    """Text of benches/common.inc."""
+    # Check that the gains step evenly from code 0, as nominal_db(c) is written
+    codes = sorted(NOMINAL_GAIN_DB)
+    first = NOMINAL_GAIN_DB[0] if 0 in NOMINAL_GAIN_DB else math.nan
+    step = NOMINAL_GAIN_DB.get(1, math.nan) - first
+    if codes != list(range(len(codes))) or any(NOMINAL_GAIN_DB[code] != first + step * code
+                                               for code in codes):
+        raise ValueError(f"nominal gains {NOMINAL_GAIN_DB} do not step evenly from code 0")
+    if follower_corner_hz() >= FOLLOW_CORNER_MAX_HZ:
+        raise ValueError(f"the follower's corner {follower_corner_hz():.3g} Hz is not below "
+                         f"{FOLLOW_CORNER_MAX_HZ:g} Hz")
+    return (f"* Bench constants of gaincell6, written by python -m wangaincell.design --common "
+            f"{COMMON_FILE}; do not edit\n"
+            f".param ibias={_spice_number(IBIAS)}\n"
+            f".param rfollow={_spice_number(R_FOLLOW)} cfollow={_spice_number(C_FOLLOW)}\n"
+            "* nominal gain of each code in dB\n"
+            f".func nominal_db(c) {{{first:g} + {step:g}*c}}\n"
+            "* common-mode follower: the input common mode follows the average of OUTP and OUTN "
+            f"below {FOLLOW_CORNER_MAX_HZ:g} Hz\n"
+            ".subckt gc6_cmfollow OUTP OUTN VCM\n"
+            "BAV avg 0 V=(V(OUTP)+V(OUTN))/2\n"
+            "RF avg VCM {rfollow}\n"
+            "CF VCM 0 {cfollow}\n"
+            ".ends gc6_cmfollow\n")
+
+
+def write_common(path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(common_text())
+    return path
+
+
 # Printed tables
 
 def _print_table(header, rows):
@@ -492,30 +861,71 @@ def _print_table(header, rows):
             print("  ".join("-" * width for width in widths))
 
 
-def main():
+def _device_volts_in_use(op_path, corners):
+    """Device voltages and operating points for the tables, and a line that names their source.
+
+    A missing default op file falls back to the starting estimates; a
+    missing file that was asked for by name is an error.
+    """
+    if op_path is None:
+        path = PROJECT_ROOT / OP_FILE
+        if not path.exists():
+            return (STARTING_DEVICE_VOLTS, None,
+                    f"Device voltages: {OP_FILE} not found, so these are the starting estimates of "
+                    "design.py, not measurements (make op writes the file)")
+    else:
+        path = Path(op_path)
+    op = read_op(path, corners)
+    return op_device_volts(op), op, f"Device voltages from {path}, the op bench on the schematic"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wangaincell.design",
+                                     description="Print the design tables of gaincell6.")
+    parser.add_argument("--common", metavar="PATH",
+                        help="write the bench constants to PATH and print nothing")
+    parser.add_argument("--op", metavar="PATH",
+                        help=f"operating points printed by make op (default {OP_FILE}, "
+                             "with the starting estimates when it does not exist)")
+    args = parser.parse_args(argv)
+
+    if args.common:
+        write_common(args.common)
+        return 0
+
     r_l, g_m1, a, k_copy = R_L, G_M1, LOOP_GAIN, K_COPY
     r_unit = rppd_ohms(UNIT_W, UNIT_L)
 
     # Segments per half
-    print(f"Degeneration string per half (R_L = {r_l:g} ohm, g_m1 = {g_m1 * 1e3:g} mS, "
-          f"A = {a:g}, k_copy = {k_copy:g}, unit {UNIT_W:g} x {UNIT_L:g} um = {r_unit:.1f} ohm)")
-    print("Taps from the centre outward. Error is the drawn gain less nominal.")
-    taps = design_string(g_m1, a, r_l, k_copy, r_unit)
+    print(f"Degeneration string per half (R_L = {R_L_UNITS} units = {r_l:.1f} ohm, "
+          f"g_m1 = {g_m1 * 1e3:g} mS, A = {a:g}, r_3 = {R_3 / 1e3:g} kohm, k_copy = {k_copy:g}, "
+          f"bypass switch {R_BYPASS:g} ohm, unit {UNIT_W:g} x {UNIT_L:g} um = {r_unit:.1f} ohm)")
+    print("Taps from the centre outward. R_byp is the bypass switch in parallel with the string "
+          "outside the tap. Error is the drawn gain less nominal.")
+    taps = design_string(g_m1, a, r_l, k_copy, r_unit, r_switch=R_BYPASS, r_3=R_3)
     _print_table(["Code", "Nominal dB", "R_c ohm", "Segment ohm", "Segment/R_L",
-                  "Units", "Drawn R_c ohm", "Error dB"],
+                  "Units", "Drawn R_c ohm", "R_byp ohm", "Error dB"],
                  [[tap.code, f"{tap.nominal_db:+.0f}", f"{tap.r_c:.1f}", f"{tap.segment:.1f}",
-                   f"{tap.segment_rl:.4f}", tap.units, f"{tap.drawn_r_c:.0f}",
+                   f"{tap.segment_rl:.4f}", tap.units, f"{tap.drawn_r_c:.0f}", f"{tap.r_byp:.1f}",
                    f"{tap.error_db:+.3f}"] for tap in taps])
+    shared = next(tap for tap in taps if tap.code == ATTENUATED_TAP)
+    code0_db = _db(ATTENUATOR_RATIO) + shared.nominal_db + shared.error_db
+    print(f"Code {ATTENUATED_CODE} runs on the tap of code {ATTENUATED_TAP} behind an attenuator of "
+          f"{ATTENUATOR_RATIO:g} ({_db(ATTENUATOR_RATIO):+.3f} dB): {code0_db:+.3f} dB, error "
+          f"{code0_db - NOMINAL_GAIN_DB[ATTENUATED_CODE]:+.3f} dB")
     print()
 
-    # Minimum supply at tt
+    # Device voltages in use
     limits_corners = load_corners()
     vout_pp = load_hd3_swing()
-    tt = STARTING_DEVICE_VOLTS["tt"]
-    r_r = 3.75 * r_l
-    r_sw = 250.0
+    device_volts, op, source = _device_volts_in_use(args.op, limits_corners)
+
+    # Minimum supply at tt, code 4
+    tt = _device_volts("tt", device_volts)
+    r_r = taps[-1].drawn_r_c - taps[0].drawn_r_c
+    r_sw = R_BYPASS
     i_b2 = 100e-6
-    print(f"Minimum supply, code 4 (R_r = {r_r:g} ohm, R_sw = {r_sw:g} ohm, "
+    print(f"Minimum supply, code 4 (R_r = {r_r:.1f} ohm, R_sw = {r_sw:g} ohm, "
           f"I_B2 = {i_b2 * 1e6:g} uA, tt device voltages)")
     rows = []
     for label, i_b1 in (("M1 current through the string", 200e-6),
@@ -527,15 +937,14 @@ def main():
     _print_table(["Case", "I_B1-I_B2 uA", "Eq. (5) V", "Eq. (8) V", "Eq. (9) V"], rows)
     print()
 
-    # Device voltages in use
-    print("Device voltages (starting estimates, not measurements)")
+    print(source)
     _print_table(["Corner", *DEVICE_KEYS],
-                 [[name, *(f"{STARTING_DEVICE_VOLTS[name][key]:.2f}" for key in DEVICE_KEYS)]
+                 [[name, *(f"{device_volts[name][key]:.3f}" for key in DEVICE_KEYS)]
                   for name in limits_corners])
     print()
 
     # Window of S at each corner and the shared common mode
-    windows = corner_windows(limits_corners, STARTING_DEVICE_VOLTS,
+    windows = corner_windows(limits_corners, device_volts,
                              r_r=r_r, r_sw=r_sw, i_b1=104e-6, i_b2=i_b2)
     common = common_vcm(windows)
     print(f"Window of node S and input common mode (V_CM = {common.v_cm:.3f} V at every corner)")
@@ -559,6 +968,21 @@ def main():
     _print_table(header, rows)
     print()
 
+    # S at its measured operating point
+    if op is None:
+        print(f"S at its operating point: not printed, because {OP_FILE} does not exist")
+    else:
+        rooms = op_rooms(windows, op, vout_pp)
+        print(f"S at its operating point with the code-1 swing of {rooms[0].swing * 1e3:.0f} mVpp; "
+              "the floor is the higher of V_GS1 + dV_M3 and ICMR- + V_SG3, the ceiling VDD - dV_IB1")
+        _print_table(["Corner", "Floor", "Ceiling", "S", "I_out*R_L", "Room below", "Room above"],
+                     [[room.corner, f"{room.floor:.3f}", f"{room.ceiling:.3f}", f"{room.v_s:.3f}",
+                       f"{room.vcm_out:.3f}", f"{room.below:+.3f}", f"{room.above:+.3f}"]
+                      for room in rooms])
+        least, tight = least_room(rooms)
+        print(f"Least room at code 1: {least * 1e3:+.0f} mV at {', '.join(tight)}")
+    print()
+
     # Common mode and worst corner
     width, worst = worst_corners(windows)
     print(f"Common V_CM: {common.v_cm:.3f} V, worst-case margin {common.margin * 1e3:+.0f} mV")
@@ -569,4 +993,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        sys.exit(f"python -m wangaincell.design: {error}")

@@ -19,8 +19,8 @@ HEAD_NM = 430
 
 
 def tap_names(segments):
-    """Tap names from the centre outward: the far end of segment i is T(n-1-i)."""
-    return [f"T{len(segments) - 1 - index}" for index in range(len(segments))]
+    """Tap names from the centre outward: the far end of segment i is T(n-i), so T1 is the outer end."""
+    return [f"T{len(segments) - index}" for index in range(len(segments))]
 
 
 def draw(name, w, l, segments, device="rppd", centre="C", substrate="VSS", build="build"):
