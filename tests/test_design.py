@@ -160,6 +160,74 @@ def test_unreachable_gain_with_bypass_raises():
         design.design_string(1e-3, 60.0, 1600.0, r_switch=math.inf, r_3=100.0)
 
 
+# Output conductance of the top sources
+
+def test_source_conductance_against_hand_calculation():
+    # The case of test_full_equation_at_a_30 with g_src = 50 uS: D = 12.5 + 500 x 31/30
+    # = 529.167 ohm, 1/D = 1889.76 uS, so G = 2000 x (1889.76 + 50) uS = 3.87953 = 11.7756 dB
+    # against 3.77953 = 11.5488 dB without the sources
+    g_m1 = 1 / 375
+    assert design.gain(g_m1, 30.0, 2000.0, 500.0, g_src=50e-6) == pytest.approx(3.87953, abs=1e-5)
+    assert design.gain_db(g_m1, 30.0, 2000.0, 500.0, g_src=50e-6) == pytest.approx(11.7756, abs=1e-4)
+
+    # The inverse takes the 50 uS off before inverting, and gives 500 ohm back
+    r_c = design.r_c_for_gain(20 * math.log10(3.87953), g_m1, 30.0, 2000.0, g_src=50e-6)
+    assert r_c == pytest.approx(500.0, abs=0.01)
+
+
+def test_zero_source_conductance_gives_the_old_gain():
+    # Code 4 of test_bypass_term_against_hand_calculation, 3.80056
+    old = design.gain(1.4e-3, 60.0, 1600.0, 400.0, 1.0, 135.484, 40e3)
+    assert old == pytest.approx(3.80056, abs=1e-5)
+    assert design.gain(1.4e-3, 60.0, 1600.0, 400.0, 1.0, 135.484, 40e3, g_src=0.0) == old
+    assert design.r_c_for_gain(6.0, 2e-3, 30.0, 2000.0, g_src=0.0) == \
+        design.r_c_for_gain(6.0, 2e-3, 30.0, 2000.0)
+    plain = design.design_string(1.4e-3, 60.0, 1600.0, r_switch=150.0, r_3=40e3)
+    assert design.design_string(1.4e-3, 60.0, 1600.0, r_switch=150.0, r_3=40e3, g_src=0.0) == plain
+
+
+def test_source_conductance_moves_every_tap_out():
+    taps = design.design_string(1.4e-3, 60.0, 1600.0, r_switch=150.0, r_3=40e3, g_src=30e-6)
+    plain = design.design_string(1.4e-3, 60.0, 1600.0, r_switch=150.0, r_3=40e3)
+    for tap, old in zip(taps, plain):
+        assert tap.r_c > old.r_c
+        r_byp = design.bypass_resistance(150.0, taps[-1].r_c - tap.r_c)
+        assert design.gain_db(1.4e-3, 60.0, 1600.0, tap.r_c, 1.0, r_byp, 40e3, 30e-6) == \
+            pytest.approx(tap.nominal_db, abs=1e-9)
+
+
+@pytest.mark.parametrize("g_src, reached", [(250.55e-6, True), (250.65e-6, False)])
+def test_source_conductance_at_the_limit(g_src, reached):
+    # -6 dB on 2000 ohm is 0.501187 / 2000 = 250.594 uS, which the sources alone give at the limit
+    if reached:
+        r_c = design.r_c_for_gain(-6.0, 2e-3, 30.0, 2000.0, g_src=g_src)
+        assert r_c > 1e6
+        assert design.gain_db(2e-3, 30.0, 2000.0, r_c, g_src=g_src) == pytest.approx(-6.0, abs=1e-9)
+    else:
+        with pytest.raises(ValueError, match=r"cannot be reached: g_src = 250.65 uS alone gives k_copy·R_L·g_src = -5.998 dB"):
+            design.r_c_for_gain(-6.0, 2e-3, 30.0, 2000.0, g_src=g_src)
+        with pytest.raises(ValueError, match="cannot be reached"):
+            design.design_string(2e-3, 30.0, 2000.0, g_src=g_src)
+
+
+@pytest.mark.parametrize("g_src, message", [
+    (None, "g_src is missing"),
+    (math.nan, "g_src is NaN"),
+    (-1e-6, "g_src must be positive"),
+    (math.inf, "g_src must be finite"),
+    ("30u", "g_src must be a number"),
+])
+def test_bad_source_conductance_raises(g_src, message):
+    with pytest.raises(ValueError, match=message):
+        design.gain(1.4e-3, 60.0, 1600.0, 400.0, g_src=g_src)
+    with pytest.raises(ValueError, match=message):
+        design.gain_db(1.4e-3, 60.0, 1600.0, 400.0, g_src=g_src)
+    with pytest.raises(ValueError, match=message):
+        design.r_c_for_gain(6.0, 1.4e-3, 60.0, 1600.0, g_src=g_src)
+    with pytest.raises(ValueError, match=message):
+        design.design_string(1.4e-3, 60.0, 1600.0, r_switch=150.0, r_3=40e3, g_src=g_src)
+
+
 # Six-decibel string
 
 def test_six_db_string_ideal():
@@ -176,7 +244,13 @@ def test_six_db_string_ideal():
 
 
 def test_design_point_string():
-    assert design.half_string_units() == [2, 2, 4, 8]
+    # Code 1 with g_src = 30 uS: 1/D = 10^(-6/20) / 1593.80 - 30 uS = 314.461 - 30 = 284.461 uS,
+    # so D = 3515.42 ohm and R_c = (3515.42 - 11.905) x 60/61 = 3446.1 ohm, 17.30 units of
+    # 199.22 ohm. The bypassed taps inside it sit at 1.93, 3.97 and 8.19 units, so the tap
+    # positions 2, 4, 8 and 17 give segments 2, 2, 4 and 9. Without the sources code 1 would
+    # sit at 3116.2 ohm, 15.64 units, and the string would end at 16.
+    assert design.G_SOURCES == 30e-6
+    assert design.half_string_units() == [2, 2, 4, 9]
     assert design.R_L == pytest.approx(8 * design.rppd_ohms(1.0, 0.5))
 
 
@@ -215,7 +289,7 @@ def test_attenuator_against_hand_calculation():
 
 def test_attenuator_of_the_plan_halves_the_input():
     att = design.attenuator(1600.0, 80e3, 80e3, 100e-15, 20e-15)
-    assert att.ratio == design.ATTENUATOR_RATIO
+    assert att.ratio == 0.5
     assert att.c_a == pytest.approx(att.c_b)
 
 
@@ -726,39 +800,99 @@ def printed_row(text, heading, first):
 
 def test_printed_string_against_hand_calculation(printed):
     # The unit is 260 x 0.5/1.006 + 2 x 35 = 199.22 ohm and R_L = 8 units = 1593.80 ohm, with
-    # 1/(g_m1·A) = 1/(1.4 mS x 60) = 11.905 ohm.
-    # Code 1 has no bypass: R_c = (1593.80 x 1.99526 - 11.905) / (61/60) = 3116.2 ohm, drawn as
-    # 16 units, 3187.6 ohm: 1593.80 / (11.905 + 3240.72) = 0.49000, -6.196 dB.
-    # Code 4 is drawn as 2 units, 398.45 ohm, with R_byp = 150 || 14 units = 150 || 2789.15
-    # = 142.34 ohm and g_m1·r_3 = 56: 1593.80 / (405.09 + 11.905 + 2.542) = 3.79895, 11.593 dB.
-    # Code 0 is code 1 less 6.021 dB, -12.217 dB.
+    # 1/(g_m1·A) = 1/(1.4 mS x 60) = 11.905 ohm and g_src = 30 uS.
+    # Code 1 has no bypass: 1/D = 314.461 - 30 = 284.461 uS, so R_c = (3515.42 - 11.905) x 60/61
+    # = 3446.1 ohm, 1813.8 ohm past the exact code-2 tap. It is drawn as 17 units, 3386.8 ohm:
+    # D = 11.905 + 3443.27 = 3455.17 ohm, G = 1593.80 x (289.421 + 30) uS = 0.50909, -5.864 dB.
+    # Code 4 is drawn as 2 units, 398.45 ohm, with R_byp = 150 || 15 units = 150 || 2988.37
+    # = 142.83 ohm and g_m1·r_3 = 56: D = 405.09 + 11.905 + 2.551 = 419.55 ohm, so
+    # G = 1593.80 x (2383.53 + 30) uS = 3.84668, 11.702 dB.
+    # Code 0 is code 1 behind the drawn 10/19 attenuator, 20·log10(10/19) = -5.575 dB: -11.439 dB.
     text = printed
     assert "R_L = 8 units = 1593.8 ohm" in text
-    assert "unit 1 x 0.5 um = 199.2 ohm" in text
+    assert "g_src = 30 uS, unit 1 x 0.5 um = 199.2 ohm" in text
     heading = "Degeneration string per half"
-    assert printed_row(text, heading, "1") == ["1", "-6", "3116.2", "1562.6", "0.9805", "8", "3188", "0.0",
-                                               "-0.196"]
+    assert printed_row(text, heading, "1") == ["1", "-6", "3446.1", "1813.8", "1.1381", "9", "3387", "0.0",
+                                               "+0.136"]
     row = printed_row(text, heading, "4")
-    assert row[5:] == ["2", "398", "142.3", "-0.407"]
-    assert "Code 0 runs on the tap of code 1" in text and "-12.217 dB, error -0.217 dB" in text
+    assert row[5:] == ["2", "398", "142.8", "-0.298"]
+    assert "Code 0 runs on the tap of code 1" in text and "-11.439 dB, error +0.561 dB" in text
 
-    # The exact code-4 tap of 379.6 ohm meets 1593.80 / 10^0.6 = 400.344 ohm of denominator:
-    # (61/60) x 379.57 + 11.905 + (150 || (3116.20 - 379.57)) / 56 = 385.90 + 11.905 + 2.539
+    # The exact code-4 tap of 384.3 ohm meets 1/(10^0.6 / 1593.80 - 30 uS) = 405.210 ohm of
+    # denominator: (61/60) x 384.35 + 11.905 + (150 || (3446.08 - 384.35)) / 56
+    # = 390.75 + 11.905 + 2.555
     r_c = float(row[2])
-    r_byp = 150 * (3116.2 - r_c) / (150 + 3116.2 - r_c)
-    assert 61 / 60 * r_c + 1 / 0.084 + r_byp / 56 == pytest.approx(400.344, abs=0.1)
+    r_byp = 150 * (3446.08 - r_c) / (150 + 3446.08 - r_c)
+    assert 61 / 60 * r_c + 1 / 0.084 + r_byp / 56 == pytest.approx(405.210, abs=0.1)
+
+
+def test_printed_attenuator_against_hand_calculation(printed):
+    # One rppd unit of 0.5 x 20 um is 260 x 20/0.506 + 2 x 35/0.5 = 10416.68 ohm, so R_A = 9 units
+    # = 93.750 kohm and R_B = 10 units = 104.167 kohm, 197.917 kohm in all against
+    # 100 x 1593.80 ohm = 159.380 kohm. The ratio is 10/19, -5.575 dB.
+    # cap_cmim fits 49 a + 28 p = 74.6 fF and 100 a + 40 p = 151.6 fF with a = 1.50095 fF/um^2
+    # and p = 0.037619 fF/um. C_A = 1.50095 x 240.25 + 0.037619 x 62 = 362.94 fF and
+    # C_B = 1.50095 x 196 + 0.037619 x 56 = 296.29 fF. C_A·R_A/R_B = 326.64 fF, so the gate
+    # must add 30.35 fF. R_A || R_B = 49.342 kohm with 362.94 + 326.64 = 689.58 fF is 34.025 ns,
+    # a corner of 4.678 MHz.
+    text = printed
+    assert "R_A 9 and R_B 10 rppd units of 0.5 x 20 um = 10416.7 ohm" in text
+    assert printed_row(text, "Attenuator per half as drawn", "9/10")[1:] == \
+        ["93.75", "104.17", "197.92", "159.38", "-5.575", "362.9", "296.3", "30.3", "4.678"]
+
+
+def test_cmim_fit_reproduces_the_kit():
+    # ngspice at tt: 74.6 fF at 7 x 7 um and 151.6 fF at 10 x 10 um
+    assert design.cmim_farads(7.0, 7.0) == pytest.approx(74.6e-15, rel=1e-9)
+    assert design.cmim_farads(10.0, 10.0) == pytest.approx(151.6e-15, rel=1e-9)
+    assert design.CMIM_AREA == pytest.approx(1.500952e-15, rel=1e-6)
+    assert design.CMIM_PERIMETER == pytest.approx(0.0376190e-15, rel=1e-5)
+
+    # A rectangle uses both sides: 1.50095 x 70 + 0.037619 x 34 = 106.35 fF
+    assert design.cmim_farads(7.0, 10.0) == pytest.approx(106.346e-15, abs=1e-18)
+    assert design.cmim_farads(10.0, 7.0) == design.cmim_farads(7.0, 10.0)
+
+
+@pytest.mark.parametrize("w, l, message", [
+    (None, 7.0, "width is missing"),
+    (7.0, math.nan, "length is NaN"),
+    (0.0, 7.0, "width must be positive"),
+    (7.0, -7.0, "length must be positive"),
+])
+def test_cmim_bad_sizes_raise(w, l, message):
+    with pytest.raises(ValueError, match=f"cap_cmim {message}"):
+        design.cmim_farads(w, l)
+
+
+def test_drawn_attenuator_compensates():
+    att = design.drawn_attenuator()
+    assert att.r_a * att.c_a == pytest.approx(att.r_b * att.c_b)
+    assert att.c_a == pytest.approx(design.cmim_farads(15.5, 15.5))
+    assert att.c_b_drawn == pytest.approx(design.cmim_farads(14.0, 14.0))
+
+
+@pytest.mark.parametrize("side, accepted", [(14.77, True), (14.75, False)])
+def test_drawn_attenuator_without_room_for_the_gate_raises(monkeypatch, side, accepted):
+    # C_A·R_A/R_B equals the 296.29 fF of C_B at a C_A of 296.29 / 0.9 = 329.21 fF, which
+    # 1.50095 s^2 + 0.150476 s reaches at a side s of 14.760 um
+    monkeypatch.setattr(design, "ATT_C_A_SIDE", side)
+    if accepted:
+        assert design.drawn_attenuator().c_gate > 0
+    else:
+        with pytest.raises(ValueError, match="no gate capacitance compensates it"):
+            design.drawn_attenuator()
 
 
 def test_printed_supply_against_hand_calculation(printed):
-    # R_r = 16 - 2 = 14 units = 2789.1 ohm, R_sw = 150 ohm, and at tt dV_IB1 = 0.155 V and
+    # R_r = 17 - 2 = 15 units = 2988.4 ohm, R_sw = 150 ohm, and at tt dV_IB1 = 0.155 V and
     # dV_M1 = 0.13 + 0.13 V from the op file.
-    # Equation (5): 2939.1 x 100 uA + 0.415 = 0.709 V, and 2939.1 x 4 uA + 0.415 = 0.427 V.
-    # Equation (8): (2789.1 || 150 + 150) = 292.3 ohm, so 0.444 V and 0.416 V.
+    # Equation (5): 3138.4 x 100 uA + 0.415 = 0.729 V, and 3138.4 x 4 uA + 0.415 = 0.428 V.
+    # Equation (8): (2988.4 || 150 + 150) = 292.8 ohm, so 0.444 V and 0.416 V.
     # Equation (9): 0.155 + 0.15 + 0.39771 = 0.703 V.
     text = printed
-    assert "R_r = 2789.1 ohm, R_sw = 150 ohm" in text
-    assert printed_row(text, "Minimum supply", "M1")[-4:] == ["100", "0.709", "0.444", "0.703"]
-    assert printed_row(text, "Minimum supply", "4")[-4:] == ["4", "0.427", "0.416", "0.703"]
+    assert "R_r = 2988.4 ohm, R_sw = 150 ohm" in text
+    assert printed_row(text, "Minimum supply", "M1")[-4:] == ["100", "0.729", "0.444", "0.703"]
+    assert printed_row(text, "Minimum supply", "4")[-4:] == ["4", "0.428", "0.416", "0.703"]
 
 
 def test_printed_window_against_hand_calculation(printed):

@@ -33,7 +33,7 @@ def built(tmp_path_factory):
         "pmos": ccpair.draw("pair_p", "sg13_lv_pmos", 2.0, 0.5, A_NETS, B_NETS, build=folder),
         "nmos": ccpair.draw("pair_n", "sg13_lv_nmos", 1.0, 0.13,
                             {"d": "DA", "g": "GA", "s": "S"}, {"d": "DB", "g": "GB", "s": "S"}, build=folder),
-        "string": rstring.draw("string", 1.0, 0.5, [2, 2, 4, 8], build=folder),
+        "string": rstring.draw("string", 1.0, 0.5, [2, 2, 4, 9], build=folder),
     }
     return folder, records
 
@@ -228,7 +228,8 @@ def bodies(built):
 
 def test_string_units_identical_with_dummies(built, bodies):
     folder, _ = built
-    assert len(bodies) == 18
+    # 2 + 2 + 4 + 9 = 17 units and a dummy at each end
+    assert len(bodies) == 19
     assert {(body.width_nm, body.length_nm) for body in bodies} == {(1000, 500)}
     for dummy in (bodies[0], bodies[-1]):
         assert dummy.bottom == dummy.top == "VSS", dummy
@@ -237,8 +238,8 @@ def test_string_units_identical_with_dummies(built, bodies):
 
 
 def test_string_taps_follow_segments(built, bodies):
-    # Segments 2, 2, 4 and 8 from the centre put the taps T4 to T1 at 2, 4, 8 and 16 units
-    expected = {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 16}
+    # Segments 2, 2, 4 and 9 from the centre put the taps T4 to T1 at 2, 4, 8 and 17 units
+    expected = {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 17}
     nets, left = gdsread.chain(bodies, "C")
     assert left == [bodies[0], bodies[-1]]
     assert {net: index for index, net in enumerate(nets) if not net.startswith("$")} == expected
@@ -251,7 +252,7 @@ def test_string_taps_follow_segments(built, bodies):
 
 
 def test_tap_names_count_from_the_outer_end():
-    assert rstring.tap_names([2, 2, 4, 8]) == ["T4", "T3", "T2", "T1"]
+    assert rstring.tap_names([2, 2, 4, 9]) == ["T4", "T3", "T2", "T1"]
     assert rstring.tap_names([5]) == ["T1"]
 
 

@@ -23,7 +23,6 @@ NOMINAL_GAIN_DB = {0: -12.0, 1: -6.0, 2: 0.0, 3: 6.0, 4: 12.0}
 STRING_CODES = (1, 2, 3, 4)
 ATTENUATED_CODE = 0
 ATTENUATED_TAP = 1
-ATTENUATOR_RATIO = 0.5
 
 # String unit in rppd, um, and R_L in string units
 UNIT_W = 1.0
@@ -42,8 +41,23 @@ R_3 = 40e3
 R_BYPASS = 150.0
 K_COPY = 1.0
 
+# Output conductance of MIB1 and MIT of one half, g_src of benches/op.txt. The op bench
+# prints 12.1 to 32.2 uS over the corners, and 30 uS sits near slow_cold, which needs the most.
+G_SOURCES = 30e-6
+
 # R_A + R_B of each half of the attenuator, in R_L of the driving cell
 ATTENUATOR_MIN_LOAD = 100.0
+
+# Attenuator of gc6_att as drawn: rppd units of R_A and R_B, and cap_cmim sides in um
+ATT_UNIT_W = 0.5
+ATT_UNIT_L = 20.0
+ATT_UNITS_A = 9
+ATT_UNITS_B = 10
+ATT_C_A_SIDE = 15.5
+ATT_C_B_SIDE = 14.0
+
+# cap_cmim of the kit in ngspice at the typical corner, square side in um and farads
+CMIM_SQUARES = ((7.0, 74.6e-15), (10.0, 151.6e-15))
 
 # Bench constants of benches/common.inc
 IBIAS = 10e-6
@@ -102,10 +116,30 @@ def rppd_ohms(w_um, l_um):
 R_L = R_L_UNITS * rppd_ohms(UNIT_W, UNIT_L)
 
 
+def _cmim_constants():
+    (side_1, c_1), (side_2, c_2) = CMIM_SQUARES
+    area_1, perimeter_1 = side_1 * side_1, 4.0 * side_1
+    area_2, perimeter_2 = side_2 * side_2, 4.0 * side_2
+    determinant = area_1 * perimeter_2 - area_2 * perimeter_1
+    return ((c_1 * perimeter_2 - c_2 * perimeter_1) / determinant,
+            (area_1 * c_2 - area_2 * c_1) / determinant)
+
+
+# Area (F/um^2) and perimeter (F/um) terms of cap_cmim, fitted to the two squares
+CMIM_AREA, CMIM_PERIMETER = _cmim_constants()
+
+
+def cmim_farads(w_um, l_um):
+    """Capacitance of one cap_cmim, from its area and perimeter."""
+    w = _number("cap_cmim width", w_um)
+    l = _number("cap_cmim length", l_um)
+    return CMIM_AREA * w * l + CMIM_PERIMETER * 2.0 * (w + l)
+
+
 def half_string_units():
     """Units of each segment of one half string, centre outward, at the design point."""
     taps = design_string(G_M1, LOOP_GAIN, R_L, K_COPY, rppd_ohms(UNIT_W, UNIT_L),
-                         r_switch=R_BYPASS, r_3=R_3)
+                         r_switch=R_BYPASS, r_3=R_3, g_src=G_SOURCES)
     return [tap.units for tap in taps]
 
 
@@ -119,38 +153,47 @@ def _loop_terms(g_m1, a, r_byp, r_3):
     return g_m1, a, 1.0 / (g_m1 * a) + r_byp / (g_m1 * r_3)
 
 
-def gain(g_m1, a, r_l, r_c, k_copy=1.0, r_byp=0.0, r_3=math.inf):
+def gain(g_m1, a, r_l, r_c, k_copy=1.0, r_byp=0.0, r_3=math.inf, g_src=0.0):
     """Linear gain of the cell from per-half R_L and R_c.
 
     This is equation (7) of "Design of a 2.5V 300MHz 80dB CMOS VGA Using a
     New Variable Degeneration Resistor" times k_copy, plus R_byp/(g_m1·r_3)
     for a bypass switch, where r_byp is the switch in parallel with the
     bypassed R_r and r_3 the resistance at D3. A and g_m1 may be math.inf
-    for the ideal limit k_copy·R_L/R_c.
+    for the ideal limit k_copy·R_L/R_c. g_src is the output conductance of
+    MIB1 and MIT, whose current g_src·v_S the copy carries as well.
     """
     g_m1, a, loop = _loop_terms(g_m1, a, r_byp, r_3)
     r_l = _number("R_L", r_l)
     r_c = _number("R_c", r_c)
     k_copy = _number("k_copy", k_copy)
+    g_src = _number("g_src", g_src, zero=True)
 
     # The A/(1 + A) factor of equation (3) is the same factor as the
     # (1 + 1/A) on R_c of equation (7), so it must not be applied again.
-    return k_copy * r_l / (loop + (1.0 + 1.0 / a) * r_c)
+    return k_copy * r_l * (1.0 / (loop + (1.0 + 1.0 / a) * r_c) + g_src)
 
 
-def gain_db(g_m1, a, r_l, r_c, k_copy=1.0, r_byp=0.0, r_3=math.inf):
-    return _db(gain(g_m1, a, r_l, r_c, k_copy, r_byp, r_3))
+def gain_db(g_m1, a, r_l, r_c, k_copy=1.0, r_byp=0.0, r_3=math.inf, g_src=0.0):
+    return _db(gain(g_m1, a, r_l, r_c, k_copy, r_byp, r_3, g_src))
 
 
-def r_c_for_gain(wanted_db, g_m1, a, r_l, k_copy=1.0, r_byp=0.0, r_3=math.inf):
+def r_c_for_gain(wanted_db, g_m1, a, r_l, k_copy=1.0, r_byp=0.0, r_3=math.inf, g_src=0.0):
     """R_c per half that gives wanted_db, from the inverse of gain()."""
     wanted_db = _number("wanted gain (dB)", wanted_db, signed=True)
     g_m1, a, loop = _loop_terms(g_m1, a, r_byp, r_3)
     r_l = _number("R_L", r_l)
     k_copy = _number("k_copy", k_copy)
+    g_src = _number("g_src", g_src, zero=True)
 
+    # Take the sources' share off before inverting the denominator
     target = 10.0 ** (wanted_db / 20.0)
-    r_c = (k_copy * r_l / target - loop) / (1.0 + 1.0 / a)
+    conductance = target / (k_copy * r_l) - g_src
+    if conductance <= 0:
+        raise ValueError(
+            f"{wanted_db:+.2f} dB cannot be reached: g_src = {g_src * 1e6:.5g} uS alone gives "
+            f"k_copy·R_L·g_src = {_db(k_copy * r_l * g_src):+.3f} dB, no less than it")
+    r_c = (1.0 / conductance - loop) / (1.0 + 1.0 / a)
     if r_c <= 0:
         raise ValueError(
             f"{wanted_db:+.2f} dB cannot be reached: the loop terms "
@@ -187,11 +230,11 @@ class Tap:
     r_byp: float
 
 
-def _bypassed_tap(wanted_db, g_m1, a, r_l, k_copy, r_switch, r_3, r_outer):
+def _bypassed_tap(wanted_db, g_m1, a, r_l, k_copy, r_switch, r_3, r_outer, g_src=0.0):
     """R_c of a tap whose bypass switch shunts the string from it out to r_outer."""
     def excess(r_c):
         r_byp = bypass_resistance(r_switch, r_outer - r_c)
-        return gain_db(g_m1, a, r_l, r_c, k_copy, r_byp, r_3) - wanted_db
+        return gain_db(g_m1, a, r_l, r_c, k_copy, r_byp, r_3, g_src) - wanted_db
 
     # The gain falls as the tap moves out, and at r_outer it is the outer tap's
     low = r_outer * 1e-12
@@ -201,7 +244,7 @@ def _bypassed_tap(wanted_db, g_m1, a, r_l, k_copy, r_switch, r_3, r_outer):
 
 
 def design_string(g_m1, a, r_l, k_copy=1.0, r_unit=None, nominal_db=None,
-                  r_switch=0.0, r_3=math.inf):
+                  r_switch=0.0, r_3=math.inf, g_src=0.0):
     """Taps of one half string, from the centre outward.
 
     Each tap's R_c is solved from the full gain equation. Every tap but the
@@ -219,6 +262,7 @@ def design_string(g_m1, a, r_l, k_copy=1.0, r_unit=None, nominal_db=None,
         r_unit = _number("unit resistance", r_unit)
     r_switch = _number("R_switch", r_switch, zero=True, infinite=True)
     r_3 = _number("r_3", r_3, infinite=True)
+    g_src = _number("g_src", g_src, zero=True)
 
     # Order taps by falling gain
     gains = {code: _number(f"nominal gain of code {code}", value, signed=True)
@@ -228,11 +272,12 @@ def design_string(g_m1, a, r_l, k_copy=1.0, r_unit=None, nominal_db=None,
     codes = sorted(gains, key=lambda code: -gains[code])
 
     # Solve the outer tap first, then the bypassed ones inside it
-    r_outer = r_c_for_gain(gains[codes[-1]], g_m1, a, r_l, k_copy)
+    r_outer = r_c_for_gain(gains[codes[-1]], g_m1, a, r_l, k_copy, g_src=g_src)
     if r_switch == 0.0 or math.isinf(r_3):
-        exact = [r_c_for_gain(gains[code], g_m1, a, r_l, k_copy) for code in codes[:-1]]
+        exact = [r_c_for_gain(gains[code], g_m1, a, r_l, k_copy, g_src=g_src)
+                 for code in codes[:-1]]
     else:
-        exact = [_bypassed_tap(gains[code], g_m1, a, r_l, k_copy, r_switch, r_3, r_outer)
+        exact = [_bypassed_tap(gains[code], g_m1, a, r_l, k_copy, r_switch, r_3, r_outer, g_src)
                  for code in codes[:-1]]
     exact.append(r_outer)
 
@@ -256,7 +301,7 @@ def design_string(g_m1, a, r_l, k_copy=1.0, r_unit=None, nominal_db=None,
         segment = r_c - inner_exact
         inner_exact = r_c
         r_byp = bypass_resistance(r_switch, drawn[-1] - drawn_r_c)
-        error = gain_db(g_m1, a, r_l, drawn_r_c, k_copy, r_byp, r_3) - gains[code]
+        error = gain_db(g_m1, a, r_l, drawn_r_c, k_copy, r_byp, r_3, g_src) - gains[code]
         taps.append(Tap(code, gains[code], r_c, segment, segment / r_l,
                         count, drawn_r_c, error, r_byp))
     return taps
@@ -327,6 +372,24 @@ def attenuator(r_l, r_a, r_b, c_b_drawn, c_gate):
     corner = 1.0 / (2.0 * math.pi * _parallel(r_a, r_b) * (c_a + c_b))
     return Attenuator(r_a, r_b, ratio, _db(ratio), c_gate, c_b, c_a, r_b * c_b, corner,
                       _db((r_a + r_b) / (r_a + r_b + r_l)))
+
+
+def drawn_attenuator():
+    """Attenuator of gc6_att as drawn, loading a driving cell of R_L.
+
+    The gate capacitance is the one that makes C_A·R_A = C_B·R_B with the
+    drawn C_A and C_B.
+    """
+    r_unit = rppd_ohms(ATT_UNIT_W, ATT_UNIT_L)
+    r_a = ATT_UNITS_A * r_unit
+    r_b = ATT_UNITS_B * r_unit
+    c_a = cmim_farads(ATT_C_A_SIDE, ATT_C_A_SIDE)
+    c_b = cmim_farads(ATT_C_B_SIDE, ATT_C_B_SIDE)
+    c_gate = c_a * r_a / r_b - c_b
+    if c_gate <= 0:
+        raise ValueError(f"drawn C_B of {c_b * 1e15:.1f} fF already exceeds C_A·R_A/R_B = "
+                         f"{c_a * r_a / r_b * 1e15:.1f} fF, so no gate capacitance compensates it")
+    return attenuator(R_L, r_a, r_b, c_b, c_gate)
 
 
 @dataclass(frozen=True)
@@ -899,20 +962,37 @@ def main(argv=None):
     # Segments per half
     print(f"Degeneration string per half (R_L = {R_L_UNITS} units = {r_l:.1f} ohm, "
           f"g_m1 = {g_m1 * 1e3:g} mS, A = {a:g}, r_3 = {R_3 / 1e3:g} kohm, k_copy = {k_copy:g}, "
-          f"bypass switch {R_BYPASS:g} ohm, unit {UNIT_W:g} x {UNIT_L:g} um = {r_unit:.1f} ohm)")
+          f"bypass switch {R_BYPASS:g} ohm, g_src = {G_SOURCES * 1e6:g} uS, "
+          f"unit {UNIT_W:g} x {UNIT_L:g} um = {r_unit:.1f} ohm)")
     print("Taps from the centre outward. R_byp is the bypass switch in parallel with the string "
           "outside the tap. Error is the drawn gain less nominal.")
-    taps = design_string(g_m1, a, r_l, k_copy, r_unit, r_switch=R_BYPASS, r_3=R_3)
+    taps = design_string(g_m1, a, r_l, k_copy, r_unit, r_switch=R_BYPASS, r_3=R_3, g_src=G_SOURCES)
     _print_table(["Code", "Nominal dB", "R_c ohm", "Segment ohm", "Segment/R_L",
                   "Units", "Drawn R_c ohm", "R_byp ohm", "Error dB"],
                  [[tap.code, f"{tap.nominal_db:+.0f}", f"{tap.r_c:.1f}", f"{tap.segment:.1f}",
                    f"{tap.segment_rl:.4f}", tap.units, f"{tap.drawn_r_c:.0f}", f"{tap.r_byp:.1f}",
                    f"{tap.error_db:+.3f}"] for tap in taps])
     shared = next(tap for tap in taps if tap.code == ATTENUATED_TAP)
-    code0_db = _db(ATTENUATOR_RATIO) + shared.nominal_db + shared.error_db
-    print(f"Code {ATTENUATED_CODE} runs on the tap of code {ATTENUATED_TAP} behind an attenuator of "
-          f"{ATTENUATOR_RATIO:g} ({_db(ATTENUATOR_RATIO):+.3f} dB): {code0_db:+.3f} dB, error "
+    ratio = drawn_attenuator().ratio
+    code0_db = _db(ratio) + shared.nominal_db + shared.error_db
+    print(f"Code {ATTENUATED_CODE} runs on the tap of code {ATTENUATED_TAP} behind the drawn attenuator "
+          f"of {ratio:.4f} ({_db(ratio):+.3f} dB): {code0_db:+.3f} dB, error "
           f"{code0_db - NOMINAL_GAIN_DB[ATTENUATED_CODE]:+.3f} dB")
+    print()
+
+    # Drawn attenuator of code 0
+    att = drawn_attenuator()
+    print(f"Attenuator per half as drawn (R_A {ATT_UNITS_A} and R_B {ATT_UNITS_B} rppd units of "
+          f"{ATT_UNIT_W:g} x {ATT_UNIT_L:g} um = {rppd_ohms(ATT_UNIT_W, ATT_UNIT_L):.1f} ohm, "
+          f"cap_cmim C_A {ATT_C_A_SIDE:g} x {ATT_C_A_SIDE:g} um and C_B {ATT_C_B_SIDE:g} x "
+          f"{ATT_C_B_SIDE:g} um)")
+    print("C_gate is the gate capacitance that makes C_A·R_A = C_B·R_B.")
+    _print_table(["Units", "R_A kohm", "R_B kohm", "R_A+R_B kohm", f"{ATTENUATOR_MIN_LOAD:g} R_L kohm",
+                  "Ratio dB", "C_A fF", "C_B fF", "C_gate fF", "Corner MHz"],
+                 [[f"{ATT_UNITS_A}/{ATT_UNITS_B}", f"{att.r_a / 1e3:.2f}", f"{att.r_b / 1e3:.2f}",
+                   f"{(att.r_a + att.r_b) / 1e3:.2f}", f"{ATTENUATOR_MIN_LOAD * r_l / 1e3:.2f}",
+                   f"{att.ratio_db:+.3f}", f"{att.c_a * 1e15:.1f}", f"{att.c_b_drawn * 1e15:.1f}",
+                   f"{att.c_gate * 1e15:.1f}", f"{att.corner_hz / 1e6:.3f}"]])
     print()
 
     # Device voltages in use

@@ -17,6 +17,9 @@ dependencies (klayout, numpy, scipy and pytest, all from PyPI) on first use.
 | `make test` | Runs the project's own tests |
 
 `make build` builds the layouts and netlists alone, and `make design` prints the design tables.
+`make op` runs the op bench on the schematic at every corner and saves its printout to
+`benches/op.txt`, which `design.py` reads. `make common` writes `benches/common.inc` from
+`design.py`.
 `.ci/run` runs `make test`, then `make signoff`, and prints the open list.
 
 ## Sign-off
@@ -33,7 +36,9 @@ The specification is `signoff/gaincell6.limits.toml`, a copy of the locked file.
 
 | Path | Contents |
 |---|---|
-| `wangaincell/design.py` | Gain equation, string segments, minimum supply, window of node S and V_CM per corner |
+| `cells/gaincell6.spice` | Hand-written schematic of the gain cell |
+| `benches/` | ngspice decks (op, ac, step), the generated `common.inc`, the op printout `op.txt` |
+| `wangaincell/design.py` | Gain equation, string segments, attenuator, minimum supply, window of node S per corner |
 | `wangaincell/pdk.py` | SG13G2 layers, the 5 nm grid, SG13_dev PCells, ties, vias and port labels |
 | `wangaincell/primitives/` | Generators of the primitives |
 | `wangaincell/build.py` | Builds the cells that the sign-off configuration lists |
@@ -50,7 +55,7 @@ code from the drawing, so LVS compares two independent views.
 | Primitive | Contents | Signed-off instance |
 |---|---|---|
 | `ccpair` | Two devices as ABBA and BAAB rows with one dummy at each end of each row, a p+ ring | `ccpair_m3`, the follower pair M3/M4: PMOS, four units of 4 um by 0.5 um each, every unit in an n-well on its own source |
-| `rstring` | Identical rppd units in series with taps, one dummy unit at each end, a p+ ring | `rstring_half`, one half of the degeneration string: 32 units of 1 um by 0.65 um (238 ohm, as `python -m wangaincell.design` prints it), segments 2, 2, 4, 8 and 16 units from the centre |
+| `rstring` | Identical rppd units in series with taps, one dummy unit at each end, a p+ ring | `rstring_half`, one half of the degeneration string: units of 1 um by 0.5 um (199 ohm), segments from the centre as `python -m wangaincell.design` prints them, taps T1 (node S) to T4 |
 
 A bad parameter raises `LayoutError` before anything is drawn: a dimension off the 5 nm grid, a
 finger under 0.3 um that is not a multiple of 10 nm, a segment of no units, or an unknown device.
@@ -60,7 +65,7 @@ from wangaincell.primitives import ccpair, rstring
 
 ccpair.draw("pair", "sg13_lv_nmos", 2.0, 0.3,
             {"d": "DA", "g": "GA", "s": "S"}, {"d": "DB", "g": "GB", "s": "S"})
-rstring.draw("string", 1.0, 0.65, [2, 2, 4, 8, 16])
+rstring.draw("string", 1.0, 0.5, [2, 2, 4, 9])
 ```
 
 NMOS pairs sit on the substrate and their dummies are tied to VSS. PMOS pairs give each unit its
@@ -69,6 +74,38 @@ in one shared well is not drawn yet. A net that has both a gate track and a chan
 VDD in a pair of top current sources whose dummies sit on their sources, has its two tracks joined
 through its Metal3 column, so it is one net with one label.
 
+## Gain cell
+
+`cells/gaincell6.spice` holds the schematic of `gaincell6`. Each half has the follower M3 on
+its own source MIB1, the cascoded sink MIB2 at D3, the pair device M1 with its cascode M1C and its
+own source MIT at MD, the half-size copy M1a with M1aC, the PMOS mirror M7 to M8 (2.05 to 1) and
+the load R_L of eight rppd units. The string of each half runs from node S (tap T1) to the shared
+centre, with PMOS select switches from MD to each tap and PMOS bypass switches from S to T2, T3
+and T4. The compensation bank at D3 has one switch to VSS per cap_cmim unit. The code-0
+attenuator sits between each input pin and the gate of M3. All bias comes from IBIAS.
+
+| Pin | Kind | Description |
+|---|---|---|
+| INP, INN | analog in | Differential input, at the output common mode of a cell like this one |
+| OUTP, OUTN | analog out | Differential output into 0.2 pF each |
+| IBIAS | analog in | 10 uA sunk into the cell |
+| SEL0 to SEL4 | digital in | One-hot code lines at VDD levels |
+| VDD, VSS | supply | 1.2 V ± 10 %; VSS is the substrate |
+
+The benches drive the cell at its own output common mode through the follower `gc6_cmfollow`
+of `benches/common.inc`, and each prints the common mode that it settles at. The rows measured on
+the schematic (`signoff sim signoff/gaincell6.toml BENCH --schematic`) stand as follows. The cell
+has no layout yet, so no row is signed off, and every row stays in `signoff/pending`.
+
+| Row | Bench | Worst on the schematic | Limit |
+|---|---|---|---|
+| gain_error | ac | +0.543 dB at slow_cold code 0, -0.540 dB at slow_hot code 4 | ±0.6 dB |
+| bandwidth | ac | 217.5 MHz at slow_hot code 4 (missed at every code at slow_hot and at code 4 at fast_hot) | at least 250 MHz |
+| peaking | ac | 1.058 dB at fast_cold code 1 (missed) | at most 1 dB |
+| supply_current | ac | 0.870 mA at fast_cold | at most 2 mA |
+| cm_overshoot | step | 17.2 % at slow_hot code 4 | at most 20 % |
+| dm_overshoot | step | 13.5 % at fast_cold code 1 | at most 20 % |
+
 ## Design equations
 
 `python -m wangaincell.design` prints the string of one half, the minimum supply of equations (5),
@@ -76,5 +113,7 @@ through its Metal3 column, so it is one net with one label.
 swing with S resting at the one V_CM that every corner shares. That V_CM is the centre of the input
 window common to all corners, whose lower end is the larger of the window's floor and ICMR- of
 equation (10). Where two corners set a limit within 1 uV of each other, both are named. The gain uses
-equation (7) of the paper with the R_c/A term, times the copy ratio. The device voltages in
-`design.py` are starting estimates until the ac bench measures them.
+equation (7) of the paper with the R_c/A term, times the copy ratio, plus the bypass term
+R_byp/(g_m1·r_3). The device voltages come from `benches/op.txt`, the op bench's printout on the
+schematic at every corner. Where that file is missing the starting estimates are used, and the
+printout says so.
