@@ -939,16 +939,11 @@ def test_printed_operating_point_against_hand_calculation(printed):
     assert "Least room at code 1: +59 mV at tt" in text
 
 
-def test_printed_fallback_names_the_starting_estimates(monkeypatch, capsys):
-    # The window of the starting estimates at slow_cold is 0.60 + 0.15 = 0.750 V to
-    # 1.08 - 0.30 = 0.780 V, 30 mV
+def test_missing_default_op_file_fails(monkeypatch, capsys):
     monkeypatch.setattr(design, "OP_FILE", Path("tests/cases/op/absent.txt"))
-    assert design.main([]) == 0
-    text = capsys.readouterr().out
-    print(text)
-    assert "tests/cases/op/absent.txt not found, so these are the starting estimates" in text
-    assert "S at its operating point: not printed" in text
-    assert "Worst corner: slow_cold (window of S 30 mV)" in text
+    with pytest.raises(ValueError, match="absent.txt not found; make op writes it"):
+        design.main([])
+    assert "Window of node S" not in capsys.readouterr().out
 
 
 def test_printed_default_op_file(monkeypatch, capsys):

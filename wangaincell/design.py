@@ -68,17 +68,6 @@ FOLLOW_CORNER_MAX_HZ = 1.0
 # Device voltages at each corner
 DEVICE_KEYS = ("dv_ib1", "dv_m3", "dv_m1", "v_gs1", "v_sg3")
 
-# These are starting estimates, not measurements. main() uses them only when
-# benches/op.txt does not exist. Every saturated device is given 0.15 V, and
-# dv_ib1 holds MIB1 and its cascode.
-STARTING_DEVICE_VOLTS = {
-    "tt": {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.50, "v_sg3": 0.55},
-    "slow_hot": {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.55, "v_sg3": 0.60},
-    "slow_cold": {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.60, "v_sg3": 0.65},
-    "fast_cold": {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.47, "v_sg3": 0.52},
-    "fast_hot": {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.42, "v_sg3": 0.47},
-}
-
 # Keys of each line of benches/op.txt
 OP_KEYS = ("vcm_in", "vcm_out", "v_s", "v_gs1", "v_sg3", "v_dsat_ib1", "v_sd_ib1", "v_dsat_mit",
            "v_sd_mit", "v_dsat_m3", "v_sd_m3", "v_dsat_m1", "v_dsat_m1c", "g_m1", "g_m3", "loop_gain")
@@ -925,19 +914,8 @@ def _print_table(header, rows):
 
 
 def _device_volts_in_use(op_path, corners):
-    """Device voltages and operating points for the tables, and a line that names their source.
-
-    A missing default op file falls back to the starting estimates; a
-    missing file that was asked for by name is an error.
-    """
-    if op_path is None:
-        path = PROJECT_ROOT / OP_FILE
-        if not path.exists():
-            return (STARTING_DEVICE_VOLTS, None,
-                    f"Device voltages: {OP_FILE} not found, so these are the starting estimates of "
-                    "design.py, not measurements (make op writes the file)")
-    else:
-        path = Path(op_path)
+    """Device voltages and operating points for the tables, and a line that names their source."""
+    path = PROJECT_ROOT / OP_FILE if op_path is None else Path(op_path)
     op = read_op(path, corners)
     return op_device_volts(op), op, f"Device voltages from {path}, the op bench on the schematic"
 
@@ -948,8 +926,7 @@ def main(argv=None):
     parser.add_argument("--common", metavar="PATH",
                         help="write the bench constants to PATH and print nothing")
     parser.add_argument("--op", metavar="PATH",
-                        help=f"operating points printed by make op (default {OP_FILE}, "
-                             "with the starting estimates when it does not exist)")
+                        help=f"operating points printed by make op (default {OP_FILE})")
     args = parser.parse_args(argv)
 
     if args.common:
@@ -1049,18 +1026,15 @@ def main(argv=None):
     print()
 
     # S at its measured operating point
-    if op is None:
-        print(f"S at its operating point: not printed, because {OP_FILE} does not exist")
-    else:
-        rooms = op_rooms(windows, op, vout_pp)
-        print(f"S at its operating point with the code-1 swing of {rooms[0].swing * 1e3:.0f} mVpp; "
-              "the floor is the higher of V_GS1 + dV_M3 and ICMR- + V_SG3, the ceiling VDD - dV_IB1")
-        _print_table(["Corner", "Floor", "Ceiling", "S", "I_out*R_L", "Room below", "Room above"],
-                     [[room.corner, f"{room.floor:.3f}", f"{room.ceiling:.3f}", f"{room.v_s:.3f}",
-                       f"{room.vcm_out:.3f}", f"{room.below:+.3f}", f"{room.above:+.3f}"]
-                      for room in rooms])
-        least, tight = least_room(rooms)
-        print(f"Least room at code 1: {least * 1e3:+.0f} mV at {', '.join(tight)}")
+    rooms = op_rooms(windows, op, vout_pp)
+    print(f"S at its operating point with the code-1 swing of {rooms[0].swing * 1e3:.0f} mVpp; "
+          "the floor is the higher of V_GS1 + dV_M3 and ICMR- + V_SG3, the ceiling VDD - dV_IB1")
+    _print_table(["Corner", "Floor", "Ceiling", "S", "I_out*R_L", "Room below", "Room above"],
+                 [[room.corner, f"{room.floor:.3f}", f"{room.ceiling:.3f}", f"{room.v_s:.3f}",
+                   f"{room.vcm_out:.3f}", f"{room.below:+.3f}", f"{room.above:+.3f}"]
+                  for room in rooms])
+    least, tight = least_room(rooms)
+    print(f"Least room at code 1: {least * 1e3:+.0f} mV at {', '.join(tight)}")
     print()
 
     # Common mode and worst corner

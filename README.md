@@ -115,5 +115,5 @@ window common to all corners, whose lower end is the larger of the window's floo
 equation (10). Where two corners set a limit within 1 uV of each other, both are named. The gain uses
 equation (7) of the paper with the R_c/A term, times the copy ratio, plus the bypass term
 R_byp/(g_m1·r_3). The device voltages come from `benches/op.txt`, the op bench's printout on the
-schematic at every corner. Where that file is missing the starting estimates are used, and the
-printout says so.
+schematic at every corner. Without that file the printout fails, so run `make op` after every
+change of the schematic.
