@@ -162,10 +162,21 @@ def port(cell, metal, name, area):
     cell.shapes(layer(cell.layout(), f"{metal}.text")).insert(db.Text(name, db.Trans(area.center())))
 
 
-def place(cell, child, x, y, mirror=False):
-    """Instance of child at (x, y) in nm, mirrored about the x axis if asked."""
+# GDS property of an instance that holds its unit name
+UNIT_PROPERTY = 1
+
+
+def place(cell, child, x, y, mirror=False, name=None):
+    """Instance of child at (x, y) in nm, mirrored about the x axis if asked.
+
+    A matched unit is placed with its name, which is written to the GDS as property UNIT_PROPERTY
+    of the instance, so that the matching checker can find it in the drawn layout.
+    """
     trans = db.Trans(db.Trans.M0, snap(x), snap(y)) if mirror else db.Trans(snap(x), snap(y))
-    cell.insert(db.CellInstArray(child.cell_index(), trans))
+    array = db.CellInstArray(child.cell_index(), trans)
+    if name is None:
+        return cell.insert(array)
+    return cell.insert(array, cell.layout().properties_id({UNIT_PROPERTY: name}))
 
 
 def _contacts(low, high):

@@ -86,7 +86,8 @@ def draw(name, model, w, l, nets_a, nets_b, groups=1, dummy=None, substrate="VSS
 
     netlist = Subckt(name, list(dict.fromkeys([a["d"], a["g"], a["s"], b["d"], b["g"], b["s"], dummy, substrate])),
                      f"common-centroid pair {name}")
-    record = {"cell": name, "grid_nm": pdk.GRID_NM, "rows": [], "units": []}
+    record = {"cell": name, "grid_nm": pdk.GRID_NM, "rows": [], "units": [],
+              "match": [["A", "B"]], "end_dummies": True}
     counts = {"A": 0, "B": 0, "D": 0}
 
     for row, order in enumerate(sequence):
@@ -96,7 +97,7 @@ def draw(name, model, w, l, nets_a, nets_b, groups=1, dummy=None, substrate="VSS
             nets = {"A": a, "B": b}.get(kind)
             counts[kind] += 1
             label = f"{'M' + kind if kind != 'D' else 'MD'}{counts[kind]}"
-            pdk.place(top, unit, x + device_x, to_y(row, 0), mirror=row == 1)
+            pdk.place(top, unit, x + device_x, to_y(row, 0), mirror=row == 1, name=label)
             centre = x + device_x + gate_x
 
             # Gate contact below the channel

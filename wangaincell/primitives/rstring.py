@@ -68,13 +68,14 @@ def draw(name, w, l, segments, device="rppd", centre="C", substrate="VSS", build
     left, right = -RING_CLEARANCE, row_width + RING_CLEARANCE
 
     netlist = Subckt(name, [centre] + taps[::-1] + [substrate], f"tapped rppd string {name}")
-    record = {"cell": name, "grid_nm": pdk.GRID_NM, "segments": list(segments), "units": []}
+    record = {"cell": name, "grid_nm": pdk.GRID_NM, "segments": list(segments), "units": [],
+              "match": [], "end_dummies": True}
 
     for index in range(total + 2):
-        pdk.place(top, unit, index * pitch, 0)
         dummy = index in (0, total + 1)
-        record["units"].append({"name": f"RD{1 if index == 0 else 2}" if dummy else f"R{index}",
-                                "group": "dummy" if dummy else "unit", "index": index,
+        label = f"RD{1 if index == 0 else 2}" if dummy else f"R{index}"
+        pdk.place(top, unit, index * pitch, 0, name=label)
+        record["units"].append({"name": label, "group": "dummy" if dummy else "unit", "row": 0, "index": index,
                                 "x_nm": index * pitch + width // 2, "y_nm": length // 2})
         if dummy:
             # Tie both heads of a dummy to the ring
