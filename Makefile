@@ -3,7 +3,7 @@
 PYTHON ?= python3
 STAMP := build/.installed
 
-.PHONY: all build test signoff design common op clean
+.PHONY: all build test signoff design common op matching clean
 
 all: build
 
@@ -21,6 +21,14 @@ test: $(STAMP)
 
 signoff: build
 	signoff run signoff/gaincell6.toml
+
+# Centroids and dummies of the built primitives
+MATCHED := ccpair_m3 rstring_half
+
+matching:
+	@status=0; for cell in $(MATCHED); do \
+	    $(PYTHON) -m wangaincell.checks.matching build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 design: $(STAMP)
 	$(PYTHON) -m wangaincell.design

@@ -34,3 +34,16 @@ def test_build_writes_every_configured_cell(tmp_path):
     assert left == [bodies[0], bodies[-1]]
     assert {net: index for index, net in enumerate(nets) if not net.startswith("$")} == \
         {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 17}
+
+
+def test_matching_checker_passes_every_built_primitive(tmp_path):
+    print(f"building every cell in {tmp_path}")
+    subprocess.run([sys.executable, "-m", "wangaincell.build", "--build", str(tmp_path)], check=True,
+                   capture_output=True, timeout=300)
+    for cell in ("ccpair_m3", "rstring_half"):
+        run = subprocess.run([sys.executable, "-m", "wangaincell.checks.matching",
+                              str(tmp_path / "gds" / f"{cell}.gds"), cell],
+                             capture_output=True, text=True, timeout=120)
+        print(run.stdout)
+        assert run.returncode == 0
+        assert run.stdout.splitlines()[-1] == f"PASS {cell}"

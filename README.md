@@ -117,3 +117,28 @@ equation (7) of the paper with the R_c/A term, times the copy ratio, plus the by
 R_byp/(g_m1·r_3). The device voltages come from `benches/op.txt`, the op bench's printout on the
 schematic at every corner. Without that file the printout fails, so run `make op` after every
 change of the schematic.
+
+## Matching checker
+
+`python -m wangaincell.checks.matching build/gds/CELL.gds CELL` reads a built primitive and judges
+its matched units. Each generator writes the name of every matched unit into the GDS as property 1
+of its instance, and its record (`build/gds/CELL.json`) says which group, row and place each name
+belongs to and which groups must share a centroid. The checker takes the position of each unit
+from the drawn GDS, at the centre of its gate, PolyRes body or MIM plate, and takes only the group
+membership from the record. It prints the centroid of each group, the distance between each set of
+centroids that must coincide, and the end dummies, pitch and step spread of each row. `make
+matching` runs it on every primitive with matched units.
+
+| Fails when | Limit |
+|---|---|
+| Two centroids that must coincide lie apart by more than | 5 nm (one grid step) |
+| The steps between neighbouring units of a row differ by more than | 5 nm |
+| The units of a row differ in height by more than | 5 nm |
+| An end dummy that the record lists is not drawn, or not at the end of its row | |
+| A unit of the record is not drawn, or a named unit is drawn that the record lacks | |
+
+The step spread is there because a group's centroid moves by only the shift divided by its unit
+count, so one unit of a four-unit group moved by two grid steps moves the centroid by half a step.
+The shifted unit shows as two steps that differ by four grid steps. Exit status 1 means a failure,
+and 2 means that the inputs could not be judged (a missing or garbled GDS or record, an unknown
+cell, a cell with no named units, or a unit with no device layer).
