@@ -4,11 +4,18 @@ import argparse
 import sys
 
 from . import design
-from .primitives import ccpair, rstring
+from .primitives import ccpair, mirror, rstring
 
 # Follower pair M3/M4 of gaincell6, each unit in an n-well on its own source
 M3_UNIT_W = 4.0
 M3_UNIT_L = 0.5
+
+# Pair device M1 and its copy M1a of gaincell6, with their cascodes
+M1_UNIT_W = 5.0
+M1_UNIT_L = 0.35
+M1C_UNIT_L = 0.5
+M1_GROUPS = [{"name": "M1", "cascode": "M1C", "units": 4, "node": "Y1", "drain": "MD"},
+             {"name": "M1A", "cascode": "M1AC", "units": 2, "node": "Y1A", "drain": "G7"}]
 
 
 def build_all(folder="build"):
@@ -29,7 +36,18 @@ def build_all(folder="build"):
           flush=True)
     rstring.draw("rstring_half", design.UNIT_W, design.UNIT_L, units, build=folder)
     cells.append("rstring_half")
+
+    # Pair device and its copy, with cascodes
+    print("building mirror_m1", flush=True)
+    mirror_m1(folder)
+    cells.append("mirror_m1")
     return cells
+
+
+def mirror_m1(folder="build"):
+    """M1 and M1a of gaincell6 with their cascodes M1C and M1aC, dummies on VSS."""
+    return mirror.draw("mirror_m1", "sg13_lv_nmos", M1_UNIT_W, M1_UNIT_L, M1_GROUPS, "D3", "VBC", "VSS",
+                       cascode_l=M1C_UNIT_L, build=folder)
 
 
 def main(argv=None):
