@@ -23,7 +23,7 @@ signoff: build
 	signoff run signoff/gaincell6.toml
 
 # Centroids and dummies of the built primitives
-MATCHED := ccpair_m3 rstring_half
+MATCHED := ccpair_m3 rstring_half mirror_m1
 
 matching:
 	@status=0; for cell in $(MATCHED); do \

@@ -40,7 +40,7 @@ def test_matching_checker_passes_every_built_primitive(tmp_path):
     print(f"building every cell in {tmp_path}")
     subprocess.run([sys.executable, "-m", "wangaincell.build", "--build", str(tmp_path)], check=True,
                    capture_output=True, timeout=300)
-    for cell in ("ccpair_m3", "rstring_half"):
+    for cell in ("ccpair_m3", "rstring_half", "mirror_m1"):
         run = subprocess.run([sys.executable, "-m", "wangaincell.checks.matching",
                               str(tmp_path / "gds" / f"{cell}.gds"), cell],
                              capture_output=True, text=True, timeout=120)

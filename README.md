@@ -55,6 +55,7 @@ code from the drawing, so LVS compares two independent views.
 | Primitive | Contents | Signed-off instance |
 |---|---|---|
 | `ccpair` | Two devices as ABBA and BAAB rows with one dummy at each end of each row, a p+ ring | `ccpair_m3`, the follower pair M3/M4: PMOS, four units of 4 um by 0.5 um each, every unit in an n-well on its own source |
+| `mirror` | Cascode current mirror: a row of bottom units under a row of cascode units, each row symmetric by ratio group with one dummy at each end, a p+ ring (PMOS: one n-well in an n+ ring inside a p+ ring) | `mirror_m1`, the pair device M1 (4 units) and its copy M1a (2 units) of 5 um by 0.35 um, with cascodes M1C and M1aC of 5 um by 0.5 um, dummies on VSS |
 | `rstring` | Identical rppd units in series with taps, one dummy unit at each end, a p+ ring | `rstring_half`, one half of the degeneration string: units of 1 um by 0.5 um (199 ohm), segments from the centre as `python -m wangaincell.design` prints them, taps T1 (node S) to T4 |
 
 A bad parameter raises `LayoutError` before anything is drawn: a dimension off the 5 nm grid, a
@@ -73,6 +74,26 @@ own n-well tied to its source, as the follower pair needs, and tie the dummies t
 in one shared well is not drawn yet. A net that has both a gate track and a channel track, such as
 VDD in a pair of top current sources whose dummies sit on their sources, has its two tracks joined
 through its Metal3 column, so it is one net with one label.
+
+A mirror takes a list of ratio groups, each with its own count of units, internal node and drain.
+Both rows use the same pattern, which reads the same backwards as forwards, so the centroids of
+every group in a row fall on one point. Each group puts half of its units in each half of the
+row, spread evenly among the others, and a group with an odd count puts one unit in the centre.
+Counts 4 and 2 give DABAABAD. Counts with more than one odd number have no such row and raise
+`LayoutError`, although some of them (3, 3 and 1, for one) could be placed by a row that is not
+symmetric. Each bottom drain is strapped to the cascode source above it, and the sources run to
+the tie ring when they are on the bulk net. A drain on the gate net, as in a diode-connected
+group, is joined to the gate track through a Metal3 column. Only `mirror_m1` is signed off; the
+PMOS and diode forms are drawn and read back by the tests, but no configuration signs them off.
+
+```python
+from wangaincell.primitives import mirror
+
+mirror.draw("mirror", "sg13_lv_nmos", 5.0, 0.35,
+            [{"name": "M1", "cascode": "M1C", "units": 4, "node": "Y1", "drain": "MD"},
+             {"name": "M1A", "cascode": "M1AC", "units": 2, "node": "Y1A", "drain": "G7"}],
+            "D3", "VBC", "VSS", cascode_l=0.5)
+```
 
 ## Gain cell
 
