@@ -7,7 +7,7 @@ import klayout.db as db
 from wangaincell import pdk
 
 # Label layers of each metal
-TEXTS = {metal: f"{metal}.text" for metal in pdk.METALS}
+TEXTS = {metal: f"{metal}.text" for metal in pdk.METALS + ("TopMetal1",)}
 
 # Probe this far outside a gate or resistor body, in um
 STEP_UM = 0.1
@@ -25,6 +25,17 @@ class Gate:
 
 
 @dataclass(frozen=True)
+class Plate:
+    x_nm: int
+    y_nm: int
+    width_nm: int
+    length_nm: int
+    top: str
+    bottom: str
+    diffusions: int
+
+
+@dataclass(frozen=True)
 class Body:
     x_nm: int
     y_nm: int
@@ -35,7 +46,7 @@ class Body:
 
 
 class Extraction:
-    """Connectivity of one top cell, from Activ and GatPoly up to Metal3."""
+    """Connectivity of one top cell, from Activ and GatPoly up to TopMetal1 and the MIM top plate."""
 
     def __init__(self, path):
         self.path = path
@@ -52,26 +63,30 @@ class Extraction:
 
         # Drawn layers, and the derived ones that carry current
         drawn = {name: self.l2n.make_layer(self._index(name), name)
-                 for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
-                              "PolyRes")}
+                 for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3",
+                              "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM", "Vmim", "PolyRes")}
         texts = {metal: self.l2n.make_text_layer(self._index(text), text) for metal, text in TEXTS.items()}
         self.gates = drawn["Activ"] & drawn["GatPoly"]
         # The kit's rppd draws no GatPoly under its body, only PolyRes
         self.bodies = drawn["PolyRes"]
         self.diffusion = drawn["Activ"] - drawn["GatPoly"]
         self.poly = drawn["GatPoly"] - drawn["PolyRes"]
+        self.metal5, self.mim = drawn["Metal5"], drawn["MIM"]
         for name in ("gates", "diffusion", "poly"):
             self.l2n.register(getattr(self, name), name)
 
-        # Connect contacts and vias up the stack
-        stack = [self.diffusion, self.poly, drawn["Cont"], drawn["Metal1"], drawn["Via1"], drawn["Metal2"],
-                 drawn["Via2"], drawn["Metal3"]]
-        for region in stack:
+        # Connect contacts and vias up the stack; the MIM top plate reaches TopMetal1 through Vmim only
+        stack = [self.diffusion, self.poly] + [drawn[name] for name in (
+            "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+            "TopVia1", "TopMetal1")]
+        for region in stack + [drawn["MIM"], drawn["Vmim"]]:
             self.l2n.connect(region)
         for low in (self.diffusion, self.poly):
             self.l2n.connect(low, drawn["Cont"])
         for low, high in zip(stack[2:], stack[3:]):
             self.l2n.connect(low, high)
+        self.l2n.connect(drawn["MIM"], drawn["Vmim"])
+        self.l2n.connect(drawn["Vmim"], drawn["TopMetal1"])
         for metal, text in texts.items():
             self.l2n.connect(drawn[metal], text)
         self.l2n.extract_netlist()
@@ -83,6 +98,13 @@ class Extraction:
         """Label of the net under a point, $N for an unlabelled net, None for no shape."""
         found = self.l2n.probe_net(region, db.DPoint(x_um, y_um))
         return None if found is None else found.expanded_name()
+
+    def pieces(self, region, x_um, y_um, on):
+        """Count of merged shapes of region on, in the net under a point of region."""
+        found = self.l2n.probe_net(region, db.DPoint(x_um, y_um))
+        if found is None:
+            return 0
+        return self.l2n.shapes_of_net(found, on, True).merged().count()
 
     def boxes(self, region, what):
         """Bounding boxes of the merged shapes of a region, in dbu and in um."""
@@ -114,7 +136,23 @@ class Extraction:
 
 def pair_gates(path):
     """Every MOS gate of a written pair, with the nets of its gate and of each side."""
+    return _gates(Extraction(path))
+
+
+def bank_units(path):
+    """Every MIM plate of a written bank with its top and bottom nets, and every MOS gate."""
     extraction = Extraction(path)
+    plates = []
+    for box, um in extraction.boxes(extraction.mim, "MIM plate"):
+        x, y = um.center().x, um.center().y
+        plates.append(Plate(box.center().x, box.center().y, box.width(), box.height(),
+                            extraction.net(extraction.mim, x, y), extraction.net(extraction.metal5, x, y),
+                            extraction.pieces(extraction.metal5, x, y, extraction.diffusion)))
+    gates = _gates(extraction) if not extraction.gates.is_empty() else []
+    return sorted(plates, key=lambda plate: (plate.y_nm, plate.x_nm)), gates
+
+
+def _gates(extraction):
     gates = []
     for box, um in extraction.boxes(extraction.gates, "MOS gate"):
         y = um.center().y

@@ -13,7 +13,7 @@ def test_build_writes_every_configured_cell(tmp_path):
                          capture_output=True, text=True, timeout=300)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
-    for cell in ("ccpair_m3", "rstring_half"):
+    for cell in ("ccpair_m3", "rstring_half", "mimbank_d3"):
         assert (tmp_path / "gds" / f"{cell}.gds").stat().st_size > 0
         assert f".subckt {cell} " in (tmp_path / "netlist" / f"{cell}.spice").read_text()
 
@@ -34,3 +34,8 @@ def test_build_writes_every_configured_cell(tmp_path):
     assert left == [bodies[0], bodies[-1]]
     assert {net: index for index, net in enumerate(nets) if not net.startswith("$")} == \
         {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 17}
+
+    # Compensation bank: CB2 on the four centre places, CB3 (C) and CD3 (F) in opposite corners
+    assert "mimbank_d3 rows from the bottom: AAAC ABBA ABBA FAAA" in run.stdout
+    plates, gates = gdsread.bank_units(tmp_path / "gds" / "mimbank_d3.gds")
+    assert len(plates) == 16 and len(gates) == 15

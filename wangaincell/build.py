@@ -4,11 +4,20 @@ import argparse
 import sys
 
 from . import design
-from .primitives import ccpair, rstring
+from .primitives import ccpair, mimbank, rstring
 
 # Follower pair M3/M4 of gaincell6, each unit in an n-well on its own source
 M3_UNIT_W = 4.0
 M3_UNIT_L = 0.5
+
+# Compensation bank at D3 of one half, as gc6_half lists it: CB3, CB2 and CB1 switched, CD3 fixed
+CAP_UNIT_UM = 7.0
+BANK_GROUPS = [
+    {"name": "CB3", "units": 1, "switch": (0.15, 0.13), "letter": "C"},
+    {"name": "CB2", "units": 4, "switch": (0.15, 0.13), "letter": "B"},
+    {"name": "CB1", "units": 10, "switch": (0.3, 0.13), "letter": "A"},
+    {"name": "CD3", "units": 1, "switch": None, "letter": "F"},
+]
 
 
 def build_all(folder="build"):
@@ -29,6 +38,12 @@ def build_all(folder="build"):
           flush=True)
     rstring.draw("rstring_half", design.UNIT_W, design.UNIT_L, units, build=folder)
     cells.append("rstring_half")
+
+    # Compensation bank at D3
+    print("building mimbank_d3 with 16 units of cap_cmim 7 um by 7 um", flush=True)
+    record = mimbank.draw("mimbank_d3", CAP_UNIT_UM, CAP_UNIT_UM, BANK_GROUPS, build=folder)
+    print("mimbank_d3 rows from the bottom: " + " ".join(record["rows"]), flush=True)
+    cells.append("mimbank_d3")
     return cells
 
 

@@ -33,6 +33,10 @@ class Subckt:
     def rppd(self, name, plus, minus, bulk, w, l):
         self._add(name, f"X{name} {plus} {minus} {bulk} rppd w={_um(w)} l={_um(l)} m=1 b=0")
 
+    def cap(self, name, plus, minus, w, l):
+        """cap_cmim with plus on the top plate (TopMetal1) and minus on the bottom plate (Metal5)."""
+        self._add(name, f"X{name} {plus} {minus} cap_cmim w={_um(w)} l={_um(l)} m=1")
+
     def text(self):
         body = "\n".join(self.lines)
         return (f"* {self.title}\n* written by wangaincell from the layout's own parameters\n"

@@ -29,19 +29,35 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "Substrate": (40, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "EXTBlock": (111, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
     "PolyRes": (128, 0),
+    "Vmim": (129, 0),
     "prBoundary": (189, 0),
 }
 
-METALS = ("Metal1", "Metal2", "Metal3")
+# Thin metals, joined by Via1 to Via4
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 # Kit devices the generators may place, with their PCell names
 DEVICES = {
     "sg13_lv_nmos": "nmos",
     "sg13_lv_pmos": "pmos",
     "rppd": "rppd",
+    "cap_cmim": "cmim",
 }
 
 # Via cut and the metal around it, in nm
@@ -149,7 +165,9 @@ def rect(cell, name, x1, y1, x2, y2):
 
 
 def via(cell, lower, x, y, pad=VIA_PAD_NM):
-    """Via from Metal1 (lower=1) or Metal2 (lower=2) up one level, centred on (x, y) in nm."""
+    """Via from Metal<lower> up one level (lower 1 to 4), centred on (x, y) in nm."""
+    if lower not in range(1, len(METALS)):
+        raise LayoutError(f"no via above Metal{lower}")
     half = VIA_NM // 2
     rect(cell, f"Via{lower}", x - half, y - half, x + half, y + half)
     for metal in METALS[lower - 1:lower + 1]:
