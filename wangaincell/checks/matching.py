@@ -132,7 +132,7 @@ def check(units, record):
             continue
         centroids[group] = (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
         x, y = centroids[group]
-        lines.append(f"group {group}: {len(points)} units, centroid at ({x / 1000:.4f}, {y / 1000:.4f}) um")
+        lines.append(f"group {group}: {len(points)} unit{'' if len(points) == 1 else 's'}, centroid at ({x / 1000:.4f}, {y / 1000:.4f}) um")
 
     # Centroids that must coincide
     worst = 0.0

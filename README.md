@@ -56,10 +56,13 @@ code from the drawing, so LVS compares two independent views.
 |---|---|---|
 | `ccpair` | Two devices as ABBA and BAAB rows with one dummy at each end of each row, a p+ ring | `ccpair_m3`, the follower pair M3/M4: PMOS, four units of 4 um by 0.5 um each, every unit in an n-well on its own source |
 | `mirror` | Cascode current mirror: a row of bottom units under a row of cascode units, each row symmetric by ratio group with one dummy at each end, a p+ ring (PMOS: one n-well in an n+ ring inside a p+ ring) | `mirror_m1`, the pair device M1 (4 units) and its copy M1a (2 units) of 5 um by 0.35 um, with cascodes M1C and M1aC of 5 um by 0.5 um, dummies on VSS |
+| `mimbank` | Identical cap_cmim units in a full, regular array. Each unit of a switched group has its own NMOS switch from its bottom plate to VSS, groups of several units share one centroid, and a p+ tie sits under every unit | `mimbank_d3`, the compensation bank at D3 of one half: 16 units of 7 um by 7 um, CD3 fixed, CB1 of 10 units with 0.3 um by 0.13 um switches, CB2 of 4 and CB3 of 1 with 0.15 um by 0.13 um switches |
 | `rstring` | Identical rppd units in series with taps, one dummy unit at each end, a p+ ring | `rstring_half`, one half of the degeneration string: units of 1 um by 0.5 um (199 ohm), segments from the centre as `python -m wangaincell.design` prints them, taps T1 (node S) to T4 |
 
 A bad parameter raises `LayoutError` before anything is drawn: a dimension off the 5 nm grid, a
-finger under 0.3 um that is not a multiple of 10 nm, a segment of no units, or an unknown device.
+finger under 0.3 um that is not a multiple of 10 nm, a segment of no units, an unknown device, a
+MIM unit too small to cover its switch or over 5625 um² (MIM.g), or groups that cannot share a
+centroid.
 
 ```python
 from wangaincell.primitives import ccpair, rstring
@@ -94,6 +97,18 @@ mirror.draw("mirror", "sg13_lv_nmos", 5.0, 0.35,
              {"name": "M1A", "cascode": "M1AC", "units": 2, "node": "Y1A", "drain": "G7"}],
             "D3", "VBC", "VSS", cascode_l=0.5)
 ```
+
+A bank joins the top plates of its units (the kit's PLUS, on TopMetal1) on the common net, D3 in
+`mimbank_d3`, through a TopMetal1 grid. The bottom plate on Metal5, which has the larger
+capacitance to the substrate, is the one that is switched or tied to VSS. Each switch sits under
+its own bottom plate with a substrate tie, and its gate reaches a Metal2 track of its group in
+every row. Groups of several units take point-symmetric pairs of places from the centre out, the
+smallest group first, and single units take the outermost places that are left. `mimbank_d3`
+therefore has CB2 on the four centre places, CB1 on ten edge places, and CB3 and CD3 in opposite
+corners. A group with an odd number of units, more than one, needs the centre place of an array
+with an odd number of rows and columns. The array is the squarest one that the unit count fills.
+The bank has no dummy units, so edge and centre units see different surroundings (0.94 fF against
+0.98 fF from D3 to a plate in the extracted netlist).
 
 ## Gain cell
 
