@@ -13,7 +13,7 @@ def test_build_writes_every_configured_cell(tmp_path):
                          capture_output=True, text=True, timeout=300)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
-    for cell in ("ccpair_m3", "rstring_half"):
+    for cell in ("ccpair_m3", "rstring_half", "guardring_string"):
         assert (tmp_path / "gds" / f"{cell}.gds").stat().st_size > 0
         assert f".subckt {cell} " in (tmp_path / "netlist" / f"{cell}.spice").read_text()
 

@@ -2,13 +2,17 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import design
-from .primitives import ccpair, rstring
+from .primitives import ccpair, guardring, rstring
 
 # Follower pair M3/M4 of gaincell6, each unit in an n-well on its own source
 M3_UNIT_W = 4.0
 M3_UNIT_L = 0.5
+
+# Space from the degeneration string to its guard rings, in um
+STRING_RING_CLEARANCE = 1.0
 
 
 def build_all(folder="build"):
@@ -29,6 +33,12 @@ def build_all(folder="build"):
           flush=True)
     rstring.draw("rstring_half", design.UNIT_W, design.UNIT_L, units, build=folder)
     cells.append("rstring_half")
+
+    # Double guard ring around the degeneration string, sized from the string as written
+    box = guardring.cell_box(Path(folder) / "gds" / "rstring_half.gds")
+    print(f"building guardring_string around {box} um with {STRING_RING_CLEARANCE} um clearance", flush=True)
+    guardring.draw("guardring_string", box, ("p", "n"), clearance=STRING_RING_CLEARANCE, build=folder)
+    cells.append("guardring_string")
     return cells
 
 

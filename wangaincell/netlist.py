@@ -34,9 +34,9 @@ class Subckt:
         self._add(name, f"X{name} {plus} {minus} {bulk} rppd w={_um(w)} l={_um(l)} m=1 b=0")
 
     def text(self):
-        body = "\n".join(self.lines)
+        body = "".join(f"{line}\n" for line in self.lines)
         return (f"* {self.title}\n* written by wangaincell from the layout's own parameters\n"
-                f".subckt {self.name} {' '.join(self.ports)}\n{body}\n.ends {self.name}\n")
+                f".subckt {self.name} {' '.join(self.ports)}\n{body}.ends {self.name}\n")
 
     def write(self, path):
         path = Path(path)

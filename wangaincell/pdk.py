@@ -179,25 +179,47 @@ def place(cell, child, x, y, mirror=False, name=None):
     return cell.insert(array, cell.layout().properties_id({UNIT_PROPERTY: name}))
 
 
-def _contacts(low, high):
+# Contact cut, its enclosure in Activ (Cnt.c) and pitches at Cnt.b and Cnt.b1
+CONT_NM = 160
+CONT_ENCLOSURE = 70
+CONT_PITCH = 340
+CONT_PITCH_ARRAY = 360
+
+# Narrowest tie that holds a contact
+TIE_MIN_NM = CONT_NM + 2 * CONT_ENCLOSURE
+
+# Implant and well around a tie: pSD.c1 for p, and for n an NWell wider than NW.e asks
+PSD_OVER_TIE = 30
+NWELL_OVER_TIE = 310
+
+
+def _contacts(low, high, pitch=CONT_PITCH):
     """Centres of a row of contacts between low and high, 0.07 um inside the diffusion."""
-    count = max(1, (high - low - 2 * 70 - 160) // 340 + 1)
-    first = (low + high) // 2 - (count - 1) * 340 // 2
-    return [first + 340 * k for k in range(count)]
+    count = max(1, (high - low - 2 * CONT_ENCLOSURE - CONT_NM) // pitch + 1)
+    first = (low + high) // 2 - (count - 1) * pitch // 2
+    return [first + pitch * k for k in range(count)]
+
+
+def _across(width, pitch=CONT_PITCH):
+    """Contacts that fit across a tie of this width."""
+    return len(_contacts(0, width, pitch))
+
+
+def tie_grow(kind):
+    """How far the implant or well of a tie reaches past its Activ."""
+    if kind not in ("p", "n"):
+        raise LayoutError(f"unknown tie kind {kind!r}")
+    return PSD_OVER_TIE if kind == "p" else NWELL_OVER_TIE
 
 
 def tie(cell, kind, x1, y1, x2, y2):
     """Diffusion tie filling the box: kind "p" to the substrate, "n" to an n-well drawn around it."""
     x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
-    if kind not in ("p", "n"):
-        raise LayoutError(f"unknown tie kind {kind!r}")
-    if x2 - x1 < 300 or y2 - y1 < 300:
+    grow = tie_grow(kind)
+    if x2 - x1 < TIE_MIN_NM or y2 - y1 < TIE_MIN_NM:
         raise LayoutError("a tie must be at least 0.3 um on each side")
     area = rect(cell, "Activ", x1, y1, x2, y2)
-    if kind == "p":
-        rect(cell, "pSD", x1 - 30, y1 - 30, x2 + 30, y2 + 30)
-    else:
-        rect(cell, "NWell", x1 - 310, y1 - 310, x2 + 310, y2 + 310)
+    rect(cell, "pSD" if kind == "p" else "NWell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
     for x in _contacts(x1, x2):
         for y in _contacts(y1, y2):
             rect(cell, "Cont", x - 80, y - 80, x + 80, y + 80)
@@ -208,6 +230,10 @@ def tie(cell, kind, x1, y1, x2, y2):
 def tie_ring(cell, kind, x1, y1, x2, y2, width=1000):
     """Closed ring of tie diffusion with the box as its outer edge."""
     x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
+    grow = tie_grow(kind)
+    if width < TIE_MIN_NM:
+        raise LayoutError(f"a tie ring {width / 1000} um wide has no room for a contact; "
+                          f"it needs {TIE_MIN_NM / 1000} um")
     if x2 - x1 < 2 * width + 300 or y2 - y1 < 2 * width + 300:
         raise LayoutError("a tie ring needs an opening of at least 0.3 um")
     sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
@@ -215,17 +241,23 @@ def tie_ring(cell, kind, x1, y1, x2, y2, width=1000):
     for left, bottom, right, top in sides:
         rect(cell, "Activ", left, bottom, right, top)
         rect(cell, "Metal1", left + 20, bottom + 20, right - 20, top - 20)
-        grow = 30 if kind == "p" else 310
         rect(cell, "pSD" if kind == "p" else "NWell", left - grow, bottom - grow, right + grow, top + grow)
 
+    # Space the contacts out to Cnt.b1 where more than four fit across the ring
+    pitch, seam = CONT_PITCH, 40
+    if _across(width) > 4:
+        pitch, seam = CONT_PITCH_ARRAY, 60
+
     # Keep the side contacts clear of the ones in the corners
-    rows = [(_contacts(x1, x2), _contacts(y1, y1 + width)), (_contacts(x1, x2), _contacts(y2 - width, y2)),
-            (_contacts(x1, x1 + width), _contacts(y1 + width + 40, y2 - width - 40)),
-            (_contacts(x2 - width, x2), _contacts(y1 + width + 40, y2 - width - 40))]
+    rows = [(_contacts(x1, x2, pitch), _contacts(y1, y1 + width, pitch)),
+            (_contacts(x1, x2, pitch), _contacts(y2 - width, y2, pitch)),
+            (_contacts(x1, x1 + width, pitch), _contacts(y1 + width + seam, y2 - width - seam, pitch)),
+            (_contacts(x2 - width, x2, pitch), _contacts(y1 + width + seam, y2 - width - seam, pitch))]
+    half = CONT_NM // 2
     for xs, ys in rows:
         for x in xs:
             for y in ys:
-                rect(cell, "Cont", x - 80, y - 80, x + 80, y + 80)
+                rect(cell, "Cont", x - half, y - half, x + half, y + half)
     return db.Box(x1, y1, x2, y2)
 
 
