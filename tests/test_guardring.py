@@ -6,11 +6,14 @@ import re
 import klayout.db as db
 import pytest
 
-from wangaincell import build, pdk
+from wangaincell import build, netlist, pdk
 from wangaincell.pdk import LayoutError
-from wangaincell.primitives import guardring
+from wangaincell.primitives import guardring, rstring
 
 import gdsread
+
+
+PORTS = ("C", "T1", "T2", "T3", "T4", "VSS", "VDD")
 
 
 def layer_region(layout, name):
@@ -23,10 +26,18 @@ def read(path):
     return layout
 
 
-def ring_layers(layout):
-    """Merged p+ Activ, n+ Activ in NWell, NWell and Metal1 of a written ring cell."""
+def ring_layers(layout, inside=None):
+    """Merged p+ Activ, n+ Activ in NWell, NWell and Metal1 of a written ring cell.
+
+    With inside, a box in dbu, only the shapes that reach out of it are kept, which leaves the
+    guard rings and drops the cell they enclose.
+    """
     activ, implant, well = (layer_region(layout, name) for name in ("Activ", "pSD", "NWell"))
-    return {"p": activ & implant, "n": (activ - implant) & well, "NWell": well, "Metal1": layer_region(layout, "Metal1")}
+    found = {"p": activ & implant, "n": (activ - implant) & well, "NWell": well, "Metal1": layer_region(layout, "Metal1")}
+    if inside is None:
+        return found
+    return {name: db.Region([polygon for polygon in region.each() if not polygon.bbox().inside(inside)])
+            for name, region in found.items()}
 
 
 def hole(region):
@@ -54,8 +65,8 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def layers(built):
-    folder, _ = built
-    return ring_layers(read(folder / "gds" / "guardring_string.gds"))
+    folder, string = built
+    return ring_layers(read(folder / "gds" / "guardring_string.gds"), string)
 
 
 # Closed rings around the string, read back from the GDS
@@ -97,8 +108,11 @@ def test_rings_sit_on_their_own_nets(built, layers):
     folder, _ = built
     path = folder / "gds" / "guardring_string.gds"
     extraction = gdsread.Extraction(path)
-    assert extraction.labels() == {"VSS", "VDD"}
-    assert extraction.label_nets("VSS") == 1 and extraction.label_nets("VDD") == 1
+    assert extraction.labels() == set(PORTS)
+    assert extraction.label_nets("VDD") == 1
+
+    # The string's own p+ ring and the outer one meet only through the substrate, which this reading leaves out
+    assert extraction.label_nets("VSS") == 2
 
     # Probe each ring at the middle of its bottom side
     dbu = extraction.layout.dbu
@@ -111,26 +125,90 @@ def test_rings_sit_on_their_own_nets(built, layers):
         assert extraction.net(extraction.l2n.layer_by_name("Metal1"), *point) == net
 
 
-def test_labels_sit_on_metal1_over_their_ring(built, layers):
+def test_labels_sit_on_metal_in_the_top_cell(built, layers):
+    _, string = built
     layout = read(built[0] / "gds" / "guardring_string.gds")
-    texts = layout.top_cell().shapes(layout.layer(*pdk.LAYERS["Metal1.text"]))
-    found = {shape.text.string: shape.text.trans.disp for shape in texts.each()}
-    assert set(found) == {"VSS", "VDD"}
-    pins = layer_region(layout, "Metal1.pin")
-    for kind, net in (("p", "VSS"), ("n", "VDD")):
-        spot = db.Box(found[net], found[net]).enlarged(1, 1)
-        assert not (db.Region(spot) & layers[kind]).is_empty(), net
-        assert not (db.Region(spot) & pins).is_empty(), net
+    found = {}
+    for metal in pdk.METALS:
+        for shape in layout.top_cell().shapes(layout.layer(*pdk.LAYERS[f"{metal}.text"])).each():
+            found.setdefault(shape.text.string, []).append((metal, shape.text.trans.disp))
+    print(found)
+    assert set(found) == set(PORTS)
+
+    # Every label lies on a pin shape of its own metal
+    for name, spots in found.items():
+        for metal, point in spots:
+            spot = db.Region(db.Box(point, point).enlarged(1, 1))
+            assert not (spot & layer_region(layout, f"{metal}.pin")).is_empty(), name
+            assert not (spot & layer_region(layout, metal)).is_empty(), name
+
+    # VDD on the n ring, VSS on the outer p ring and again on the string's own ring
+    assert len(found["VDD"]) == 1
+    assert not (db.Region(db.Box(found["VDD"][0][1], found["VDD"][0][1]).enlarged(1, 1)) & layers["n"]).is_empty()
+    outer = [point for _, point in found["VSS"] if not string.contains(point)]
+    inner = [point for _, point in found["VSS"] if string.contains(point)]
+    assert len(outer) == 1 and len(inner) == 1
+    assert not (db.Region(db.Box(outer[0], outer[0]).enlarged(1, 1)) & layers["p"]).is_empty()
+    for name in ("C", "T1", "T2", "T3", "T4"):
+        assert [metal for metal, _ in found[name]] == ["Metal2"], name
+        assert all(string.contains(point) for _, point in found[name]), name
 
 
-def test_netlist_has_two_ports_and_no_devices(built):
+# The string inside, read back from the GDS
+
+def test_string_bodies_lie_inside_the_innermost_ring(built):
+    folder, _ = built
+    path = folder / "gds" / "guardring_string.gds"
+    bodies = gdsread.string_bodies(path)
+    print(f"{len(bodies)} rppd bodies from x = {bodies[0].x_nm} to {bodies[-1].x_nm} nm")
+    assert len(bodies) == 19
+    assert {(body.width_nm, body.length_nm) for body in bodies} == {(1000, 500)}
+
+    # Rank the p+ rings from the inside out by their outline
+    layout = read(path)
+    rings = sorted(ring_layers(layout)["p"].each(), key=lambda polygon: polygon.bbox().area())
+    print(f"p+ rings: {[polygon.bbox() for polygon in rings]}")
+    assert len(rings) == 2 and all(polygon.holes() == 1 for polygon in rings)
+    innermost = hole(db.Region(rings[0]))
+    for body in bodies:
+        box = db.Box(body.x_nm - body.width_nm // 2, body.y_nm - body.length_nm // 2,
+                     body.x_nm + body.width_nm // 2, body.y_nm + body.length_nm // 2)
+        assert encloses(innermost, box), body
+    assert encloses(hole(db.Region(rings[1])), rings[0].bbox())
+
+
+def test_string_inside_keeps_its_taps(built):
+    bodies = gdsread.string_bodies(built[0] / "gds" / "guardring_string.gds")
+    nets, left = gdsread.chain(bodies, "C")
+    assert left == [bodies[0], bodies[-1]]
+    assert {net: index for index, net in enumerate(nets) if not net.startswith("$")} == \
+        {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 17}
+
+
+def test_string_is_placed_once_at_the_origin(built):
+    layout = read(built[0] / "gds" / "guardring_string.gds")
+    top = layout.top_cell()
+    placed = [(layout.cell(instance.cell_index).name, instance.trans) for instance in top.each_inst()]
+    print(placed)
+    assert [(name, str(trans)) for name, trans in placed] == [("rstring_half", "r0 0,0")]
+    assert top.name == "guardring_string"
+
+
+def test_netlist_holds_the_string_and_one_instance(built):
     folder, _ = built
     text = (folder / "netlist" / "guardring_string.spice").read_text()
     print(text)
-    assert re.search(r"^\.subckt guardring_string VSS VDD$", text, re.M)
-    assert re.search(r"^\.ends guardring_string$", text, re.M)
-    body = text[text.index(".subckt"):text.index(".ends")].splitlines()[1:]
-    assert body == []
+    string = netlist.read_subckt(folder / "netlist" / "rstring_half.spice", "rstring_half")
+    ring = netlist.read_subckt(folder / "netlist" / "guardring_string.spice", "guardring_string")
+    assert ring.ports == PORTS
+    assert string.text in text
+    assert text.index(".subckt rstring_half ") < text.index(".subckt guardring_string ")
+    assert len(re.findall(r"^XR(D)?\d+ .* rppd ", string.text, re.M)) == 19
+
+    # One instance of the string on its own port names, without m=
+    body = ring.text.splitlines()[1:-1]
+    assert body == ["Xrstring_half C T1 T2 T3 T4 VSS rstring_half"]
+    assert text.count(".subckt") == 2
 
 
 def test_geometry_on_grid(built):
@@ -146,6 +224,7 @@ def test_record_has_no_matched_units(built):
     record = json.loads((built[0] / "gds" / "guardring_string.json").read_text())
     assert (record["units"], record["match"], record["end_dummies"], record["rows"]) == ([], [], False, [])
     assert [ring["kind"] for ring in record["rings"]] == ["p", "n"]
+    assert record["inside"] == "rstring_half"
 
 
 # A cut ring is found open by the same reading
@@ -171,14 +250,14 @@ def cut(source, target, name, region):
 def test_cut_ring_is_found_open(built, layers, tmp_path, layer_name, ring, closed):
     folder, string = built
     path = cut(folder / "gds" / "guardring_string.gds", tmp_path / "cut.gds", layer_name, layers[ring])
-    found = ring_layers(read(path))[ring]
+    found = ring_layers(read(path), string)[ring]
     print(f"{ring} after the cut: {found.count()} polygons, holes {[polygon.holes() for polygon in found.each()]}")
     assert hole(found) is None
     assert not encloses(hole(found), string.enlarged(1000, 1000))
 
     # The other rings stay closed
     for other in closed:
-        assert hole(ring_layers(read(path))[other]) is not None, other
+        assert hole(ring_layers(read(path), string)[other]) is not None, other
 
 
 # Other orders and widths
@@ -203,6 +282,130 @@ def test_other_rings_are_closed(tmp_path, rings, width):
         assert (layer_region(drawn, name) & db.Region(clear)).is_empty(), name
 
 
+def test_ring_alone_has_its_nets_as_ports_and_no_devices(tmp_path):
+    guardring.draw("ring", (0, 0, 5, 3), ("p", "n"), clearance=0.5, build=tmp_path)
+    text = (tmp_path / "netlist" / "ring.spice").read_text()
+    print(text)
+    assert re.search(r"^\.subckt ring VSS VDD$", text, re.M)
+    assert re.search(r"^\.ends ring$", text, re.M)
+    body = text[text.index(".subckt"):text.index(".ends")].splitlines()[1:]
+    assert body == []
+    layout = read(tmp_path / "gds" / "ring.gds")
+    assert list(layout.top_cell().each_inst()) == []
+
+
+# Rings around a small string written in the same folder
+
+@pytest.fixture
+def small(tmp_path):
+    rstring.draw("small", 1.0, 0.5, [1, 2], centre="M", substrate="GND", build=tmp_path)
+    return tmp_path
+
+
+def test_ring_around_a_cell_takes_its_box_and_ports(small):
+    box = guardring.cell_box(small / "gds" / "small.gds")
+    guardring.draw("ringed", rings=("p", "n"), clearance=0.5, nets={"p": "GND", "n": "VDD"}, inside="small",
+                   build=small)
+    ring = netlist.read_subckt(small / "netlist" / "ringed.spice", "ringed")
+    print(ring.text)
+    assert ring.ports == ("M", "T1", "T2", "GND", "VDD")
+    assert ring.text.splitlines()[1:-1] == ["Xsmall M T1 T2 GND small"]
+
+    # The innermost ring opens 0.5 um plus its pSD outside the string as read back
+    drawn = layer_region(read(small / "gds" / "ringed.gds"), "Activ")
+    edges = db.Box(*(round(value * 1000) for value in box))
+    outer = [polygon for polygon in drawn.each() if polygon.holes() == 1 and not polygon.bbox().inside(edges)]
+    assert len(outer) == 2
+    innermost = min(outer, key=lambda polygon: polygon.bbox().area())
+    assert hole(db.Region(innermost)).bbox() == edges.enlarged(530, 530)
+
+
+def test_ring_with_a_given_box_keeps_it(small):
+    guardring.draw("ringed", (-5, -8, 15, 8), ("p",), clearance=0.5, nets={"p": "GND"}, inside="small",
+                   build=small)
+    ring = netlist.read_subckt(small / "netlist" / "ringed.spice", "ringed")
+    assert ring.ports == ("M", "T1", "T2", "GND")
+    found = ring_layers(read(small / "gds" / "ringed.gds"))["p"]
+    largest = max(found.each(), key=lambda polygon: polygon.bbox().area())
+    assert hole(db.Region(largest)).bbox() == db.Box(-5530, -8530, 15530, 8530)
+
+
+@pytest.mark.parametrize("inside,remove,message", [
+    ("missing", None, "no written cell missing"),
+    ("small", "netlist", "no written cell small"),
+    ("small", "gds", "no written cell small"),
+    ("ringed", None, "cannot enclose itself"),
+    ("", None, "must name a cell"),
+])
+def test_ring_around_a_missing_cell_is_refused(small, inside, remove, message):
+    if remove == "netlist":
+        (small / "netlist" / "small.spice").unlink()
+    if remove == "gds":
+        (small / "gds" / "small.gds").unlink()
+    with pytest.raises(LayoutError, match=message):
+        guardring.draw("ringed", rings=("p", "n"), inside=inside, build=small)
+    assert not (small / "gds" / "ringed.gds").exists()
+    assert not (small / "netlist" / "ringed.spice").exists()
+
+
+def test_ring_around_a_cell_refuses_a_box_that_cuts_it(small):
+    with pytest.raises(LayoutError, match="does not hold"):
+        guardring.draw("ringed", (0, 0, 5, 3), ("p",), nets={"p": "GND"}, inside="small", build=small)
+    assert not (small / "gds" / "ringed.gds").exists()
+
+
+def test_ring_around_a_cell_without_its_subckt_is_refused(small):
+    path = small / "netlist" / "small.spice"
+    path.write_text(path.read_text().replace(".subckt small ", ".subckt other "))
+    with pytest.raises(LayoutError, match="0 .subckt small"):
+        guardring.draw("ringed", rings=("p",), nets={"p": "GND"}, inside="small", build=small)
+
+
+def test_ring_around_a_cell_with_an_unlabelled_port_is_refused(small):
+    path = small / "netlist" / "small.spice"
+    path.write_text(path.read_text().replace(" T2 GND\n", " T2 EXTRA GND\n"))
+    with pytest.raises(LayoutError, match="labels no EXTRA"):
+        guardring.draw("ringed", rings=("p",), nets={"p": "GND"}, inside="small", build=small)
+    assert not (small / "gds" / "ringed.gds").exists()
+
+
+# Reading a .subckt back
+
+def test_read_subckt_joins_continuation_lines(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* cell\n.subckt cell A B\n+ C VSS w=1\nR1 A B 1k\n.ends cell\n")
+    found = netlist.read_subckt(path, "cell")
+    assert found.ports == ("A", "B", "C", "VSS")
+    assert found.text.endswith(".ends cell\n")
+
+
+@pytest.mark.parametrize("text,message", [
+    ("* none\n", "0 .subckt cell"),
+    (".subckt cell A\n.ends\n.subckt cell A\n.ends\n", "2 .subckt cell"),
+    (".subckt cell A\nR1 A 0 1k\n", "no .ends"),
+    (".subckt cell A A\n.ends\n", "distinct ports"),
+])
+def test_read_subckt_refuses_a_broken_netlist(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        netlist.read_subckt(path, "cell")
+
+
+def test_instance_needs_its_subckt_and_every_port(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A B\n.ends cell\n")
+    cell = netlist.read_subckt(path, "cell")
+    top = netlist.Subckt("top", ["A", "B"])
+    with pytest.raises(ValueError, match="before its .subckt"):
+        top.instance("cell", cell, ["A", "B"])
+    top.use(cell)
+    with pytest.raises(ValueError, match="2 ports, got 1"):
+        top.instance("cell", cell, ["A"])
+    top.instance("cell", cell, ["A", "B"])
+    assert top.text().endswith(".subckt cell A B\n.ends cell\n.subckt top A B\nXcell A B cell\n.ends top\n")
+
+
 def test_wide_ring_spaces_its_contacts_for_cnt_b1(tmp_path):
     # 2 um holds five contacts across at 0.34 um, so the ring goes to 0.36 um (0.2 um space)
     guardring.draw("wide", (0, 0, 5, 3), ("p",), clearance=0.5, width=2.0, build=tmp_path)
@@ -222,6 +425,7 @@ def test_wide_ring_spaces_its_contacts_for_cnt_b1(tmp_path):
     ({"box": (5, 0, 0, 3)}, "empty or inverted"),
     ({"box": (0, 0, 5)}, "left, bottom, right, top"),
     ({"box": (0, 0, 5, None)}, "missing"),
+    ({"box": None}, "needs a box or a cell inside"),
     ({"width": 0.295}, "too narrow for a contact"),
     ({"width": 0.2975}, "off the 5 nm grid"),
     ({"rings": ("p", "q")}, "unknown ring kind"),

@@ -34,10 +34,12 @@ def build_all(folder="build"):
     rstring.draw("rstring_half", design.UNIT_W, design.UNIT_L, units, build=folder)
     cells.append("rstring_half")
 
-    # Double guard ring around the degeneration string, sized from the string as written
+    # Double guard ring with the degeneration string inside, sized from the string as written
     box = guardring.cell_box(Path(folder) / "gds" / "rstring_half.gds")
-    print(f"building guardring_string around {box} um with {STRING_RING_CLEARANCE} um clearance", flush=True)
-    guardring.draw("guardring_string", box, ("p", "n"), clearance=STRING_RING_CLEARANCE, build=folder)
+    print(f"building guardring_string around rstring_half at {box} um with {STRING_RING_CLEARANCE} um clearance",
+          flush=True)
+    guardring.draw("guardring_string", rings=("p", "n"), clearance=STRING_RING_CLEARANCE, inside="rstring_half",
+                   build=folder)
     cells.append("guardring_string")
     return cells
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import pdk
-from ..netlist import Subckt
+from ..netlist import Subckt, read_subckt
 from ..pdk import LayoutError
 
 KINDS = ("p", "n")
@@ -79,15 +79,77 @@ def _nets(nets, kinds):
     return dict(zip(kinds, names))
 
 
-def draw(name, box, rings=("p", "n"), clearance=1.0, width=1.0, nets=None, build="build"):
+def _inside(inside, name, build):
+    """GDS, box in um and .subckt of a cell written earlier in the same build folder."""
+    if not isinstance(inside, str) or not inside:
+        raise LayoutError(f"inside must name a cell written in the build folder, got {inside!r}")
+    if inside == name:
+        raise LayoutError(f"{name} cannot enclose itself")
+    gds = build / "gds" / f"{inside}.gds"
+    spice = build / "netlist" / f"{inside}.spice"
+    for path in (gds, spice):
+        if not path.is_file():
+            raise LayoutError(f"no written cell {inside}: {path} is missing")
+    box = cell_box(gds)
+    try:
+        subckt = read_subckt(spice, inside)
+    except ValueError as error:
+        raise LayoutError(str(error)) from None
+    return gds, box, subckt
+
+
+def _read(layout, gds, subckt, name):
+    """Read the cell inside into the new layout, before the ring cell exists."""
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].name != subckt.name:
+        raise LayoutError(f"{gds} must hold one top cell {subckt.name}, got {[cell.name for cell in tops]}")
+    if layout.has_cell(name):
+        raise LayoutError(f"{gds} already holds a cell named {name}")
+    if abs(layout.dbu - pdk.DBU_UM) > 1e-12:
+        raise LayoutError(f"{gds} is drawn in {layout.dbu} um units, not {pdk.DBU_UM}")
+    return tops[0]
+
+
+def _enclose(top, child, subckt, gds):
+    """Place the cell inside at the origin and repeat its pins and labels in top."""
+    layout = top.layout()
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+
+    # Copy pins and labels up, so that every port is labelled in the top cell
+    found = set()
+    for metal in pdk.METALS:
+        for purpose in (".pin", ".text"):
+            index = pdk.layer(layout, metal + purpose)
+            for shape in child.shapes(index).each():
+                top.shapes(index).insert(shape)
+                if shape.is_text():
+                    found.add(shape.text.string)
+    missing = [port for port in subckt.ports if port not in found]
+    if missing:
+        raise LayoutError(f"{gds} labels no {', '.join(missing)} on metal in its top cell")
+
+
+def draw(name, box=None, rings=("p", "n"), clearance=1.0, width=1.0, nets=None, inside=None, build="build"):
     """Draw closed tie rings around box, write build/gds/NAME.gds and build/netlist/NAME.spice, return the record.
 
     rings lists the kinds from the inside out: "p" is p+ Activ in pSD on the substrate net, "n" is
     n+ Activ in an NWell ring on the well net. Every layer of the innermost ring, its implant or
     well included, stays clearance um outside box.
+
+    inside names a cell already written in build. Its top cell is placed at the origin, box defaults
+    to its extent, and the netlist instantiates its .subckt once, with its ports ahead of the ring nets.
     """
     kinds = _kinds(rings)
+    build = Path(build)
+    if inside is not None:
+        gds, extent, subckt = _inside(inside, name, build)
+        box = extent if box is None else box
+    if box is None:
+        raise LayoutError("a guard ring needs a box or a cell inside")
     area = _box(box)
+    if inside is not None and not _box(extent).inside(area):
+        raise LayoutError(f"{inside} spans {extent} um, which box {tuple(box)} does not hold")
     gap = pdk.to_nm(clearance, "clearance")
     if gap < 0:
         raise LayoutError(f"clearance must not be negative, got {clearance} um")
@@ -111,11 +173,24 @@ def draw(name, box, rings=("p", "n"), clearance=1.0, width=1.0, nets=None, build
         boxes.append((inner, inner.enlarged(ring_width, ring_width)))
 
     layout = pdk.new_layout()
+    if inside is not None:
+        child = _read(layout, gds, subckt, name)
     top = layout.create_cell(name)
-    netlist = Subckt(name, [names[kind] for kind in kinds], f"guard rings of {name}, {' '.join(kinds)} from the inside")
+    ring_nets = [names[kind] for kind in kinds]
     record = {"cell": name, "grid_nm": pdk.GRID_NM, "rows": [], "units": [], "match": [], "end_dummies": False,
               "box_nm": [area.left, area.bottom, area.right, area.top], "clearance_nm": gap, "width_nm": ring_width,
-              "rings": []}
+              "rings": [], "inside": inside}
+
+    # Netlist of the rings alone, or of the cell inside with the ring nets after its ports
+    title = f"guard rings of {name}, {' '.join(kinds)} from the inside"
+    if inside is None:
+        netlist = Subckt(name, ring_nets, title)
+    else:
+        _enclose(top, child, subckt, gds)
+        ports = list(subckt.ports) + [net for net in ring_nets if net not in subckt.ports]
+        netlist = Subckt(name, ports, f"{title}, around {inside}")
+        netlist.use(subckt)
+        netlist.instance(inside, subckt, subckt.ports)
 
     # Draw the rings and label each on its Metal1 corner
     for kind, (inner, outer) in zip(kinds, boxes):
@@ -127,7 +202,6 @@ def draw(name, box, rings=("p", "n"), clearance=1.0, width=1.0, nets=None, build
                                 "inner_nm": [inner.left, inner.bottom, inner.right, inner.top],
                                 "outer_nm": [outer.left, outer.bottom, outer.right, outer.top]})
 
-    build = Path(build)
     pdk.write(layout, top, build / "gds" / f"{name}.gds", record)
     netlist.write(build / "netlist" / f"{name}.spice")
     return record
