@@ -48,6 +48,13 @@ def hole(region):
     return db.Region(db.Polygon(list(polygons[0].each_point_hole(0))))
 
 
+def body(written):
+    """Lines between the .subckt line of a read-back cell and its .ends."""
+    lines = written.text.splitlines()
+    start = max(index for index, line in enumerate(lines) if line.startswith(f".subckt {written.name} "))
+    return lines[start + 1:-1]
+
+
 def encloses(opening, box):
     return opening is not None and (db.Region(box) - opening).is_empty()
 
@@ -206,8 +213,7 @@ def test_netlist_holds_the_string_and_one_instance(built):
     assert len(re.findall(r"^XR(D)?\d+ .* rppd ", string.text, re.M)) == 19
 
     # One instance of the string on its own port names, without m=
-    body = ring.text.splitlines()[1:-1]
-    assert body == ["Xrstring_half C T1 T2 T3 T4 VSS rstring_half"]
+    assert body(ring) == ["Xrstring_half C T1 T2 T3 T4 VSS rstring_half"]
     assert text.count(".subckt") == 2
 
 
@@ -288,8 +294,10 @@ def test_ring_alone_has_its_nets_as_ports_and_no_devices(tmp_path):
     print(text)
     assert re.search(r"^\.subckt ring VSS VDD$", text, re.M)
     assert re.search(r"^\.ends ring$", text, re.M)
-    body = text[text.index(".subckt"):text.index(".ends")].splitlines()[1:]
-    assert body == []
+    ring = netlist.read_subckt(tmp_path / "netlist" / "ring.spice", "ring")
+    assert ring.ports == ("VSS", "VDD")
+    assert body(ring) == []
+    assert text.count(".subckt") == 1
     layout = read(tmp_path / "gds" / "ring.gds")
     assert list(layout.top_cell().each_inst()) == []
 
@@ -309,7 +317,7 @@ def test_ring_around_a_cell_takes_its_box_and_ports(small):
     ring = netlist.read_subckt(small / "netlist" / "ringed.spice", "ringed")
     print(ring.text)
     assert ring.ports == ("M", "T1", "T2", "GND", "VDD")
-    assert ring.text.splitlines()[1:-1] == ["Xsmall M T1 T2 GND small"]
+    assert body(ring) == ["Xsmall M T1 T2 GND small"]
 
     # The innermost ring opens 0.5 um plus its pSD outside the string as read back
     drawn = layer_region(read(small / "gds" / "ringed.gds"), "Activ")
@@ -318,6 +326,19 @@ def test_ring_around_a_cell_takes_its_box_and_ports(small):
     assert len(outer) == 2
     innermost = min(outer, key=lambda polygon: polygon.bbox().area())
     assert hole(db.Region(innermost)).bbox() == edges.enlarged(530, 530)
+
+
+def test_ring_around_a_ringed_cell_keeps_every_subckt(small):
+    guardring.draw("ringed", rings=("p", "n"), clearance=0.5, nets={"p": "GND", "n": "VDD"}, inside="small",
+                   build=small)
+    guardring.draw("twice", rings=("p", "n"), clearance=0.5, nets={"p": "GND", "n": "VDD"}, inside="ringed",
+                   build=small)
+    text = (small / "netlist" / "twice.spice").read_text()
+    print(text)
+    defined = re.findall(r"^\.subckt (\S+) ", text, re.M)
+    assert defined == ["small", "ringed", "twice"]
+    assert re.findall(r"^X\S+ .* (ringed|small)$", text, re.M) == ["small", "ringed"]
+    assert netlist.read_subckt(small / "netlist" / "twice.spice", "twice").ports == ("M", "T1", "T2", "GND", "VDD")
 
 
 def test_ring_with_a_given_box_keeps_it(small):

@@ -64,7 +64,7 @@ class Subckt:
 
 @dataclass(frozen=True)
 class Written:
-    """A .subckt as read back from a written netlist."""
+    """A .subckt as read back from a written netlist, with the ones written ahead of it in text."""
 
     name: str
     ports: tuple
@@ -72,7 +72,11 @@ class Written:
 
 
 def read_subckt(path, name):
-    """The .subckt of one cell from a written netlist, with its ports."""
+    """The .subckt of one cell from a written netlist, with its ports.
+
+    text starts at the first .subckt of the file, so that the cells this one uses, which the
+    writer puts ahead of it, go with it.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -97,4 +101,5 @@ def read_subckt(path, name):
     ports = [word for word in header if "=" not in word]
     if not ports or len(set(ports)) != len(ports):
         raise ValueError(f"{path}: .subckt {name} needs distinct ports, got {ports}")
-    return Written(name, tuple(ports), "".join(f"{line}\n" for line in block))
+    first = next(index for index, line in enumerate(lines) if line.lower().split()[:1] == [".subckt"])
+    return Written(name, tuple(ports), "".join(f"{line}\n" for line in lines[first:ends[0] + 1]))
