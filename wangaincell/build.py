@@ -2,9 +2,10 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import design
-from .primitives import ccpair, mimbank, mirror, rstring
+from .primitives import ccpair, guardring, mimbank, mirror, rstring
 
 # Follower pair M3/M4 of gaincell6, each unit in an n-well on its own source
 M3_UNIT_W = 4.0
@@ -25,6 +26,9 @@ BANK_GROUPS = [
     {"name": "CB1", "units": 10, "switch": (0.3, 0.13), "letter": "A"},
     {"name": "CD3", "units": 1, "switch": None, "letter": "F"},
 ]
+
+# Space from the degeneration string to its guard rings, in um
+STRING_RING_CLEARANCE = 1.0
 
 
 def build_all(folder="build"):
@@ -56,6 +60,14 @@ def build_all(folder="build"):
     record = mimbank.draw("mimbank_d3", CAP_UNIT_UM, CAP_UNIT_UM, BANK_GROUPS, build=folder)
     print("mimbank_d3 rows from the bottom: " + " ".join(record["rows"]), flush=True)
     cells.append("mimbank_d3")
+
+    # Double guard ring with the degeneration string inside, sized from the string as written
+    box = guardring.cell_box(Path(folder) / "gds" / "rstring_half.gds")
+    print(f"building guardring_string around rstring_half at {box} um with {STRING_RING_CLEARANCE} um clearance",
+          flush=True)
+    guardring.draw("guardring_string", rings=("p", "n"), clearance=STRING_RING_CLEARANCE, inside="rstring_half",
+                   build=folder)
+    cells.append("guardring_string")
     return cells
 
 

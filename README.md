@@ -57,6 +57,7 @@ code from the drawing, so LVS compares two independent views.
 | `ccpair` | Two devices as ABBA and BAAB rows with one dummy at each end of each row, a p+ ring | `ccpair_m3`, the follower pair M3/M4: PMOS, four units of 4 um by 0.5 um each, every unit in an n-well on its own source |
 | `mirror` | Cascode current mirror: a row of bottom units under a row of cascode units, each row symmetric by ratio group with one dummy at each end, a p+ ring (PMOS: one n-well in an n+ ring inside a p+ ring) | `mirror_m1`, the pair device M1 (4 units) and its copy M1a (2 units) of 5 um by 0.35 um, with cascodes M1C and M1aC of 5 um by 0.5 um, dummies on VSS |
 | `mimbank` | Identical cap_cmim units in a full, regular array. Each unit of a switched group has its own NMOS switch from its bottom plate to VSS, groups of several units share one centroid, and a p+ tie sits under every unit | `mimbank_d3`, the compensation bank at D3 of one half: 16 units of 7 um by 7 um, CD3 fixed, CB1 of 10 units with 0.3 um by 0.13 um switches, CB2 of 4 and CB3 of 1 with 0.15 um by 0.13 um switches |
+| `guardring` | Closed tie rings around a box or around a cell already built, from the inside out: p+ in pSD on VSS, n+ in an NWell ring on VDD | `guardring_string`, the degeneration string `rstring_half` inside a p+ ring and an n-well ring, each 1 um wide, 1 um clear of the string; ports C, T1 to T4, VSS, VDD |
 | `rstring` | Identical rppd units in series with taps, one dummy unit at each end, a p+ ring | `rstring_half`, one half of the degeneration string: units of 1 um by 0.5 um (199 ohm), segments from the centre as `python -m wangaincell.design` prints them, taps T1 (node S) to T4 |
 
 A bad parameter raises `LayoutError` before anything is drawn: a dimension off the 5 nm grid, a
@@ -109,6 +110,22 @@ corners. A group with an odd number of units, more than one, needs the centre pl
 with an odd number of rows and columns. The array is the squarest one that the unit count fills.
 The bank has no dummy units, so edge and centre units see different surroundings (0.94 fF against
 0.98 fF from D3 to a plate in the extracted netlist).
+
+You list the rings of `guardring.draw` from the inside out and give the clearance from the box to
+every layer of the innermost ring. With `inside="CELL"` the cell already written to `build/gds`
+and `build/netlist` is placed at the origin with its port labels repeated in the ring cell, and
+the box defaults to the cell's extent. Its netlist holds the cell's .subckt followed by the ring
+cell's, which instantiates the cell once. The ports are the cell's ports followed by any ring net
+that it does not already have. Name the p ring's net as the cell names its substrate, because the
+string's own p+ ring and the outer p+ ring meet only through the substrate and are extracted as
+one net. A ring drawn without `inside` contains no devices, so LVS has nothing to compare in it,
+and only the ring around a cell is signed off.
+
+```python
+from wangaincell.primitives import guardring
+
+guardring.draw("guardring_string", rings=("p", "n"), clearance=1.0, inside="rstring_half")
+```
 
 ## Gain cell
 
