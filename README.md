@@ -41,6 +41,7 @@ The specification is `signoff/gaincell6.limits.toml`, a copy of the locked file.
 | `wangaincell/design.py` | Gain equation, string segments, attenuator, minimum supply, window of node S per corner |
 | `wangaincell/pdk.py` | SG13G2 layers, the 5 nm grid, SG13_dev PCells, ties, vias and port labels |
 | `wangaincell/primitives/` | Generators of the primitives |
+| `wangaincell/checks/` | The matching checker and the kit rule script |
 | `wangaincell/build.py` | Builds the cells that the sign-off configuration lists |
 | `signoff/` | Sign-off configuration, the locked limits, the open list |
 | `doc/design_review.rst` | Findings of the design reviews and what covers each |
