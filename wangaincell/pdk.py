@@ -35,6 +35,17 @@ LAYERS = {
     "prBoundary": (189, 0),
 }
 
+# Layers of the latch-up and wide-metal spacing rules (kit layer table, sg13g2.lyp)
+LAYERS.update({
+    "nSD.block": (7, 21),
+    "IND": (27, 0),
+    "PWell.block": (46, 21),
+    "Metal4": (50, 0),
+    "DigiSub": (60, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
+})
+
 METALS = ("Metal1", "Metal2", "Metal3")
 
 # Kit devices the generators may place, with their PCell names

@@ -1,0 +1,169 @@
+"""Test shapes of the LU.b and wide-metal spacing rules.
+
+Generated file: this script writes cases.gds beside it, which is committed. Run it again after
+any change here, and tests/test_rules.py will hold the committed file to a new run. Each case is a
+cell of its own, and the top cell rule_cases places them 200 um apart so that the kit deck can
+check them all in one run. Layer numbers are the kit's own (sg13g2.lyp), written out here rather
+than taken from wangaincell.pdk.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
+    "IND": (27, 0),
+    "nSD.block": (7, 21),
+    "PWell.block": (46, 21),
+}
+
+PITCH_UM = 200.0
+COLUMNS = 8
+
+
+class Cases:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("rule_cases")
+        self.count = 0
+
+    def cell(self, name):
+        cell = self.layout.create_cell(name)
+        x = (self.count % COLUMNS) * PITCH_UM
+        y = (self.count // COLUMNS) * PITCH_UM
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        self.count += 1
+        return cell
+
+    def box(self, cell, layer, left, bottom, right, top):
+        index = self.layout.layer(*LAYERS[layer])
+        cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def tie(self, cell, left, bottom, right, top):
+        self.box(cell, "Activ", left, bottom, right, top)
+        self.box(cell, "pSD", left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+
+    def latchup(self, name, nplus, tie=(-1.0, -15.0, 0.0, 15.0)):
+        """Substrate tie and N+ Activ boxes, in um."""
+        cell = self.cell(name)
+        self.tie(cell, *tie)
+        for box in nplus:
+            self.box(cell, "Activ", *box)
+        return cell
+
+    def pair(self, cell, metal, wide, length, narrow, run, space, x=0.0):
+        """A line of width wide and a line of width narrow beside it over a run, in um."""
+        self.box(cell, metal, x, 0.0, x + wide, length)
+        self.box(cell, metal, x + wide + space, 0.0, x + wide + space + narrow, run)
+
+    def spacing(self, prefix, metal, space, wider, run, narrow, length):
+        """Cases just inside and just past the space, and just under the width and the run."""
+        step = 0.005
+        for suffix, wide, parallel, gap in (("inside", wider + step, run + step, space),
+                                            ("past", wider + step, run + step, space - step),
+                                            ("narrow", wider, run + step, space - step),
+                                            ("short", wider + step, run, space - step)):
+            self.pair(self.cell(f"{prefix}_{suffix}"), metal, wide, length, narrow, parallel, gap)
+
+
+def build():
+    cases = Cases()
+
+    # LU.b along x, farthest point of N+ at 20.000 um and one grid step past
+    cases.latchup("lub_inside", [(19.7, -0.15, 20.0, 0.15)])
+    cases.latchup("lub_past", [(19.705, -0.15, 20.005, 0.15)])
+
+    # LU.b with the nearest point of N+ at 20.000 um and one step past
+    cases.latchup("lub_touching", [(20.0, -0.15, 20.3, 0.15)])
+    cases.latchup("lub_beyond", [(20.005, -0.15, 20.305, 0.15)])
+
+    # LU.b off the axes, far corner of N+ at (12, 16) um from the tie corner and 5 nm further
+    corner = (-1.0, -1.0, 0.0, 0.0)
+    cases.latchup("lub_corner_inside", [(11.7, 15.7, 12.0, 16.0)], corner)
+    cases.latchup("lub_corner_past", [(11.705, 15.7, 12.005, 16.0)], corner)
+
+    # LU.b with all of the N+ 21 um from the tie corner, at 22.5 degrees where an octagon reaches
+    # farthest past a circle
+    cases.latchup("lub_off_axis", [(19.4, 8.04, 19.7, 8.34)], corner)
+
+    # LU.b in a tie ring, where the farthest point is the centre of the N+, 20.000 um and
+    # 20.005 um from the ring, and the centre of a large N+ 20.1 um from it
+    for name, inner, half in (("lub_ring_inside", 20.0, 0.15), ("lub_ring_past", 20.005, 0.15),
+                              ("lub_ring_centre", 20.1, 19.0)):
+        cell = cases.cell(name)
+        outer = inner + 1.0
+        for box in ((-outer, -outer, outer, -inner), (-outer, inner, outer, outer),
+                    (-outer, -inner, -inner, inner), (inner, -inner, outer, inner)):
+            cases.tie(cell, *box)
+        cases.box(cell, "Activ", -half, -half, half, half)
+
+    # LU.b with two N+ areas past the limit, the worse one first and then last
+    low = (20.1, -5.0, 20.4, -4.7)
+    high = (20.3, 4.7, 20.6, 5.0)
+    cases.latchup("lub_order_high_top", [low, high])
+    cases.latchup("lub_order_high_bottom", [(x, -y2, x2, -y) for x, y, x2, y2 in (low, high)])
+
+    # N+ in an n-well is a well tie, not an N+ area of LU.b
+    cell = cases.latchup("lub_nwell", [(30.0, -0.15, 30.3, 0.15)])
+    cases.box(cell, "NWell", 29.0, -1.0, 31.3, 1.0)
+
+    # Activ under nSD.block is no N+, and PWell.block takes the N+ out of PWell
+    for block in ("nSD.block", "PWell.block"):
+        cell = cases.latchup(f"lub_{block.replace('.', '_').lower()}", [(30.0, -0.15, 30.3, 0.15)])
+        cases.box(cell, block, 29.0, -1.0, 31.3, 1.0)
+
+    # P+ Activ in an n-well is no substrate tie
+    cell = cases.cell("lub_tie_in_nwell")
+    cases.tie(cell, 0.0, 0.0, 1.0, 1.0)
+    cases.box(cell, "NWell", -0.5, -0.5, 1.5, 1.5)
+    cases.box(cell, "Activ", 5.0, 0.0, 5.3, 0.3)
+
+    # M1.e and Mn.e on every metal
+    cases.spacing("m1e", "Metal1", 0.22, 0.3, 1.0, 0.16, 2.0)
+    for n in range(2, 6):
+        cases.spacing(f"m{n}e", f"Metal{n}", 0.24, 0.39, 1.0, 0.2, 2.0)
+
+    # M1.f and M2.f
+    cases.spacing("m1f", "Metal1", 0.6, 10.0, 10.0, 0.3, 12.0)
+    cases.spacing("m2f", "Metal2", 0.6, 10.0, 10.0, 0.3, 12.0)
+
+    # TM2.bR, and a wide line under IND that the rule exempts
+    cases.spacing("tm2br", "TopMetal2", 5.0, 5.0, 50.0, 2.0, 60.0)
+    cell = cases.cell("tm2br_ind")
+    cases.pair(cell, "TopMetal2", 5.005, 60.0, 2.0, 50.005, 4.995)
+    cases.box(cell, "IND", -1.0, -1.0, 6.0, 61.0)
+
+    # M2.e with two pairs under the limit, the worse one first and then last
+    for name, spaces in (("m2e_order_worse_left", (0.23, 0.235)),
+                         ("m2e_order_worse_right", (0.235, 0.23))):
+        cell = cases.cell(name)
+        for x, space in zip((0.0, 10.0), spaces):
+            cases.pair(cell, "Metal2", 0.395, 2.0, 0.2, 1.005, space, x)
+    return cases.layout
+
+
+def main(argv):
+    out = Path(argv[1]) if len(argv) > 1 else Path(__file__).with_name("cases.gds")
+    layout = build()
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.gds2_libname = "GENERATED_BY_MAKE_CASES"
+    layout.write(str(out), options)
+    print(f"wrote {layout.top_cell().child_cells()} cases to {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
