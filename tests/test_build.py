@@ -52,3 +52,16 @@ def test_matching_checker_passes_every_built_primitive(tmp_path):
         print(run.stdout)
         assert run.returncode == 0
         assert run.stdout.splitlines()[-1] == f"PASS {cell}"
+
+
+def test_kit_rules_met_by_every_built_cell(tmp_path):
+    print(f"building every cell in {tmp_path}")
+    subprocess.run([sys.executable, "-m", "wangaincell.build", "--build", str(tmp_path)], check=True,
+                   capture_output=True, timeout=300)
+    for cell in ("ccpair_m3", "rstring_half", "mirror_m1", "mimbank_d3", "guardring_string"):
+        run = subprocess.run([sys.executable, "-m", "wangaincell.checks.rules",
+                              str(tmp_path / "gds" / f"{cell}.gds"), cell],
+                             capture_output=True, text=True, timeout=300)
+        print(run.stdout)
+        assert run.returncode == 0, run.stderr
+        assert run.stdout.splitlines()[-1] == "rules: all 12 rules met"

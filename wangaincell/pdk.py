@@ -49,6 +49,15 @@ LAYERS = {
     "prBoundary": (189, 0),
 }
 
+# Layers of the latch-up and wide-metal spacing rules (kit layer table, sg13g2.lyp)
+LAYERS.update({
+    "nSD.block": (7, 21),
+    "IND": (27, 0),
+    "PWell.block": (46, 21),
+    "DigiSub": (60, 0),
+    "TopMetal2": (134, 0),
+})
+
 # Thin metals, joined by Via1 to Via4
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 

@@ -13,7 +13,7 @@ from ..pdk import GRID_NM, LAYERS, UNIT_PROPERTY
 # Shapes that place a device: a MOS gate, an rppd body or a MIM plate
 GATE_LAYERS = (LAYERS["Activ"], LAYERS["GatPoly"])
 RESISTOR_LAYER = LAYERS["PolyRes"]
-MIM_LAYER = (36, 0)
+MIM_LAYER = LAYERS["MIM"]
 
 DUMMY = "dummy"
 

@@ -196,3 +196,23 @@ count, so one unit of a four-unit group moved by two grid steps moves the centro
 The shifted unit shows as two steps that differ by four grid steps. Exit status 1 means a failure,
 and 2 means that the inputs could not be judged (a missing or garbled GDS or record, an unknown
 cell, a cell with no named units, or a unit with no device layer).
+
+## Rule measurements
+
+`python -m wangaincell.checks.rules GDS [CELL]` measures LU.b and the wide-metal spacing rules of
+the kit on one cell of a GDS. It prints the worst figure of each rule and where it lies. The
+exit status is 0 when every rule is met, 1 on a violation and 2 when the rules cannot be
+measured. It runs beside the sign-off, which it neither calls nor replaces, and the tests run it
+on every built cell.
+
+| Rule | Layer | Limit | Applies to |
+|---|---|---|---|
+| LU.b | N+ Activ outside NWell | at most 20 um to a substrate tie | every point of the N+ |
+| M1.e | Metal1 | 0.22 um | a line wider than 0.3 um over a run of more than 1 um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 um | a line wider than 0.39 um over a run of more than 1 um |
+| M1.f to M5.f | Metal1 to Metal5 | 0.6 um | a line wider than 10 um over a run of more than 10 um |
+| TM2.bR | TopMetal2 | 5 um | a line wider than 5 um outside IND over a run of more than 50 um |
+
+Note that the kit's own deck is looser on LU.b. It flags only N+ areas that have no point within
+20 um of a tie, and it grows the ties in octagons, so it passes N+ that the script fails. Six
+cases of `tests/test_rules.py` show this and stand as listed misses.
