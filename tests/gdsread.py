@@ -208,3 +208,14 @@ def chain(bodies, start):
         left.remove(body)
         nets.append(body.top if body.bottom == nets[-1] else body.bottom)
     return nets, left
+
+
+def off_grid_points(path):
+    """Corners of every shape of a written GDS that lie off the 5 nm grid."""
+    layout = db.Layout()
+    layout.read(str(path))
+    off = 0
+    for index in layout.layer_indexes():
+        for polygon in db.Region(layout.top_cell().begin_shapes_rec(index)).each():
+            off += sum(1 for point in polygon.each_point_hull() if point.x % pdk.GRID_NM or point.y % pdk.GRID_NM)
+    return off

@@ -218,12 +218,7 @@ def test_netlist_holds_the_string_and_one_instance(built):
 
 
 def test_geometry_on_grid(built):
-    layout = read(built[0] / "gds" / "guardring_string.gds")
-    off = 0
-    for index in layout.layer_indexes():
-        for polygon in db.Region(layout.top_cell().begin_shapes_rec(index)).each():
-            off += sum(1 for point in polygon.each_point_hull() if point.x % pdk.GRID_NM or point.y % pdk.GRID_NM)
-    assert off == 0
+    assert gdsread.off_grid_points(built[0] / "gds" / "guardring_string.gds") == 0
 
 
 def test_record_has_no_matched_units(built):

@@ -9,7 +9,6 @@ import klayout.db as db
 import pytest
 
 from wangaincell import pdk
-from wangaincell.checks import matching
 
 CASES = Path(__file__).resolve().parent / "cases" / "matching"
 

@@ -181,14 +181,7 @@ def test_ports_are_labelled_on_metal(bank):
 
 
 def test_geometry_on_grid(bank):
-    layout = db.Layout()
-    layout.read(str(bank / "gds" / "mimbank_d3.gds"))
-    off = 0
-    for index in layout.layer_indexes():
-        for polygon in db.Region(layout.top_cell().begin_shapes_rec(index)).each():
-            off += sum(1 for point in polygon.each_point_hull()
-                       if point.x % pdk.GRID_NM or point.y % pdk.GRID_NM)
-    assert off == 0
+    assert gdsread.off_grid_points(bank / "gds" / "mimbank_d3.gds") == 0
 
 
 # Netlist against the schematic

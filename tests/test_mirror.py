@@ -197,13 +197,7 @@ def test_ports_are_labelled_once_each(folder):
 
 
 def test_geometry_on_grid(folder):
-    layout = db.Layout()
-    layout.read(str(folder / "gds" / "mirror_m1.gds"))
-    off = 0
-    for index in layout.layer_indexes():
-        for polygon in db.Region(layout.top_cell().begin_shapes_rec(index)).each():
-            off += sum(1 for point in polygon.each_point_hull() if point.x % pdk.GRID_NM or point.y % pdk.GRID_NM)
-    assert off == 0
+    assert gdsread.off_grid_points(folder / "gds" / "mirror_m1.gds") == 0
 
 
 # Written netlist

@@ -184,13 +184,7 @@ def test_ports_are_labelled_on_metal(built, name, ports):
 @pytest.mark.parametrize("name", ["pair_p", "pair_n", "string"])
 def test_geometry_on_grid(built, name):
     folder, _ = built
-    layout = read(folder, name)
-    off = 0
-    for index in layout.layer_indexes():
-        for polygon in db.Region(layout.top_cell().begin_shapes_rec(index)).each():
-            off += sum(1 for point in polygon.each_point_hull()
-                       if point.x % pdk.GRID_NM or point.y % pdk.GRID_NM)
-    assert off == 0
+    assert gdsread.off_grid_points(folder / "gds" / f"{name}.gds") == 0
 
 
 def test_record_written_beside_layout(built):
