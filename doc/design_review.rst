@@ -57,8 +57,8 @@ First review
        margin by the reviewers' hand calculation)
      - major
      - CD3 and the per-code bank, the loop in the bandwidth budget, the peaking row
-     - The peaking row of the ac bench, missed on the schematic at 1.058 dB (fast_cold, code 1),
-       and listed in ``signoff/pending``
+     - The peaking row of the ac bench, missed on the schematic at 1.058 dB (fast_cold, code 1,
+       ``signoff sim signoff/gaincell6.toml ac --schematic``), and listed in ``signoff/pending``
    * - R6
      - PSRR closes near 32 dB (reviewers' hand calculation)
      - major

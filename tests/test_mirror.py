@@ -314,7 +314,7 @@ def test_pattern_is_symmetric_where_it_can_be():
         assert row == row[::-1] and "D" not in row, counts
         centre = Fraction(len(row) - 1, 2)
         for index, count in enumerate(counts):
-            places = [k for k, found in enumerate(row) if found == mirror.LETTERS[index]]
+            places = [k for k, found in enumerate(row) if found == pdk.GROUP_LETTERS[index]]
             assert len(places) == count, (counts, row)
             assert Fraction(sum(places), count) == centre, (counts, row)
     print(f"{tried} sets of counts, {refused} refused")

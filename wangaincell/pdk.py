@@ -69,6 +69,9 @@ DEVICES = {
     "cap_cmim": "cmim",
 }
 
+# Letters of matched groups in a record's rows, with D kept for dummies
+GROUP_LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
+
 # Via cut and the metal around it, in nm
 VIA_NM = 190
 VIA_PAD_NM = (250, 290)

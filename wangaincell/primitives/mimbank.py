@@ -31,9 +31,6 @@ STACK_PAD = (390, 390)
 # Largest MIM of one device (MIM.g)
 MAX_MIM_UM2 = 5625
 
-# One letter a group in the record's rows; D stands for a dummy
-LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
-
 
 @dataclass(frozen=True)
 class Group:
@@ -49,7 +46,7 @@ def _groups(groups, common, substrate):
     if not all(isinstance(spec, dict) for spec in groups):
         raise LayoutError(f"each group is a dict of name, units, switch and letter, got {groups!r}")
     given = [spec.get("letter") for spec in groups if spec.get("letter") is not None]
-    spare = [letter for letter in LETTERS if letter not in given]
+    spare = [letter for letter in pdk.GROUP_LETTERS if letter not in given]
 
     parsed = []
     for spec in groups:
@@ -76,7 +73,7 @@ def _groups(groups, common, substrate):
             if not spare:
                 raise LayoutError(f"no letter is left for group {name}")
             letter = spare.pop(0)
-        if not isinstance(letter, str) or len(letter) != 1 or letter not in LETTERS:
+        if not isinstance(letter, str) or len(letter) != 1 or letter not in pdk.GROUP_LETTERS:
             raise LayoutError(f"letter {letter!r} of group {name} must be one capital other than D")
         parsed.append(Group(name, units, switch, letter))
 

@@ -10,9 +10,6 @@ from .. import pdk
 from ..netlist import Subckt
 from ..pdk import LayoutError
 
-# Group letters of the rows, with D kept for dummies
-LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
-
 TRACK_PITCH = 500
 TRACK_HALF = 145
 TRACK_CLEARANCE = 600
@@ -36,8 +33,8 @@ def pattern(counts):
     groups. A group with an odd count puts its last unit in the centre, so at most one group may
     have an odd count.
     """
-    if not counts or len(counts) > len(LETTERS):
-        raise LayoutError(f"a mirror takes 1 to {len(LETTERS)} groups, got {len(counts)}")
+    if not counts or len(counts) > len(pdk.GROUP_LETTERS):
+        raise LayoutError(f"a mirror takes 1 to {len(pdk.GROUP_LETTERS)} groups, got {len(counts)}")
     odd = [index for index, count in enumerate(counts) if count % 2]
     if len(odd) > 1:
         raise LayoutError(f"unit counts {list(counts)} have {len(odd)} odd counts, so no symmetric row "
@@ -47,8 +44,8 @@ def pattern(counts):
     half_count = sum(count // 2 for count in counts)
     slots = sorted((Fraction((2 * k + 1) * half_count, 2 * (count // 2)), index)
                    for index, count in enumerate(counts) for k in range(count // 2))
-    half = [LETTERS[index] for _, index in slots]
-    centre = [LETTERS[odd[0]]] if odd else []
+    half = [pdk.GROUP_LETTERS[index] for _, index in slots]
+    centre = [pdk.GROUP_LETTERS[odd[0]]] if odd else []
     return "".join(half + centre + half[::-1])
 
 
@@ -171,7 +168,7 @@ def draw(name, model, w, l, groups, gate, cascode_gate, source, cascode_w=None, 
 
     ports = list(dict.fromkeys([gate, cascode_gate, *drains, source, bulk, substrate]))
     netlist = Subckt(name, ports, f"cascode current mirror {name}")
-    letters = {LETTERS[index]: entry for index, entry in enumerate(entries)}
+    letters = {pdk.GROUP_LETTERS[index]: entry for index, entry in enumerate(entries)}
     record = {"cell": name, "grid_nm": pdk.GRID_NM, "rows": [sequence, sequence], "units": [],
               "match": [[entry[key] for entry in entries] for key in ("name", "cascode")] if len(entries) > 1 else [],
               "end_dummies": True,

@@ -110,7 +110,7 @@ therefore has CB2 on the four centre places, CB1 on ten edge places, and CB3 and
 corners. A group with an odd number of units, more than one, needs the centre place of an array
 with an odd number of rows and columns. The array is the squarest one that the unit count fills.
 The bank has no dummy units, so edge and centre units see different surroundings (0.94 fF against
-0.98 fF from D3 to a plate in the extracted netlist).
+0.98 fF from D3 to a plate in the netlist that `signoff run signoff/gaincell6.toml` extracts).
 
 You list the rings of `guardring.draw` from the inside out and give the clearance from the box to
 every layer of the innermost ring. With `inside="CELL"` the cell already written to `build/gds`
