@@ -1,6 +1,10 @@
 # wangaincell
 
-PYTHON ?= python3
+# Every Python step runs in a virtual environment of its own, because a system Python may refuse
+# package installs (externally managed)
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 STAMP := build/.installed
 
 .PHONY: all build test signoff design common op matching clean
@@ -10,6 +14,7 @@ all: build
 # Install the package and its test tools once per build folder
 $(STAMP): pyproject.toml
 	mkdir -p build
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
@@ -25,7 +30,7 @@ signoff: build
 # Centroids and dummies of the built primitives
 MATCHED := ccpair_m3 rstring_half mirror_m1 mimbank_d3
 
-matching:
+matching: $(STAMP)
 	@status=0; for cell in $(MATCHED); do \
 	    $(PYTHON) -m wangaincell.checks.matching build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status

@@ -8,8 +8,11 @@ after "Design of a 2.5V 300MHz 80dB CMOS VGA Using a New Variable Degeneration R
 ## Commands
 
 You need the tools of this machine on your PATH: `signoff`, ngspice, Magic, Netgen and KLayout, and
-the kit in `$PDK_ROOT/ihp-sg13g2`. Both commands below install the Python package and its
-dependencies (klayout, numpy, scipy and pytest, all from PyPI) on first use.
+the kit in `$PDK_ROOT/ihp-sg13g2`, and a `python3` of 3.11 or later that can make a virtual
+environment. Both commands below create `build/venv` from that `python3` on first use and install the
+package and its dependencies there (klayout, numpy, scipy and pytest, all from PyPI), so a system
+Python that refuses package installs is left alone. Every Python step of the Makefile runs in that
+environment.
 
 | Command | What it does |
 |---|---|
