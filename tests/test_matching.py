@@ -1,6 +1,8 @@
 """Matching checker."""
 
 import json
+import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +12,8 @@ import pytest
 
 from wangaincell import pdk
 
-CASES = Path(__file__).resolve().parent / "cases" / "matching"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "matching"
 
 
 def draw_case(case, folder, gate=True, active=True):
@@ -37,9 +40,9 @@ def load(name):
     return json.loads((CASES / f"{name}.json").read_text())
 
 
-def run(path, *extra):
-    result = subprocess.run([sys.executable, "-m", "wangaincell.checks.matching", str(path), "case", *extra],
-                            capture_output=True, text=True, timeout=120)
+def run(path, *extra, cell="case"):
+    result = subprocess.run([sys.executable, "-m", "wangaincell.checks.matching", str(path), cell, *extra],
+                            capture_output=True, text=True, timeout=120, cwd=ROOT)
     print(result.stdout, result.stderr)
     return result
 
@@ -91,6 +94,20 @@ def test_centroid_moves_with_the_drawn_unit(tmp_path):
     assert "match A B: centroids 5.0 nm apart" in result.stdout
 
 
+@pytest.mark.parametrize("order", [["A", "B"], ["B", "A"]])
+@pytest.mark.parametrize("top,gap", [(2010, 5), (2020, 10)])
+def test_centroids_apart_in_y_only(tmp_path, order, top, gap):
+    # rows_in_y.json puts A and B at the same x, with A raised by half the lift of its top unit
+    case = load("rows_in_y")
+    case["record"]["match"] = [order]
+    case["placements"]["A2"][1] = top
+    result = run(draw_case(case, tmp_path))
+    assert f"group A: 2 units, centroid at (1.0000, {1.5 + gap / 1000:.4f}) um" in result.stdout
+    assert "group B: 2 units, centroid at (1.0000, 1.5000) um" in result.stdout
+    assert f"centroids {gap}.0 nm apart" in result.stdout
+    assert result.returncode == (0 if gap <= pdk.GRID_NM else 1)
+
+
 # End dummies and the pitch of each row
 
 @pytest.mark.parametrize("dummy,side", [("MD1", "left"), ("MD4", "right")])
@@ -127,6 +144,19 @@ def test_unit_off_the_pitch(tmp_path, shift, passes):
     result = run(draw_case(case, tmp_path))
     assert f"step spread {shift}.0 nm" in result.stdout
     assert (result.returncode == 0) == passes
+
+
+@pytest.mark.parametrize("unit,shift,spread", [("D3", -5, 5), ("D3", -10, 10), ("A1", 10, 20)])
+def test_unit_off_the_pitch_inwards_or_inside(tmp_path, unit, shift, spread):
+    # The last unit moved inwards shortens the last step; A1 moved lengthens the first step and shortens the next
+    case = load("three_groups")
+    case["record"]["match"] = [["A", "B"]]
+    case["placements"][unit][0] += shift
+    result = run(draw_case(case, tmp_path))
+    assert f"step spread {spread}.0 nm" in result.stdout
+    assert result.returncode == (0 if spread <= pdk.GRID_NM else 1)
+    if spread > pdk.GRID_NM:
+        assert f"steps between units differ by {spread}.0 nm" in result.stdout
 
 
 def test_unit_off_the_row_height_fails(tmp_path):
@@ -194,22 +224,115 @@ def test_unknown_cell_fails(tmp_path):
     assert "has no cell nocell" in result.stdout
 
 
-@pytest.mark.parametrize("damage", ["truncated", "missing", "no_match", "unknown_group"])
-def test_bad_record_fails(tmp_path, damage):
+def rewrite_gds(path, change):
+    """Read a written case back, let change alter its layout and top cell, and write it again."""
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.cell("case"))
+    layout.write(str(path))
+
+
+def named(cell, name):
+    return next(instance for instance in cell.each_inst() if instance.property(pdk.UNIT_PROPERTY) == name)
+
+
+def place_twice(layout, top):
+    # A second MA1 on top of the first leaves every centroid and step unchanged
+    first = named(top, "MA1")
+    top.insert(db.CellInstArray(first.cell_index, first.trans), layout.properties_id({pdk.UNIT_PROPERTY: "MA1"}))
+
+
+def place_as_array(layout, top):
+    # The first element of the array sits where MA2 was
+    single = named(top, "MA2")
+    array = db.CellInstArray(single.cell_index, single.trans, db.Vector(0, 2000), db.Vector(0, 0), 2, 1)
+    top.insert(array, layout.properties_id({pdk.UNIT_PROPERTY: "MA2"}))
+    single.delete()
+
+
+def ten_nm_unit(layout, top):
+    # The integers stay, so every figure reads as before in database units but is ten times larger
+    layout.dbu = 0.01
+
+
+@pytest.mark.parametrize("change,message", [
+    (place_twice, "unit MA1 is placed twice in case"),
+    (place_as_array, "unit MA2 is placed as an array"),
+    (ten_nm_unit, "has a database unit of 0.01 um, not 0.001 um"),
+])
+def test_damaged_gds_fails(tmp_path, change, message):
+    path = draw_case(load("edge_pass"), tmp_path)
+    rewrite_gds(path, change)
+    result = run(path)
+    assert result.returncode == 2
+    assert "ERROR case: " in result.stdout
+    assert message in result.stdout
+
+
+def damage_record(data, damage):
+    if damage == "no_match":
+        del data["match"]
+    elif damage == "unknown_group":
+        data["match"] = [["A", "Z"]]
+    elif damage == "grid":
+        data["grid_nm"] = 10
+    elif damage == "name_twice":
+        data["units"].append({"name": "MA1", "group": "dummy", "row": 2, "index": 0})
+    elif damage == "place_twice":
+        data["units"][2]["index"] = data["units"][1]["index"]
+    elif damage == "end_dummies_text":
+        data["end_dummies"] = "false"
+    else:
+        raise ValueError(f"no record damage {damage}")
+    return data
+
+
+@pytest.mark.parametrize("damage,message", [
+    ("truncated", "is not a readable record"),
+    ("missing", "no such record"),
+    ("no_match", "lacks a field of the record"),
+    ("unknown_group", "needs two or more groups of the record"),
+    ("grid", "is drawn on a 10 nm grid, not 5 nm"),
+    ("name_twice", "lists a unit twice"),
+    ("place_twice", "puts two units on the same place of a row"),
+    ("end_dummies_text", "end_dummies must be true or false"),
+])
+def test_bad_record_fails(tmp_path, damage, message):
     path = draw_case(load("edge_pass"), tmp_path)
     record = path.with_suffix(".json")
     if damage == "truncated":
         record.write_text(record.read_text()[:60])
     elif damage == "missing":
         record.unlink()
-    elif damage == "no_match":
-        data = json.loads(record.read_text())
-        del data["match"]
-        record.write_text(json.dumps(data))
     else:
-        data = json.loads(record.read_text())
-        data["match"] = [["A", "Z"]]
-        record.write_text(json.dumps(data))
+        record.write_text(json.dumps(damage_record(json.loads(record.read_text()), damage)))
     result = run(path)
     assert result.returncode == 2
     assert result.stdout.splitlines()[-1].startswith("ERROR case:")
+    assert message in result.stdout
+
+
+# A GDS that disagrees with its record
+
+def test_gds_shifted_from_its_record_fails(tmp_path):
+    # Build the pair from a copy of the package with ccpair_shifted_b applied, as test_primitives does
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "wangaincell", copy / "wangaincell", ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests/faults/ccpair_shifted_b.patch")],
+                             capture_output=True, text=True, timeout=60)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    script = ("from wangaincell.primitives import ccpair\n"
+              "ccpair.draw('pair_p', 'sg13_lv_pmos', 2.0, 0.5, {'d': 'DA', 'g': 'GA', 's': 'SA'}, "
+              f"{{'d': 'DB', 'g': 'GB', 's': 'SB'}}, build={str(tmp_path)!r})\n")
+    print("drawing pair_p with every B unit 2 um to the right")
+    drawn = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True, timeout=300,
+                           env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert drawn.returncode == 0, drawn.stderr
+
+    # Check the written GDS with the checker of this tree
+    result = run(tmp_path / "gds" / "pair_p.gds", cell="pair_p")
+    assert result.returncode == 1
+    assert "match A B: centroids 2000.0 nm apart" in result.stdout
+    assert result.stdout.splitlines()[-1] == "FAIL pair_p"
