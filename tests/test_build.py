@@ -1,19 +1,80 @@
 """Build command."""
 
+import os
 import re
 import subprocess
 import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
 
 import gdsread
 
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("ccpair_m3", "rstring_half", "mirror_m1", "mimbank_d3", "guardring_string")
 
-def test_build_writes_every_configured_cell(tmp_path):
-    print(f"building every cell in {tmp_path}")
-    run = subprocess.run([sys.executable, "-m", "wangaincell.build", "--build", str(tmp_path)],
-                         capture_output=True, text=True, timeout=300)
+# Kit layer numbers (sg13g2.lyp), kept apart from wangaincell.pdk
+LAYERS = {
+    "Activ": (1, 0),
+    "nSD.block": (7, 21),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "PWell.block": (46, 21),
+    "IND": (27, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
+}
+
+# Metal and width in um past which each spacing rule takes a line as wide
+WIDE_LINES = {
+    "M1.e": ("Metal1", 0.3),
+    "M1.f": ("Metal1", 10.0),
+    **{f"M{n}.e": (f"Metal{n}", 0.39) for n in range(2, 6)},
+    **{f"M{n}.f": (f"Metal{n}", 10.0) for n in range(2, 6)},
+    "TM2.bR": ("TopMetal2", 5.0),
+}
+
+RULE_LINE = re.compile(r"^(\S+) +(pass|FAIL)  (.+)$")
+
+
+def run_module(*args, timeout):
+    """Run a module of this tree, whatever the current folder or installed copy."""
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", *map(str, args)], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=timeout)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    print(f"building every cell in {folder}", flush=True)
+    return folder, run_module("wangaincell.build", "--build", folder, timeout=300)
+
+
+def flat_layers(path, cell_name):
+    """Every rule layer of a cell with all of its hierarchy flattened into it."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(cell_name)
+    assert cell is not None, f"{path} has no cell {cell_name}"
+    cell.flatten(True)
+    regions = {}
+    for name, (layer, datatype) in LAYERS.items():
+        index = layout.find_layer(layer, datatype)
+        regions[name] = db.Region() if index is None else db.Region(cell.shapes(index))
+    return regions, layout.dbu
+
+
+def test_build_writes_every_configured_cell(built):
+    tmp_path, run = built
     print(run.stdout)
     assert run.returncode == 0, run.stderr
-    for cell in ("ccpair_m3", "rstring_half", "mirror_m1", "mimbank_d3", "guardring_string"):
+    for cell in CELLS:
         assert (tmp_path / "gds" / f"{cell}.gds").stat().st_size > 0
         assert f".subckt {cell} " in (tmp_path / "netlist" / f"{cell}.spice").read_text()
 
@@ -41,27 +102,56 @@ def test_build_writes_every_configured_cell(tmp_path):
     assert len(plates) == 16 and len(gates) == 15
 
 
-def test_matching_checker_passes_every_built_primitive(tmp_path):
-    print(f"building every cell in {tmp_path}")
-    subprocess.run([sys.executable, "-m", "wangaincell.build", "--build", str(tmp_path)], check=True,
-                   capture_output=True, timeout=300)
+def test_matching_checker_passes_every_built_primitive(built):
+    tmp_path, build = built
+    assert build.returncode == 0, build.stderr
     for cell in ("ccpair_m3", "rstring_half", "mirror_m1", "mimbank_d3"):
-        run = subprocess.run([sys.executable, "-m", "wangaincell.checks.matching",
-                              str(tmp_path / "gds" / f"{cell}.gds"), cell],
-                             capture_output=True, text=True, timeout=120)
+        run = run_module("wangaincell.checks.matching", tmp_path / "gds" / f"{cell}.gds", cell,
+                         timeout=120)
         print(run.stdout)
         assert run.returncode == 0
         assert run.stdout.splitlines()[-1] == f"PASS {cell}"
 
 
-def test_kit_rules_met_by_every_built_cell(tmp_path):
-    print(f"building every cell in {tmp_path}")
-    subprocess.run([sys.executable, "-m", "wangaincell.build", "--build", str(tmp_path)], check=True,
-                   capture_output=True, timeout=300)
-    for cell in ("ccpair_m3", "rstring_half", "mirror_m1", "mimbank_d3", "guardring_string"):
-        run = subprocess.run([sys.executable, "-m", "wangaincell.checks.rules",
-                              str(tmp_path / "gds" / f"{cell}.gds"), cell],
-                             capture_output=True, text=True, timeout=300)
+def test_kit_rules_met_by_every_built_cell(built):
+    tmp_path, build = built
+    assert build.returncode == 0, build.stderr
+    for cell in CELLS:
+        path = tmp_path / "gds" / f"{cell}.gds"
+        run = run_module("wangaincell.checks.rules", path, cell, timeout=300)
         print(run.stdout)
         assert run.returncode == 0, run.stderr
         assert run.stdout.splitlines()[-1] == "rules: all 12 rules met"
+
+        # Read the rule lines of the printout
+        reports = {match[1]: match[3] for match in map(RULE_LINE.match, run.stdout.splitlines())
+                   if match}
+        assert set(reports) == {"LU.b", *WIDE_LINES}
+
+        # Find N+ outside an n-well and the wide lines in the flattened GDS
+        regions, dbu = flat_layers(path, cell)
+        nplus = (regions["Activ"] - regions["pSD"] - regions["nSD.block"] - regions["NWell"]
+                 - regions["PWell.block"])
+        wide = set()
+        for rule, (metal, width) in WIDE_LINES.items():
+            source = regions[metal] - regions["IND"] if rule == "TM2.bR" else regions[metal]
+            if not source.sized(-round(width / 2 / dbu)).is_empty():
+                wide.add(rule)
+        print(f"{cell}: N+ outside an n-well {'drawn' if not nplus.is_empty() else 'none'}, "
+              f"wide lines for {' '.join(sorted(wide)) or 'no rule'}")
+
+        # Check that every rule measured what the cell draws
+        if nplus.is_empty():
+            assert reports["LU.b"] == "no N+ Activ outside an n-well, nothing to check"
+        else:
+            assert reports["LU.b"].startswith("farthest N+ point "), f"{cell}: {reports['LU.b']}"
+        for rule, (metal, width) in WIDE_LINES.items():
+            text = reports[rule]
+            if rule in wide:
+                assert text.startswith(("least space ", "no pair with a run over ")), \
+                    f"{cell}: {rule} {text}"
+            elif regions[metal].is_empty():
+                assert text == f"no {metal} drawn, nothing to check", f"{cell}: {rule} {text}"
+            else:
+                assert text == f"no {metal} wider than {width:g} um, nothing to check", \
+                    f"{cell}: {rule} {text}"

@@ -35,7 +35,7 @@ def write_cases():
 
 GDS = write_cases()
 
-# Figure of the rule under test by hand, in um (farthest N+ point for LU.b, least space for
+# Figure of the rule under test, in um (farthest N+ point for LU.b, least space for
 # the others), None where the rule finds nothing to measure, and whether the case passes
 EXPECTED = {
     "lub_inside": (20.0, True),
@@ -73,6 +73,8 @@ EXPECTED = {
     "tm2br_ind": (None, True),
     "m2e_order_worse_left": (0.23, False),
     "m2e_order_worse_right": (0.23, False),
+    "lub_beyond_placed": (20.305, False),
+    "m5e_past_placed": (0.235, False),
 }
 for n in range(2, 6):
     EXPECTED.update({f"m{n}e_inside": (0.24, True), f"m{n}e_past": (0.235, False),
@@ -178,6 +180,20 @@ def test_spacing_picks_the_nearer_pair_in_both_orders(case, where):
     assert result.figure_um == pytest.approx(0.23, abs=1e-6)
     assert result.where_um == pytest.approx(where, abs=1e-6)
     assert result.violations == 2
+
+
+@pytest.mark.parametrize("case, flat", [
+    ("lub_beyond_placed", "lub_beyond"),
+    ("m5e_past_placed", "m5e_past"),
+])
+def test_shapes_in_a_placed_child_measure_as_flat(case, flat):
+    _, results = rules.check(GDS, case)
+    _, flat_results = rules.check(GDS, flat)
+    for result, flat_result in zip(results, flat_results):
+        print(f"{case}: {result.rule} {result.text}")
+        assert (result.rule, result.passed, result.text, result.figure_um, result.where_um) == \
+            (flat_result.rule, flat_result.passed, flat_result.text, flat_result.figure_um,
+             flat_result.where_um)
 
 
 def test_cli_exit_code_and_printout():
@@ -313,6 +329,10 @@ def deck_flags(tmp_path_factory):
     layout.read(str(GDS))
     boxes = {instance.cell.name: instance.dbbox().enlarged(25.0, 25.0)
              for instance in layout.cell(TOP).each_inst()}
+    owners = {case: case for case in boxes}
+    for case in boxes:
+        for index in layout.cell(case).called_cells():
+            owners[layout.cell(index).name] = case
     cells = {cell.rdb_id(): cell.name() for cell in database.each_cell()}
     flags = {case: set() for case in boxes}
     for item in database.each_item():
@@ -328,13 +348,14 @@ def deck_flags(tmp_path_factory):
                 assert len(cases) == 1, f"{rule} marker at {box} is in no single case"
                 flags[cases[0]].add(rule)
         else:
-            assert cell in flags, f"{rule} marker in cell {cell}, which is no case"
-            flags[cell].add(rule)
+            assert cell in owners, f"{rule} marker in cell {cell}, which is in no case"
+            flags[owners[cell]].add(rule)
     return flags
 
 
 @pytest.mark.parametrize("case", [
-    pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=DECK_MISSES[case]))
+    pytest.param(case, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                            reason=DECK_MISSES[case]))
     if case in DECK_MISSES else case for case in sorted(EXPECTED)])
 def test_kit_deck_flags_the_same_cases(case, deck_flags):
     _, results = rules.check(GDS, case)

@@ -49,6 +49,13 @@ class Cases:
         index = self.layout.layer(*LAYERS[layer])
         cell.shapes(index).insert(db.DBox(left, bottom, right, top))
 
+    def placed(self, cell, name, trans, layer, left, bottom, right, top):
+        """Box drawn in a child cell that the transformation places where the box is given."""
+        child = self.layout.create_cell(name)
+        box = trans.inverted() * db.DBox(left, bottom, right, top)
+        self.box(child, layer, box.left, box.bottom, box.right, box.top)
+        cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
     def tie(self, cell, left, bottom, right, top):
         self.box(cell, "Activ", left, bottom, right, top)
         self.box(cell, "pSD", left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
@@ -142,6 +149,17 @@ def build():
     cell = cases.cell("tm2br_ind")
     cases.pair(cell, "TopMetal2", 5.005, 60.0, 2.0, 50.005, 4.995)
     cases.box(cell, "IND", -1.0, -1.0, 6.0, 61.0)
+
+    # LU.b and M5.e as lub_beyond and m5e_past, with the N+ and the wide line in a child cell
+    # that is rotated and mirrored into place, and the tie and the narrow line in the case cell
+    cell = cases.cell("lub_beyond_placed")
+    cases.tie(cell, -1.0, -15.0, 0.0, 15.0)
+    cases.placed(cell, "lub_beyond_placed_nplus", db.DTrans(1, True, db.DVector(-13.0, 41.0)),
+                 "Activ", 20.005, -0.15, 20.305, 0.15)
+    cell = cases.cell("m5e_past_placed")
+    cases.placed(cell, "m5e_past_placed_wide", db.DTrans(3, False, db.DVector(7.5, -2.0)),
+                 "Metal5", 0.0, 0.0, 0.395, 2.0)
+    cases.box(cell, "Metal5", 0.63, 0.0, 0.83, 1.005)
 
     # M2.e with two pairs under the limit, the worse one first and then last
     for name, spaces in (("m2e_order_worse_left", (0.23, 0.235)),
