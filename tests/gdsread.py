@@ -36,6 +36,25 @@ class Plate:
 
 
 @dataclass(frozen=True)
+class Tie:
+    x_nm: int
+    y_nm: int
+    kind: str
+    net: str
+    contacts: int
+    metal: frozenset
+
+
+@dataclass(frozen=True)
+class Well:
+    x_nm: int
+    y_nm: int
+    net: str
+    gates: tuple
+    ties: tuple
+
+
+@dataclass(frozen=True)
 class Body:
     x_nm: int
     y_nm: int
@@ -46,7 +65,10 @@ class Body:
 
 
 class Extraction:
-    """Connectivity of one top cell, from Activ and GatPoly up to TopMetal1 and the MIM top plate."""
+    """Connectivity of one top cell, from Activ, GatPoly and NWell up to TopMetal1 and the MIM top plate.
+
+    The substrate is not a net here, so a p tie is on the net that its own contacts reach.
+    """
 
     def __init__(self, path):
         self.path = path
@@ -64,7 +86,8 @@ class Extraction:
         # Drawn layers, and the derived ones that carry current
         drawn = {name: self.l2n.make_layer(self._index(name), name)
                  for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3",
-                              "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM", "Vmim", "PolyRes")}
+                              "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM", "Vmim", "PolyRes",
+                              "NWell", "pSD")}
         texts = {metal: self.l2n.make_text_layer(self._index(text), text) for metal, text in TEXTS.items()}
         self.gates = drawn["Activ"] & drawn["GatPoly"]
         # The kit's rppd draws no GatPoly under its body, only PolyRes
@@ -72,7 +95,13 @@ class Extraction:
         self.diffusion = drawn["Activ"] - drawn["GatPoly"]
         self.poly = drawn["GatPoly"] - drawn["PolyRes"]
         self.metal5, self.mim = drawn["Metal5"], drawn["MIM"]
-        for name in ("gates", "diffusion", "poly"):
+        self.metal1, self.cont = drawn["Metal1"], drawn["Cont"]
+
+        # Ties: n+ in an n-well, p+ outside every n-well
+        self.nwell = drawn["NWell"]
+        self.n_ties = (self.diffusion - drawn["pSD"]) & self.nwell
+        self.p_ties = (self.diffusion & drawn["pSD"]) - self.nwell
+        for name in ("gates", "diffusion", "poly", "n_ties", "p_ties"):
             self.l2n.register(getattr(self, name), name)
 
         # Connect contacts and vias up the stack; the MIM top plate reaches TopMetal1 through Vmim only
@@ -89,6 +118,13 @@ class Extraction:
         self.l2n.connect(drawn["Vmim"], drawn["TopMetal1"])
         for metal, text in texts.items():
             self.l2n.connect(drawn[metal], text)
+
+        # Join each n-well to the n ties inside it
+        for region in (self.nwell, self.n_ties):
+            self.l2n.connect(region)
+        self.l2n.connect(self.n_ties, self.diffusion)
+        self.l2n.connect(self.n_ties, self.nwell)
+
         self.l2n.extract_netlist()
 
     def _index(self, name):
@@ -97,6 +133,11 @@ class Extraction:
     def net(self, region, x_um, y_um):
         """Label of the net under a point, $N for an unlabelled net, None for no shape."""
         found = self.l2n.probe_net(region, db.DPoint(x_um, y_um))
+        return None if found is None else found.expanded_name()
+
+    def net_at(self, region, point):
+        """Label of the net under a point given in dbu, as net() gives it."""
+        found = self.l2n.probe_net(region, point)
         return None if found is None else found.expanded_name()
 
     def pieces(self, region, x_um, y_um, on):
@@ -153,14 +194,68 @@ def bank_units(path):
 
 
 def _gates(extraction):
-    gates = []
+    return [gate for _, gate in _gate_boxes(extraction)]
+
+
+def _gate_boxes(extraction):
+    found = []
     for box, um in extraction.boxes(extraction.gates, "MOS gate"):
         y = um.center().y
-        gates.append(Gate(box.center().x, box.center().y, box.height(), box.width(),
-                          extraction.net(extraction.poly, um.center().x, y),
-                          extraction.net(extraction.diffusion, um.left - STEP_UM, y),
-                          extraction.net(extraction.diffusion, um.right + STEP_UM, y)))
-    return gates
+        found.append((box, Gate(box.center().x, box.center().y, box.height(), box.width(),
+                                extraction.net(extraction.poly, um.center().x, y),
+                                extraction.net(extraction.diffusion, um.left - STEP_UM, y),
+                                extraction.net(extraction.diffusion, um.right + STEP_UM, y))))
+    return found
+
+
+def _interior(polygon):
+    """A point inside a Manhattan polygon, the centre of one of its pieces."""
+    for piece in polygon.decompose_trapezoids():
+        centre = piece.bbox().center()
+        if polygon.inside(centre):
+            return centre
+    raise ValueError(f"no point found inside {polygon}")
+
+
+def _tie_shapes(extraction):
+    cuts = db.Region(list(extraction.cont.each()))
+    cover = db.Region(list(extraction.metal1.each()))
+    found = []
+    for kind, region in (("n", extraction.n_ties), ("p", extraction.p_ties)):
+        for polygon in region.merged().each():
+            inner = cuts.inside(db.Region(polygon))
+
+            # Take the net of the Metal1 over each cut, and None for a cut that Metal1 does not cover.
+            # The cover is found by area because probe_net on Metal1 also reports the net of a bare cut.
+            covered = inner.inside(cover)
+            metal = {extraction.net_at(extraction.metal1, cut.bbox().center()) for cut in covered.each()}
+            if not inner.not_inside(cover).is_empty():
+                metal.add(None)
+            metal = frozenset(metal)
+            box = polygon.bbox()
+            found.append((polygon, Tie(box.center().x, box.center().y, kind,
+                                       extraction.net_at(extraction.diffusion, _interior(polygon)), inner.count(), metal)))
+    return found
+
+
+def ties(path):
+    """Every tie of a written cell, with the net of its diffusion and of the Metal1 over each contact."""
+    return [tie for _, tie in _tie_shapes(Extraction(path))]
+
+
+def wells(path):
+    """Every merged n-well of a written cell, with its net and the MOS gates and n ties inside it."""
+    extraction = Extraction(path)
+    gates = _gate_boxes(extraction) if not extraction.gates.is_empty() else []
+    ties = [(polygon, tie) for polygon, tie in _tie_shapes(extraction) if tie.kind == "n"]
+    found = []
+    for polygon in extraction.nwell.merged().each():
+        well = db.Region(polygon)
+        box = polygon.bbox()
+        found.append(Well(box.center().x, box.center().y, extraction.net_at(extraction.nwell, _interior(polygon)),
+                          tuple(gate for area, gate in gates if (db.Region(area) - well).is_empty()),
+                          tuple(tie for shape, tie in ties if (db.Region(shape) - well).is_empty())))
+    return sorted(found, key=lambda well: (well.y_nm, well.x_nm))
 
 
 def string_bodies(path):

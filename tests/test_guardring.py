@@ -132,6 +132,16 @@ def test_rings_sit_on_their_own_nets(built, layers):
         assert extraction.net(extraction.l2n.layer_by_name("Metal1"), *point) == net
 
 
+def test_rings_reach_their_nets_through_contacts(built):
+    folder, _ = built
+    found = gdsread.ties(folder / "gds" / "guardring_string.gds")
+    print(f"guardring_string: {len(found)} ties, {sum(tie.contacts for tie in found)} contacts")
+
+    # The string's p+ ring, the outer p+ ring and the n+ ring
+    assert sorted((tie.kind, tie.net, tie.metal) for tie in found) == [
+        ("n", "VDD", {"VDD"}), ("p", "VSS", {"VSS"}), ("p", "VSS", {"VSS"})]
+
+
 def test_labels_sit_on_metal_in_the_top_cell(built, layers):
     _, string = built
     layout = read(built[0] / "gds" / "guardring_string.gds")

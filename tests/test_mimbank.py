@@ -180,6 +180,14 @@ def test_ports_are_labelled_on_metal(bank):
         assert extraction.label_nets(name) == 1, name
 
 
+def test_every_unit_tie_reaches_vss_through_contacts(bank):
+    found = gdsread.ties(bank / "gds" / "mimbank_d3.gds")
+    print(f"mimbank_d3: {len(found)} ties, {sum(tie.contacts for tie in found)} contacts")
+    assert len(found) == 16
+    for tie in found:
+        assert (tie.kind, tie.net, tie.metal) == ("p", "VSS", {"VSS"}), tie
+
+
 def test_geometry_on_grid(bank):
     assert gdsread.off_grid_points(bank / "gds" / "mimbank_d3.gds") == 0
 

@@ -143,6 +143,16 @@ def test_centroids_against_hand_calculation(gates):
             assert centroid(members) == pytest.approx(expected)
 
 
+def test_rows_step_by_one_pitch(gates):
+    # Both rows on the 1.58 um column pitch, dummies included
+    found = split_rows(gates)
+    assert [len(row) for row in found] == [8, 8]
+    for row in found:
+        steps = [right.x_nm - left.x_nm for left, right in zip(row, row[1:])]
+        print(f"row at y = {row[0].y_nm} nm steps by {sorted(set(steps))} nm")
+        assert steps == [1580] * 7
+
+
 def test_unit_names_in_the_gds_give_coinciding_centroids(folder):
     # Positions from the named instances, group membership from the record
     layout = db.Layout()
@@ -194,6 +204,12 @@ def test_ports_are_labelled_once_each(folder):
     assert extraction.labels() == {"D3", "VBC", "MD", "G7", "VSS"}
     for name in extraction.labels():
         assert extraction.label_nets(name) == 1, name
+
+
+def test_ring_reaches_vss_through_contacts(folder):
+    found = gdsread.ties(folder / "gds" / "mirror_m1.gds")
+    print(f"mirror_m1: {len(found)} ties, {sum(tie.contacts for tie in found)} contacts")
+    assert [(tie.kind, tie.net, tie.metal) for tie in found] == [("p", "VSS", {"VSS"})]
 
 
 def test_geometry_on_grid(folder):
@@ -291,6 +307,20 @@ def test_pmos_in_one_well(tmp_path):
     assert (gate_area - wells).is_empty()
     bulks = {device[4] for device in devices(tmp_path / "netlist" / "pmirror.spice")}
     assert bulks == {"VDD"}
+
+
+def test_pmos_rings_reach_their_nets_through_contacts(tmp_path):
+    mirror.draw("pmirror", "sg13_lv_pmos", 2.0, 0.5,
+                [group("A", "AC", 4, "YA", "DA"), group("B", "BC", 2, "YB", "DB")], "G", "VC", "VDD",
+                cascode_l=0.3, build=tmp_path)
+    path = tmp_path / "gds" / "pmirror.gds"
+    found = gdsread.ties(path)
+    print(f"pmirror: {len(found)} ties, {sum(tie.contacts for tie in found)} contacts")
+    assert sorted((tie.kind, tie.net, tie.metal) for tie in found) == [("n", "VDD", {"VDD"}), ("p", "VSS", {"VSS"})]
+
+    # The well holds every unit and the n+ ring
+    wells = gdsread.wells(path)
+    assert [(well.net, len(well.gates), len(well.ties)) for well in wells] == [("VDD", 16, 1)]
 
 
 # Row pattern

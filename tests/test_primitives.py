@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -157,6 +158,56 @@ def test_gate_on_a_channel_net_is_one_net(tmp_path):
     assert extraction.label_nets("GA") == 1 and extraction.label_nets("GB") == 1
 
 
+# Wells and ties of the pair, read back from the GDS
+
+# Source of each PMOS unit by its gate net, the dummies on VDD
+SOURCES = {"GA": "SA", "GB": "SB", "VDD": "VDD"}
+
+
+@pytest.fixture(scope="module")
+def wells(built):
+    folder, _ = built
+    found = gdsread.wells(folder / "gds" / "pair_p.gds")
+    print(f"read {len(found)} n-wells of pair_p back")
+    return found
+
+
+def test_pmos_pair_has_one_well_per_unit(wells):
+    assert len(wells) == 12
+    for well in wells:
+        assert (len(well.gates), len(well.ties)) == (1, 1), well
+        assert well.net == SOURCES.get(well.gates[0].gate), well
+
+
+def test_pmos_well_ties_sit_on_their_unit_source(wells):
+    assert sum(len(well.ties) for well in wells) == 12
+    for well in wells:
+        assert len(well.gates) == 1, well
+        gate = well.gates[0]
+        source = SOURCES.get(gate.gate)
+        assert source in (gate.left, gate.right), gate
+        assert [tie.net for tie in well.ties] == [source], well
+
+
+@pytest.mark.parametrize("kind", ["pmos", "nmos"])
+def test_pair_ties_reach_their_net_through_contacts(built, kind):
+    folder, _ = built
+    found = gdsread.ties(folder / "gds" / f"{PAIRS[kind]}.gds")
+    print(f"{PAIRS[kind]}: {len(found)} ties, {sum(tie.contacts for tie in found)} contacts")
+
+    # One p+ ring on VSS
+    rings = [tie for tie in found if tie.kind == "p"]
+    assert len(rings) == 1
+    assert (rings[0].net, rings[0].metal) == ("VSS", {"VSS"}), rings[0]
+
+    # For PMOS, twelve n ties, four on each source and four on VDD
+    well_ties = [tie for tie in found if tie.kind == "n"]
+    for tie in well_ties:
+        assert tie.metal == {tie.net}, tie
+    nets = Counter(tie.net for tie in well_ties)
+    assert nets == (Counter({"SA": 4, "SB": 4, "VDD": 4}) if kind == "pmos" else Counter())
+
+
 @pytest.mark.parametrize("kind,name", [("pmos", "pair_p"), ("nmos", "pair_n")])
 def test_pair_netlist_counts(built, kind, name):
     folder, _ = built
@@ -229,6 +280,22 @@ def test_string_units_identical_with_dummies(built, bodies):
         assert dummy.bottom == dummy.top == "VSS", dummy
     sizes = set(re.findall(r"rppd (w=\S+ l=\S+)", (folder / "netlist" / "string.spice").read_text()))
     assert sizes == {"w=1u l=0.5u"}
+
+
+def test_string_units_step_by_one_pitch(bodies):
+    # Units 1 um wide and 1 um apart, dummies included
+    assert len(bodies) == 19
+    assert len({body.y_nm for body in bodies}) == 1
+    steps = [right.x_nm - left.x_nm for left, right in zip(bodies, bodies[1:])]
+    print(f"string steps: {sorted(set(steps))} nm")
+    assert steps == [2000] * 18
+
+
+def test_string_ring_reaches_vss_through_contacts(built):
+    folder, _ = built
+    found = gdsread.ties(folder / "gds" / "string.gds")
+    print(f"string: {len(found)} ties, {sum(tie.contacts for tie in found)} contacts")
+    assert [(tie.kind, tie.net, tie.metal) for tie in found] == [("p", "VSS", {"VSS"})]
 
 
 def test_string_taps_follow_segments(built, bodies):
@@ -312,3 +379,29 @@ def test_garbled_or_empty_gds_fails(tmp_path):
         gdsread.string_bodies(tmp_path / "empty.gds")
     with pytest.raises(ValueError, match="cannot be read"):
         gdsread.pair_gates(tmp_path / "absent.gds")
+    for reader in (gdsread.ties, gdsread.wells):
+        with pytest.raises(ValueError, match="cannot be read"):
+            reader(garbled)
+
+
+def test_tie_reading_sees_bare_contacts_and_wells(tmp_path):
+    # Draw an n tie in a labelled well and a p tie whose contacts have no Metal1
+    layout = pdk.new_layout()
+    cell = layout.create_cell("ties")
+    pdk.tie(cell, "n", 0, 0, 1000, 1000)
+    pdk.port(cell, "Metal1", "NW", db.Box(200, 200, 800, 800))
+    pdk.rect(cell, "Activ", 3000, 0, 4000, 1000)
+    pdk.rect(cell, "pSD", 2970, -30, 4030, 1030)
+    pdk.rect(cell, "Cont", 3420, 420, 3580, 580)
+    pdk.rect(cell, "Activ", 6000, 0, 7000, 1000)
+    pdk.rect(cell, "pSD", 5970, -30, 7030, 1030)
+    layout.write(str(tmp_path / "ties.gds"))
+
+    found = sorted(gdsread.ties(tmp_path / "ties.gds"), key=lambda tie: tie.x_nm)
+    print(f"ties read back: {found}")
+    assert [(tie.kind, tie.contacts, tie.metal) for tie in found] == [
+        ("n", 9, {"NW"}), ("p", 1, {None}), ("p", 0, set())]
+    assert found[0].net == "NW"
+    assert found[1].net.startswith("$") and found[2].net.startswith("$") and found[1].net != found[2].net
+    wells = gdsread.wells(tmp_path / "ties.gds")
+    assert [(well.net, well.gates, well.ties) for well in wells] == [("NW", (), (found[0],))]
