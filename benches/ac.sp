@@ -38,5 +38,12 @@ let g3 = g10 - 3
 meas ac f3 when gain_db=g3 fall=1
 let bw_mhz = f3/1e6
 print gain_error_db bw_mhz peaking_db
+
+* flatness of the attenuator from the input pins to the gates of M3, 100 kHz to 100 MHz,
+* which are points 0 to 120 of the sweep
+let att_db = db((v(xdut.gp) - v(xdut.gn))/(v(inp) - v(inn)))
+let att_band = att_db[0,120]
+let att_flat_db = vecmax(att_band) - vecmin(att_band)
+print att_flat_db
 .endc
 .end

@@ -1,8 +1,13 @@
 gaincell6 step response
 * Overshoot of the common mode of node S after a 10 mV input common-mode step, and of
 * the differential output after a differential input step worth 20 mV at the output
-.param code=4 cload=0.2p
+.param code=4 cload=0.2p tdm=50n tsettle=200n
 .csparam code={code}
+.param tdm0={tdm - 1n} tstop={tdm + tsettle} tend0={tdm + tsettle - 20n}
+.csparam tdm={tdm}
+.csparam tdm0={tdm0}
+.csparam tstop={tstop}
+.csparam tend0={tend0}
 .include benches/common.inc
 .param vdm={0.02/pwr(10, nominal_db(code)/20)}
 
@@ -15,10 +20,12 @@ VS2 SEL2 0 {code==2 ? vdd : 0}
 VS3 SEL3 0 {code==3 ? vdd : 0}
 VS4 SEL4 0 {code==4 ? vdd : 0}
 
-* input at the cell's own output common mode, common-mode step at 5 ns, differential at 25 ns
+* input at the cell's own output common mode, common-mode step at 5 ns, differential at tdm.
+* Code 0 settles through the attenuator's RC, so the differential record runs tsettle
+* past its step and the overshoot is taken against the last 20 ns.
 XCM OUTP OUTN VCM gc6_cmfollow
 VCS vcs 0 pulse(0 10m 5n 50p 50p 1 2)
-VDS vds 0 pulse(0 {vdm} 25n 50p 50p 1 2)
+VDS vds 0 pulse(0 {vdm} {tdm} 50p 50p 1 2)
 EIP INP 0 vol='v(VCM) + v(vcs) + 0.5*v(vds)'
 EIN INN 0 vol='v(VCM) + v(vcs) - 0.5*v(vds)'
 XDUT INP INN OUTP OUTN IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6
@@ -30,15 +37,15 @@ op
 let vcm_in = v(vcm)
 print vcm_in
 
-tran 10p 45n
+tran 10p $&tstop
 let s_cm = (v(xdut.xhp.s) + v(xdut.xhn.s))/2
 let out_dm = v(outp) - v(outn)
 meas tran cm_before avg s_cm from=4n to=5n
-meas tran cm_peak max s_cm from=5n to=25n
-meas tran cm_after avg s_cm from=22n to=25n
-meas tran dm_before avg out_dm from=24n to=25n
-meas tran dm_peak max out_dm from=25n to=45n
-meas tran dm_after avg out_dm from=42n to=45n
+meas tran cm_peak max s_cm from=5n to=$&tdm
+meas tran cm_after avg s_cm from=$&tdm0 to=$&tdm
+meas tran dm_before avg out_dm from=$&tdm0 to=$&tdm
+meas tran dm_peak max out_dm from=$&tdm to=$&tstop
+meas tran dm_after avg out_dm from=$&tend0 to=$&tstop
 
 * a response that never passes its final value has no overshoot
 let cm_overshoot_pct = 100*(cm_peak - cm_after)/(cm_after - cm_before)

@@ -6,13 +6,17 @@ XMN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=1u
 .ends gc6_seldrv
 
-* Select driver of tap t1, on at code 0 or code 1
-.subckt gc6_selnor A B Y VDD VSS
-XMNA Y A VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMNB Y B VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMPA X A VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XMPB Y B X VDD sg13_lv_pmos w=0.3u l=0.5u
-.ends gc6_selnor
+* Select driver of tap t1, on unless SEL2, SEL3 or SEL4 is high
+.subckt gc6_selt1 A B C Y VDD VSS
+XPA n1 A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XPB n2 B n1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XPC X C n2 VDD sg13_lv_pmos w=1.5u l=0.13u
+XNA X A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNB X B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNC X C VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN Y X VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMP Y X VDD VDD sg13_lv_pmos w=0.3u l=1u
+.ends gc6_selt1
 
 * Logic inverter
 .subckt gc6_inv A Y VDD VSS
@@ -22,23 +26,29 @@ XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * Bias from IBIAS
 .subckt gc6_bias IBIAS VBP VBN VBNC VBC VDD VSS
-* PMOS bias line from IBIAS
+* PMOS bias line from IBIAS, in units of MIB1
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u
 XMB1 VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=2u
-XMPD VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u
+XMPD VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u
 XCBP VBP VDD cap_cmim w=20u l=20u
-* NMOS line for MIB2, a cascoded copy of the PMOS line
-XMPB1 VBN VBP VDD VDD sg13_lv_pmos w=16u l=2u
-XMNRC VBN VBNC XR VSS sg13_lv_nmos w=4u l=0.5u
-XMNR XR VBN VSS VSS sg13_lv_nmos w=16u l=1u
-* replica of M1 on 0.12 V for the MIB2 cascode, so its gate follows V_GS1
-XMPB2 VBNC VBP VDD VDD sg13_lv_pmos w=16u l=2u m=2
+* NMOS line for MIB2: one MIB1 unit into one MIB2C and one MIB2 unit, so that MIB2 sinks
+* what MIB1 supplies. MNR is diode-connected through the follower MF, which holds N1 near
+* node S, so the PMOS unit sees the drain voltage of MIB1 and MNRC stays saturated.
+XMPB1 N1 VBP VDD VDD sg13_lv_pmos w=8u l=1u
+XMNRC N1 VBNC XR VSS sg13_lv_nmos w=6u l=0.35u
+XMNR XR VBN VSS VSS sg13_lv_nmos w=32u l=2u
+XMF VDD N1 VBN VSS sg13_lv_nmos w=6u l=1u
+XRF VBN VSS VSS rppd w=0.5u l=20u
+* CN1 sets the dominant pole of the MF loop; without it the loop rings at the hd3 swing
+XCN1 N1 VSS cap_cmim w=20u l=20u
+* replica of M1 for the MIB2 cascode, so its gate follows V_GS1
+XMPB2 VBNC VBP VDD VDD sg13_lv_pmos w=8u l=1u m=2
 XMR1 VBNC VBNC RX VSS sg13_lv_nmos w=4u l=0.35u
-XRX1 RX VSS VSS rppd w=0.5u l=11u
-* replica of M1C on 0.2 V for the M1 and M1a cascodes
-XMPB3 VBC VBP VDD VDD sg13_lv_pmos w=16u l=2u m=2
+XRX1 RX VSS VSS rppd w=0.5u l=13u
+* replica of M1C for the M1 and M1a cascodes
+XMPB3 VBC VBP VDD VDD sg13_lv_pmos w=8u l=1u m=2
 XMRC VBC VBC RY VSS sg13_lv_nmos w=4u l=0.5u
-XRY1 RY VSS VSS rppd w=0.5u l=19u
+XRY1 RY VSS VSS rppd w=0.5u l=23u
 .ends gc6_bias
 
 * Input attenuator of one half
@@ -51,7 +61,8 @@ XRA5 a4 a5 VSS rppd w=0.5u l=20u
 XRA6 a5 a6 VSS rppd w=0.5u l=20u
 XRA7 a6 a7 VSS rppd w=0.5u l=20u
 XRA8 a7 a8 VSS rppd w=0.5u l=20u
-XRA9 a8 G VSS rppd w=0.5u l=20u
+XRA9 a8 a9 VSS rppd w=0.5u l=20u
+XRA10 a9 G VSS rppd w=0.5u l=20u
 XRB1 G b1 VSS rppd w=0.5u l=20u
 XRB2 b1 b2 VSS rppd w=0.5u l=20u
 XRB3 b2 b3 VSS rppd w=0.5u l=20u
@@ -62,7 +73,7 @@ XRB7 b6 b7 VSS rppd w=0.5u l=20u
 XRB8 b7 b8 VSS rppd w=0.5u l=20u
 XRB9 b8 b9 VSS rppd w=0.5u l=20u
 XRB10 b9 CT VSS rppd w=0.5u l=20u
-XCA IN G cap_cmim w=15.5u l=15.5u
+XCA IN G cap_cmim w=15.7u l=15.7u
 XCB G CT cap_cmim w=14u l=14u
 XSA IN ON G VSS sg13_lv_nmos w=2u l=0.13u
 .ends gc6_att
@@ -72,16 +83,16 @@ XSA IN ON G VSS sg13_lv_nmos w=2u l=0.13u
 * follower and its sources
 XMIB1 S VBP VDD VDD sg13_lv_pmos w=8u l=1u m=10
 XM3 D3 G S S sg13_lv_pmos w=8u l=0.5u m=8
-XMIB2C D3 VBNC X VSS sg13_lv_nmos w=4u l=0.5u m=11
-XMIB2 X VBN VSS VSS sg13_lv_nmos w=16u l=1u m=10
+XMIB2C D3 VBNC X VSS sg13_lv_nmos w=6u l=0.35u m=10
+XMIB2 X VBN VSS VSS sg13_lv_nmos w=32u l=2u m=10
 * pair device, copy and their cascodes
 XM1 Y1 D3 VSS VSS sg13_lv_nmos w=5u l=0.35u m=4
 XM1C MD VBC Y1 VSS sg13_lv_nmos w=5u l=0.5u m=4
 XMIT MD VBP VDD VDD sg13_lv_pmos w=8u l=1u m=10
 XM1A Y1A D3 VSS VSS sg13_lv_nmos w=5u l=0.35u m=2
 XM1AC G7 VBC Y1A VSS sg13_lv_nmos w=5u l=0.5u m=2
-* output mirror, 2.05 to 1, and load
-XM7 G7 G7 VDD VDD sg13_lv_pmos w=3.9u l=0.25u m=3
+* output mirror, 2.04 to 1, and load
+XM7 G7 G7 VDD VDD sg13_lv_pmos w=3.93u l=0.25u m=3
 XM8 OUT G7 VDD VDD sg13_lv_pmos w=4u l=0.25u m=6
 XRL1 OUT l1 VSS rppd w=1u l=0.5u
 XRL2 l1 l2 VSS rppd w=1u l=0.5u
@@ -110,14 +121,14 @@ XRS14 s13 s14 VSS rppd w=1u l=0.5u
 XRS15 s14 s15 VSS rppd w=1u l=0.5u
 XRS16 s15 s16 VSS rppd w=1u l=0.5u
 XRS17 s16 S VSS rppd w=1u l=0.5u
-* select and bypass switches
-XSW1 MD SWB1 S VDD sg13_lv_pmos w=10u l=0.13u
-XSW2 MD SWB2 T2 VDD sg13_lv_pmos w=10u l=0.13u
-XSW3 MD SWB3 T3 VDD sg13_lv_pmos w=10u l=0.13u
-XSW4 MD SWB4 T4 VDD sg13_lv_pmos w=10u l=0.13u
-XBY2 S SWB2 T2 VDD sg13_lv_pmos w=10u l=0.13u
-XBY3 S SWB3 T3 VDD sg13_lv_pmos w=10u l=0.13u
-XBY4 S SWB4 T4 VDD sg13_lv_pmos w=10u l=0.13u m=4
+* select and bypass switches, each in its own n-well on the string side
+XSW1 MD SWB1 S S sg13_lv_pmos w=10u l=0.13u
+XSW2 MD SWB2 T2 T2 sg13_lv_pmos w=10u l=0.13u
+XSW3 MD SWB3 T3 T3 sg13_lv_pmos w=10u l=0.13u
+XSW4 MD SWB4 T4 T4 sg13_lv_pmos w=10u l=0.13u
+XBY2 S SWB2 T2 S sg13_lv_pmos w=10u l=0.13u
+XBY3 S SWB3 T3 S sg13_lv_pmos w=10u l=0.13u
+XBY4 S SWB4 T4 S sg13_lv_pmos w=10u l=0.13u m=4
 * fixed compensation of the loop at D3
 XCD3 D3 VSS cap_cmim w=7u l=7u
 * compensation bank at D3, one switch per unit: CB1 at codes 0 and 1, CB2 at code 2,
@@ -156,7 +167,7 @@ XSC15 p15 CB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 .subckt gaincell6 INP INN OUTP OUTN IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS
 XBIAS IBIAS VBP VBN VBNC VBC VDD VSS gc6_bias
-XD1 SEL0 SEL1 SWB1 VDD VSS gc6_selnor
+XD1 SEL2 SEL3 SEL4 SWB1 VDD VSS gc6_selt1
 XD2 SEL2 SWB2 VDD VSS gc6_seldrv
 XD3 SEL3 SWB3 VDD VSS gc6_seldrv
 XD4 SEL4 SWB4 VDD VSS gc6_seldrv

@@ -1,0 +1,72 @@
+gaincell6 loop gain
+* Return ratio of the gm-boosting loop, broken at the gates of M1 and M1a of both halves,
+* with a differential test signal in one copy of the cell and a common-mode one in the other
+.param code=4 cload=0.2p
+.csparam code={code}
+.include benches/common.inc
+.include build/open.spice
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+IB1 0 IBIAS1 {ibias}
+IB2 0 IBIAS2 {ibias}
+VS0 SEL0 0 {code==0 ? vdd : 0}
+VS1 SEL1 0 {code==1 ? vdd : 0}
+VS2 SEL2 0 {code==2 ? vdd : 0}
+VS3 SEL3 0 {code==3 ? vdd : 0}
+VS4 SEL4 0 {code==4 ? vdd : 0}
+
+* differential injection
+XCM1 OUTP1 OUTN1 VCM1 gc6_cmfollow
+VTP1 GLP1 D3P1 dc 0 ac 1
+VTN1 GLN1 D3N1 dc 0 ac -1
+XDUT1 VCM1 VCM1 GLP1 GLN1 D3P1 D3N1 OUTP1 OUTN1 IBIAS1 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+CLP1 OUTP1 0 {cload}
+CLN1 OUTN1 0 {cload}
+
+* loop open for signals only, input at M3's gates: A = g_m3·r_3
+XCM3 OUTP3 OUTN3 VCM3 gc6_cmfollow
+VIN3 vin3 0 dc 0 ac 1
+EIP3 INP3 VCM3 vin3 0 0.5
+EIN3 INN3 VCM3 vin3 0 -0.5
+LBP3 D3P3 GLP3 1e6
+LBN3 D3N3 GLN3 1e6
+CBP3 GLP3 0 1
+CBN3 GLN3 0 1
+XDUT3 INP3 INN3 GLP3 GLN3 D3P3 D3N3 OUTP3 OUTN3 IBIAS3 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+CLP3 OUTP3 0 {cload}
+CLN3 OUTN3 0 {cload}
+IB3 0 IBIAS3 {ibias}
+
+* common-mode injection
+XCM2 OUTP2 OUTN2 VCM2 gc6_cmfollow
+VTP2 GLP2 D3P2 dc 0 ac 1
+VTN2 GLN2 D3N2 dc 0 ac 1
+XDUT2 VCM2 VCM2 GLP2 GLN2 D3P2 D3N2 OUTP2 OUTN2 IBIAS2 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+CLP2 OUTP2 0 {cload}
+CLN2 OUTN2 0 {cload}
+
+.control
+op
+ac dec 40 100k 10G
+let t_dm = -(v(d3p1) - v(d3n1))/(v(glp1) - v(gln1))
+let t_cm = -(v(d3p2) + v(d3n2))/(v(glp2) + v(gln2))
+let a_m3 = (v(d3p3) - v(d3n3))/((v(xdut3.gp) - v(xdut3.xhp.s)) - (v(xdut3.gn) - v(xdut3.xhn.s)))
+meas ac a_follower find vm(a_m3) at=1e6
+let t_dm_db = db(t_dm)
+let t_cm_db = db(t_cm)
+meas ac a_dm find vr(t_dm) at=1e6
+meas ac a_cm find vr(t_cm) at=1e6
+meas ac fc_dm when t_dm_db=0 fall=1
+meas ac fc_cm when t_cm_db=0 fall=1
+let ph_dm = 180*cph(t_dm)/pi
+let ph_cm = 180*cph(t_cm)/pi
+meas ac pm_dm find ph_dm at=fc_dm
+meas ac pm_cm find ph_cm at=fc_cm
+let pm_dm_deg = 180 + pm_dm
+let pm_cm_deg = 180 + pm_cm
+let fc_dm_mhz = fc_dm/1e6
+let fc_cm_mhz = fc_cm/1e6
+print a_follower a_dm a_cm fc_dm_mhz fc_cm_mhz pm_dm_deg pm_cm_deg
+.endc
+.end
