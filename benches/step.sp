@@ -8,6 +8,7 @@ gaincell6 step response
 .csparam tdm0={tdm0}
 .csparam tstop={tstop}
 .csparam tend0={tend0}
+.csparam tsettle={tsettle}
 .include benches/common.inc
 .param vdm={0.02/pwr(10, nominal_db(code)/20)}
 
