@@ -172,17 +172,24 @@ Found while the design equations were built
        code 0 cannot run without the attenuator. The printed tables are checked against hand
        calculations in ``tests/test_design.py``. Not built yet: the hd3 row
 
-The coefficient 1/A on R_c assumes g_m1 = g_m3, as equation (3) of the VGA paper does. The op
-bench measures A as the gain from M3's gate-source voltage to D3, 6.0 at slow_cold to 7.7 at
-fast_hot, far below the A = 60 of the design point. The measured gain errors are smaller than
-equation (7) gives with that A, so the equation is used only to place the taps and the ac bench
-judges the gain.
+The coefficient 1/A on R_c assumes g_m1 = g_m3, as equation (3) of the VGA paper does. The A of
+equation (7) is g_m3·r_3, the gain from M3's gate-source voltage to D3 with D3 loaded only by
+r_3, that is with the gates of M1 and M1a open for signals. The loop bench measures it so
+(``a_follower``, ``make loop``): 30.5 at fast_hot to 35.9 at fast_cold. The op bench's old
+figure, 6.0 to 7.7, was the same ratio with the loop closed, which the string and M1 load, so it
+is not A; the op bench now prints it as ``vd3_per_vgs3`` and gives a second A by hand from g_m3
+and the conductances at D3 (``a_hand``, 28.8 at fast_hot to 35.2 at fast_cold). The return ratio
+of the loop broken at the gates of M1 and M1a is T = A·g_m1·R/(1 + g_m3·R), with R the
+resistance that S sees, so it is smaller than A at code 4 (``a_dm``, 12.8 to 22.5) and larger in
+common mode (``a_cm``, 135 to 304), and the gain is (R_L/R_c)·T/(1 + T) times the copy ratio.
 
 The string is drawn in units of 199 ohm (rppd, 1 um by 0.5 um), and R_L is eight of them. The
 segments from the centre are 2, 2, 4 and 9 units. The ninth unit of code 1 offsets the output
 conductance of MIB1 and MIT (12 to 32 uS across the corners in the op run), which would
 otherwise lift the code-1 gain by about 0.5 dB. The output mirror M8 to M7 is 2.05 to 1 rather
-than 2, which lifts every code by 0.22 dB against the loop-gain loss at code 4.
+than 2, which lifts every code by 0.22 dB against the loop-gain loss at code 4. Since the
+repair of the operating points it is 2.04 to 1 (M7 of 3.93 um fingers), which centres the gain
+error of all codes and corners on the schematic.
 
 Review of the revision
 ----------------------
@@ -216,8 +223,10 @@ Review of the revision
    * - T3
      - Code 0 selected no tap, so the loop was open, and equal driver edges break before they make
      - blocker
-     - The t1 driver ``gc6_selnor`` (SEL0 or SEL1) and drivers with a strong pull-down and a weak
-       pull-up, and every row at code 0 on the schematic. Not built yet: the settling row for the
+     - The t1 driver ``gc6_selt1``, on unless SEL2, SEL3 or SEL4 is high, so an empty code closes
+       the loop too, and drivers with a strong pull-down and a weak pull-up, and every row at
+       code 0 on the schematic. ``tests/test_schematic.py`` holds the output common mode with
+       no line high to that of code 1 within 2 mV at every corner. Not built yet: the settling row for the
        changes 0 to 1 and 1 to 4
    * - T4
      - The gain equation had no bypass term, so the missing_bypass fault may pass the gain row
@@ -229,3 +238,70 @@ Review of the revision
      - checked, not taken
      - The lock now holds cascade_gain_error, cm_overshoot and dm_overshoot, and
        ``signoff/pending`` lists all three as not met
+
+Audit of the first schematic
+----------------------------
+
+The first full schematic was run by one auditor with decks of its own at every corner. The
+figures of the failing cases are the auditor's. The figures under "Covered by" come from the op,
+ac, step and loop benches on the schematic (``signoff sim signoff/gaincell6.toml BENCH
+--schematic``, the op bench at every code), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - Row
+     - Failing case
+     - Severity
+     - Covered by
+   * - A1
+     - The select switches had their n-wells on VDD, so SW1 saturated at the negative peak of S
+       at code 1: HD3 of -21.4 dBc at slow_cold, -30.5 at fast_cold and -37.4 at tt
+     - blocker
+     - Every select switch in an n-well on its tap and every bypass switch in an n-well on S.
+       The op bench prints the margins of half P at both peaks of the hd3 swing: at the negative
+       peak of codes 0 and 1, M1C keeps at least 71 mV (fast_hot) and 218 mV at slow_cold, with
+       SW1 of 10 um by 0.13 um. HD3 at code 1 read -50.7 dBc at slow_cold, -48.3 dBc at
+       fast_hot and -54.6 dBc at tt, and at most -45.9 dBc over every code and corner, in a
+       transient run with a coherent 200 ns record made for this repair and not committed. Not
+       built yet: the hd3 bench and its row. Note that M3 is within 35 mV of saturation, or
+       slightly past it (-26 mV at slow_hot), at the negative peak of codes 0 and 1, because S
+       rests low in its window
+   * - A2
+     - D3 had no room for the cascoded sink at fast_hot, the bias cascode MNRC was 18 to 129 mV
+       out of saturation, and MIB2 sank 6 to 9 uA more than MIB1 supplied
+     - major
+     - The op bench prints V_DS - V_dsat of every device of half P and of the bias, and the DC
+       current of each switch. At rest every device keeps at least 50 mV at every corner and
+       code but MIB2C at fast_hot (-34 mV) and its replica MNRC in the bias (36 mV). There the
+       criterion of the repair is A at fast_hot within 20 % of A at tt: 30.5 against 34.9, 13 %
+       lower. MIB2 keeps 56 mV at fast_hot. The largest DC current through an on switch is
+       0.95 uA (slow_cold), against 1 uA
+   * - A3
+     - The op bench's loop gain was not A, and the gain model rested on errors that cancel at tt
+     - major
+     - The loop bench measures A with the gates of M1 and M1a open for signals, and the op bench
+       gives a second figure by hand (see above). ``design.py`` takes A, g_m1, the copy ratio,
+       the source conductance and the switch resistances from the printouts, with no fitted
+       constant
+   * - A4
+     - The attenuator was not compensated, so the code-0 gain fell 0.38 to 0.59 dB from
+       100 kHz to 30 MHz
+     - major
+     - R_A and R_B of ten rppd units each, C_A of 15.7 um by 15.7 um against C_B of 14 um by
+       14 um, which counts the gate of M3. The ac bench prints the flatness from the input pins
+       to the gates of M3 from 100 kHz to 100 MHz: 0.025 dB at fast_cold to 0.165 dB at
+       slow_cold, so the 0.1 dB aim is missed at slow_hot (0.136), slow_cold (0.165) and
+       fast_hot (0.151). The gate's share of C_B is not constant: the follower bootstraps it
+       less as its loop gain falls, so the ratio rises between 10 and 30 MHz at the cold
+       corners and falls towards 100 MHz at fast_hot. Three attempts are recorded in
+       ``doc/attempts/attenuator.rst``
+   * - A5
+     - The 0.2 pF load hid a transconductance peak: 1.78 dB of peaking at fast_cold code 1
+       with 0.1 pF per output
+     - major
+     - The locked row peaking_light_load, run by the ac bench at 0.1 pF. It reads 1.667 dB at
+       fast_cold code 1 and 1.168 dB at fast_cold code 0 and stays open as
+       ``gaincell6:spec:peaking_light_load/schematic``. Damping at the source of the peak is
+       the work of the closure of the schematic

@@ -135,33 +135,59 @@ guardring.draw("guardring_string", rings=("p", "n"), clearance=1.0, inside="rstr
 
 `cells/gaincell6.spice` holds the schematic of `gaincell6`. Each half has the follower M3 on
 its own source MIB1, the cascoded sink MIB2 at D3, the pair device M1 with its cascode M1C and its
-own source MIT at MD, the half-size copy M1a with M1aC, the PMOS mirror M7 to M8 (2.05 to 1) and
+own source MIT at MD, the half-size copy M1a with M1aC, the PMOS mirror M7 to M8 (2.04 to 1) and
 the load R_L of eight rppd units. The string of each half runs from node S (tap T1) to the shared
 centre, with PMOS select switches from MD to each tap and PMOS bypass switches from S to T2, T3
-and T4. The compensation bank at D3 has one switch to VSS per cap_cmim unit. The code-0
-attenuator sits between each input pin and the gate of M3. All bias comes from IBIAS.
+and T4. Each switch sits in an n-well of its own, tied to its tap (select) or to S (bypass),
+because with the well on VDD the body effect left too little overdrive and SW1 saturated at the
+code-1 swing. The t1 switch is on unless SEL2, SEL3 or SEL4 is high, so code 0, code 1 and an
+empty code all close the loop. The compensation bank at D3 has one switch to VSS per cap_cmim
+unit. The code-0 attenuator sits between each input pin and the gate of M3, with R_A and R_B of
+ten rppd units each and C_A and C_B compensated with the gate of M3 counted. All bias comes from
+IBIAS.
+
+MIB2 must sink what MIB1 supplies, or the difference crosses the on switches. Its reference is a
+replica of one unit of the stack at node S: one MIB1 unit feeds one MIB2C unit over one MIB2
+unit, and MIB2's diode connection runs through the follower MF, so that the PMOS unit sees about
+the drain voltage of MIB1. A cap_cmim at N1 sets the dominant pole of that loop. The gate of
+MIB2C follows V_GS1 through a replica of M1, and the gates of M1C and M1aC follow a replica of
+M1C.
 
 | Pin | Kind | Description |
 |---|---|---|
 | INP, INN | analog in | Differential input, at the output common mode of a cell like this one |
 | OUTP, OUTN | analog out | Differential output into 0.2 pF each |
 | IBIAS | analog in | 10 uA sunk into the cell |
-| SEL0 to SEL4 | digital in | One-hot code lines at VDD levels |
+| SEL0 to SEL4 | digital in | One-hot code lines at VDD levels; SEL1 is not used inside, because the t1 switch follows SEL2 to SEL4 |
 | VDD, VSS | supply | 1.2 V ± 10 %; VSS is the substrate |
 
 The benches drive the cell at its own output common mode through the follower `gc6_cmfollow`
-of `benches/common.inc`, and each prints the common mode that it settles at. The rows measured on
-the schematic (`signoff sim signoff/gaincell6.toml BENCH --schematic`) stand as follows. The cell
-has no layout yet, so no row is signed off, and every row stays in `signoff/pending`.
+of `benches/common.inc`, and each prints the common mode that it settles at.
+
+| Bench | Prints |
+|---|---|
+| op | Device voltages, V_DS − V_dsat of every device of half P and of the bias (`sat_`), the same of half P at the negative and positive peak of the hd3 swing (`neg_`, `pos_`), DC current and on-resistance of each switch (`i_`, `r_`), the DC copy ratio, and A by hand from g_m3 and the conductances at D3 (`a_hand`) |
+| ac | Gain error at 10 MHz, −3 dB bandwidth, peaking, supply current, and the flatness of the attenuator from 100 kHz to 100 MHz (`att_flat_db`) |
+| step | Overshoot of the common mode of S after a 10 mV input common-mode step and of the differential output after a 20 mV step, against the last 20 ns of a record that runs 200 ns past the step |
+| loop | A = g_m3·r_3 with the gates of M1 and M1a open for signals (`a_follower`), and the return ratio of the loop broken there, differential and common mode, with crossover and phase margin |
+
+The loop bench is a command bench (`benches/loop.py`), because it opens the loop in a copy of the
+cell that `benches/open_loop.py` writes from the netlist that signoff gives. It works on the
+schematic only, since the copy needs the subcircuit `gc6_half`.
+
+The rows measured on the schematic (`signoff sim signoff/gaincell6.toml BENCH --schematic`) stand
+as follows. The cell has no layout yet, so no row is signed off, and every row stays in
+`signoff/pending`.
 
 | Row | Bench | Worst on the schematic | Limit |
 |---|---|---|---|
-| gain_error | ac | +0.543 dB at slow_cold code 0, -0.540 dB at slow_hot code 4 | ±0.6 dB |
-| bandwidth | ac | 217.5 MHz at slow_hot code 4 (missed at every code at slow_hot and at code 4 at fast_hot) | at least 250 MHz |
-| peaking | ac | 1.058 dB at fast_cold code 1 (missed) | at most 1 dB |
-| supply_current | ac | 0.870 mA at fast_cold | at most 2 mA |
-| cm_overshoot | step | 17.2 % at slow_hot code 4 | at most 20 % |
-| dm_overshoot | step | 13.5 % at fast_cold code 1 | at most 20 % |
+| gain_error | ac | +0.536 dB at slow_cold code 0, −0.502 dB at slow_hot code 4 | ±0.6 dB |
+| bandwidth | ac | 194.6 MHz at slow_hot code 4 (missed at every code at slow_hot and at code 4 at fast_hot) | at least 250 MHz |
+| peaking | ac | 0.916 dB at fast_cold code 1 | at most 1 dB |
+| peaking_light_load | ac | 1.667 dB at fast_cold code 1 (missed there and at code 0) | at most 1 dB |
+| supply_current | ac | 0.944 mA at fast_cold | at most 2 mA |
+| cm_overshoot | step | 19.1 % at fast_hot code 4 | at most 20 % |
+| dm_overshoot | step | 12.5 % at fast_cold code 1 | at most 20 % |
 
 ## Design equations
 
