@@ -1,34 +1,84 @@
-"""Write a copy of the gain cell whose M1 and M1a gates and D3 are ports, for the loop bench."""
+"""Gain cell with its boosting loop opened."""
 import re
 import sys
 from pathlib import Path
 
+HALF = "gc6_half"
+TOP = "gaincell6"
+NEW_NETS = {HALF: ("GL",), TOP: ("GLP", "GLN", "D3P", "D3N")}
+
+
+class OpenLoopError(ValueError):
+    pass
+
+
+def find_cell(text, name):
+    cells = list(re.finditer(rf"^\.subckt\s+{name}_open\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I))
+    if len(cells) != 1:
+        raise OpenLoopError(f"expected one subcircuit {name}, found {len(cells)}")
+    cell = cells[0]
+
+    # refuse a cell that already has a net of the new names
+    nets = {token.upper() for token in re.findall(r"[^\s=]+", cell.group(0))}
+    taken = [net for net in NEW_NETS[name] if net in nets]
+    if taken:
+        raise OpenLoopError(f"{name} already has a net {', '.join(taken)}")
+    return cell
+
+
+def find_instance(body, name, cell):
+    lines = list(re.finditer(rf"^{name}\s[^\n]*", body, re.M | re.I))
+    if len(lines) != 1:
+        raise OpenLoopError(f"expected one {name} in {cell}, found {len(lines)}")
+    return lines[0]
+
+
+def replace_line(body, line, nodes):
+    return body[:line.start()] + " ".join(nodes) + body[line.end():]
+
 
 def open_copy(text):
-    names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
-    for name in names:
-        text = re.sub(rf"\b{re.escape(name)}\b", f"{name}_open", text)
+    names = {name.lower(): name for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    for name in names.values():
+        text = re.sub(rf"\b{re.escape(name)}\b", f"{name}_open", text, flags=re.I)
 
-    # gates of M1 and M1a of each half on GL, D3 brought out
-    half = re.search(r"^\.subckt gc6_half_open G .*?^\.ends\b[^\n]*", text, re.M | re.S)
-    body = re.sub(r"^\.subckt gc6_half_open G ", ".subckt gc6_half_open G GL D3 ", half.group(0), flags=re.M)
-    body, count = re.subn(r"^(XM1A?\s+\S+\s+)D3\b", r"\1GL", body, flags=re.M | re.I)
-    if count != 2:
-        raise SystemExit(f"expected the gates of XM1 and XM1A on D3, found {count}")
+    # put the gates of M1 and M1a on a new port GL and bring D3 out
+    half = find_cell(text, HALF)
+    body = half.group(0)
+    for device in ("XM1", "XM1A"):
+        line = find_instance(body, device, HALF)
+        nodes = line.group(0).split()
+        if len(nodes) < 5 or nodes[2].upper() != "D3":
+            raise OpenLoopError(f"the gate of {device} is not D3: {line.group(0)}")
+        body = replace_line(body, line, nodes[:2] + ["GL"] + nodes[3:])
+    header = re.match(rf"\.subckt[ \t]+{HALF}_open[ \t]+\S+", body, re.I)
+    if header is None:
+        raise OpenLoopError(f"{HALF} has no ports")
+    body = f"{header.group(0)} GL D3{body[header.end():]}"
     text = text[:half.start()] + body + text[half.end():]
 
-    # top cell ports and the two half instances
-    text, count = re.subn(r"^\.subckt gaincell6_open INP INN ", ".subckt gaincell6_open INP INN GLP GLN D3P D3N ",
-                          text, flags=re.M)
+    # add GLP, GLN, D3P and D3N to the top cell and pass them to the halves
+    top = find_cell(text, TOP)
+    body = top.group(0)
+    header = re.match(rf"\.subckt[ \t]+{TOP}_open[ \t]+INP[ \t]+INN\b", body, re.I)
+    if header is None:
+        raise OpenLoopError(f"the ports of {TOP} do not begin with INP INN")
+    body = f"{header.group(0)} GLP GLN D3P D3N{body[header.end():]}"
     for instance, ports in (("XHP", "GLP D3P"), ("XHN", "GLN D3N")):
-        text, found = re.subn(rf"^({instance}\s+\S+)", rf"\1 {ports}", text, flags=re.M)
-        count += found
-    if count != 3:
-        raise SystemExit("the top cell or its halves XHP and XHN were not found")
-    return text
+        line = find_instance(body, instance, TOP)
+        nodes = line.group(0).split()
+        cell = [node for node in nodes if "=" not in node][-1]
+        if cell.lower() != f"{HALF}_open":
+            raise OpenLoopError(f"{instance} is not an instance of {HALF}: {line.group(0)}")
+        body = replace_line(body, line, nodes[:2] + ports.split() + nodes[2:])
+    return text[:top.start()] + body + text[top.end():]
 
 
 if __name__ == "__main__":
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    try:
+        opened = open_copy(source.read_text())
+    except OpenLoopError as error:
+        sys.exit(f"open_loop: {error}")
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(open_copy(source.read_text()))
+    target.write_text(opened)
