@@ -180,8 +180,11 @@ figure, 6.0 to 7.7, was the same ratio with the loop closed, which the string an
 is not A; the op bench now prints it as ``vd3_per_vgs3`` and gives a second A by hand from g_m3
 and the conductances at D3 (``a_hand``, 28.8 at fast_hot to 35.2 at fast_cold). The return ratio
 of the loop broken at the gates of M1 and M1a is T = A·g_m1·R/(1 + g_m3·R), with R the
-resistance that S sees, so it is smaller than A at code 4 (``a_dm``, 12.8 to 22.5) and larger in
-common mode (``a_cm``, 135 to 304), and the gain is (R_L/R_c)·T/(1 + T) times the copy ratio.
+resistance that S sees, so it is smaller than A at code 4 (``a_dm``, 12.7 to 22.4) and larger in
+common mode (``a_cm``, 130 to 272), and the gain is (R_L/R_c)·T/(1 + T) times the copy ratio. The
+loop bench measures T by injecting a voltage and a current at the break and combining the two,
+because the gates of M1 and M1a load D3 about as much as CD3 does. At code 4 the phase margin is
+63 to 76 degrees differential and 52 to 56 degrees common mode (``benches/loop.txt``).
 
 The string is drawn in units of 199 ohm (rppd, 1 um by 0.5 um), and R_L is eight of them. The
 segments from the centre are 2, 2, 4 and 9 units. The ninth unit of code 1 offsets the output
