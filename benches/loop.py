@@ -9,7 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from open_loop import OpenLoopError, open_copy  # noqa: E402
 
-FIGURES = ("a_follower", "a_dm", "a_cm", "fc_dm_mhz", "fc_cm_mhz", "pm_dm_deg", "pm_cm_deg")
+FIGURES = ("a_follower", "a_dm", "a_cm", "fc_dm_mhz", "fc_cm_mhz", "pm_dm_deg", "pm_cm_deg",
+           "a_bias", "fc_bias_mhz", "pm_bias_deg")
 TIMEOUT = 600
 ERROR = re.compile(r"^\s*error\b|\berror:|failed!|aborted", re.I | re.M)
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", re.M)

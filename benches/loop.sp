@@ -13,6 +13,8 @@ IB2 0 IBIAS2 {ibias}
 IB3 0 IBIAS3 {ibias}
 IB4 0 IBIAS4 {ibias}
 IB5 0 IBIAS5 {ibias}
+IB6 0 IBIAS6 {ibias}
+IB7 0 IBIAS7 {ibias}
 VS0 SEL0 0 {code==0 ? vdd : 0}
 VS1 SEL1 0 {code==1 ? vdd : 0}
 VS2 SEL2 0 {code==2 ? vdd : 0}
@@ -27,7 +29,7 @@ VS4 SEL4 0 {code==4 ? vdd : 0}
 XCM1 OUTP1 OUTN1 VCM1 gc6_cmfollow
 VTP1 GLP1 D3P1 dc 0 ac 1
 VTN1 GLN1 D3N1 dc 0 ac -1
-XDUT1 VCM1 VCM1 GLP1 GLN1 D3P1 D3N1 OUTP1 OUTN1 IBIAS1 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+XDUT1 VCM1 VCM1 GLP1 GLN1 D3P1 D3N1 NB1 NB1 OUTP1 OUTN1 IBIAS1 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
 CLP1 OUTP1 0 {cload}
 CLN1 OUTN1 0 {cload}
 
@@ -35,7 +37,7 @@ CLN1 OUTN1 0 {cload}
 XCM2 OUTP2 OUTN2 VCM2 gc6_cmfollow
 VTP2 GLP2 D3P2 dc 0 ac 1
 VTN2 GLN2 D3N2 dc 0 ac 1
-XDUT2 VCM2 VCM2 GLP2 GLN2 D3P2 D3N2 OUTP2 OUTN2 IBIAS2 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+XDUT2 VCM2 VCM2 GLP2 GLN2 D3P2 D3N2 NB2 NB2 OUTP2 OUTN2 IBIAS2 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
 CLP2 OUTP2 0 {cload}
 CLN2 OUTN2 0 {cload}
 
@@ -45,7 +47,7 @@ VMP4 GLP4 D3P4 dc 0
 VMN4 GLN4 D3N4 dc 0
 IIP4 0 GLP4 dc 0 ac 1
 IIN4 0 GLN4 dc 0 ac -1
-XDUT4 VCM4 VCM4 GLP4 GLN4 D3P4 D3N4 OUTP4 OUTN4 IBIAS4 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+XDUT4 VCM4 VCM4 GLP4 GLN4 D3P4 D3N4 NB4 NB4 OUTP4 OUTN4 IBIAS4 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
 CLP4 OUTP4 0 {cload}
 CLN4 OUTN4 0 {cload}
 
@@ -55,7 +57,7 @@ VMP5 GLP5 D3P5 dc 0
 VMN5 GLN5 D3N5 dc 0
 IIP5 0 GLP5 dc 0 ac 1
 IIN5 0 GLN5 dc 0 ac 1
-XDUT5 VCM5 VCM5 GLP5 GLN5 D3P5 D3N5 OUTP5 OUTN5 IBIAS5 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+XDUT5 VCM5 VCM5 GLP5 GLN5 D3P5 D3N5 NB5 NB5 OUTP5 OUTN5 IBIAS5 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
 CLP5 OUTP5 0 {cload}
 CLN5 OUTN5 0 {cload}
 
@@ -68,9 +70,22 @@ LBP3 D3P3 GLP3 1e6
 LBN3 D3N3 GLN3 1e6
 CBP3 GLP3 0 1
 CBN3 GLN3 0 1
-XDUT3 INP3 INN3 GLP3 GLN3 D3P3 D3N3 OUTP3 OUTN3 IBIAS3 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+XDUT3 INP3 INN3 GLP3 GLN3 D3P3 D3N3 NB3 NB3 OUTP3 OUTN3 IBIAS3 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
 CLP3 OUTP3 0 {cload}
 CLN3 OUTN3 0 {cload}
+
+* loop of the bias follower MF, broken at its gate, by voltage and by current injection
+XCM6 OUTP6 OUTN6 VCM6 gc6_cmfollow
+VTB6 NF6 NX6 dc 0 ac 1
+XDUT6 VCM6 VCM6 GP6 GN6 GP6 GN6 NF6 NX6 OUTP6 OUTN6 IBIAS6 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+CLP6 OUTP6 0 {cload}
+CLN6 OUTN6 0 {cload}
+XCM7 OUTP7 OUTN7 VCM7 gc6_cmfollow
+VMB7 NF7 NX7 dc 0
+IIB7 0 NF7 dc 0 ac 1
+XDUT7 VCM7 VCM7 GP7 GN7 GP7 GN7 NF7 NX7 OUTP7 OUTN7 IBIAS7 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+CLP7 OUTP7 0 {cload}
+CLN7 OUTN7 0 {cload}
 
 .control
 op
@@ -106,5 +121,19 @@ let pm_cm_deg = 180 + pm_cm
 let fc_dm_mhz = fc_dm/1e6
 let fc_cm_mhz = fc_cm/1e6
 print a_follower a_dm a_cm fc_dm_mhz fc_cm_mhz pm_dm_deg pm_cm_deg
+
+* the bias loop, gain at 100 kHz, crossover and phase margin
+let tv_b = -v(nx6)/v(nf6)
+let iy_b = i(vmb7)
+let ti_b = iy_b/(1 - iy_b)
+let t_b = (tv_b*ti_b - 1)/(tv_b + ti_b + 2)
+let t_b_db = db(t_b)
+meas ac a_bias find vr(t_b) at=1e5
+meas ac fc_b when t_b_db=0 fall=1
+let ph_b = 180*cph(t_b)/pi
+meas ac pm_b find ph_b at=fc_b
+let pm_bias_deg = 180 + pm_b
+let fc_bias_mhz = fc_b/1e6
+print a_bias fc_bias_mhz pm_bias_deg
 .endc
 .end

@@ -43,8 +43,11 @@ let g_m3 = @n.xdut.xhp.xm3.nsg13_lv_pmos[gm]
 let g_src = @n.xdut.xhp.xmib1.nsg13_lv_pmos[gds] + @n.xdut.xhp.xmit.nsg13_lv_pmos[gds]
 let i_m1 = @n.xdut.xhp.xm1.nsg13_lv_nmos[ids]
 let k_copy = @n.xdut.xhp.xm8.nsg13_lv_pmos[ids]/@n.xdut.xhp.xm1.nsg13_lv_nmos[ids]
+* copy ratio for signals, from the transconductances of the two mirrors, and M8's output conductance
+let k_copy_ss = (@n.xdut.xhp.xm1a.nsg13_lv_nmos[gm]/@n.xdut.xhp.xm1.nsg13_lv_nmos[gm])*(@n.xdut.xhp.xm8.nsg13_lv_pmos[gm]/@n.xdut.xhp.xm7.nsg13_lv_pmos[gm])
+let g_ds8 = @n.xdut.xhp.xm8.nsg13_lv_pmos[gds]
 print vcm_in vcm_out v_s v_gs1 v_sg3 v_dsat_ib1 v_sd_ib1 v_dsat_mit v_sd_mit v_dsat_m3 v_sd_m3
-print v_dsat_m1 v_dsat_m1c g_m1 g_m3 g_src i_m1 k_copy
+print v_dsat_m1 v_dsat_m1c g_m1 g_m3 g_src i_m1 k_copy k_copy_ss g_ds8
 
 * resistance at D3 by hand: M3's output conductance beside the cascoded sink's
 let g_ds3 = @n.xdut.xhp.xm3.nsg13_lv_pmos[gds]

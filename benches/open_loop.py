@@ -4,8 +4,9 @@ import sys
 from pathlib import Path
 
 HALF = "gc6_half"
+BIAS = "gc6_bias"
 TOP = "gaincell6"
-NEW_NETS = {HALF: ("GL",), TOP: ("GLP", "GLN", "D3P", "D3N")}
+NEW_NETS = {HALF: ("GL",), BIAS: ("NF", "NX"), TOP: ("GLP", "GLN", "D3P", "D3N", "NF", "NX")}
 
 
 class OpenLoopError(ValueError):
@@ -57,20 +58,34 @@ def open_copy(text):
     body = f"{header.group(0)} GL D3{body[header.end():]}"
     text = text[:half.start()] + body + text[half.end():]
 
-    # add GLP, GLN, D3P and D3N to the top cell and pass them to the halves
+    # put the gate of the bias follower MF on a new port NF and bring its node N1 out as NX
+    bias = find_cell(text, BIAS)
+    body = bias.group(0)
+    line = find_instance(body, "XMF", BIAS)
+    nodes = line.group(0).split()
+    if len(nodes) < 5 or nodes[2].upper() != "N1":
+        raise OpenLoopError(f"the gate of XMF is not N1: {line.group(0)}")
+    body = replace_line(body, line, nodes[:2] + ["NF"] + nodes[3:])
+    body = re.sub(r"\bN1\b", "NX", body, flags=re.I)
+    header = re.match(rf"\.subckt[ \t]+{BIAS}_open\b", body, re.I)
+    body = f"{header.group(0)} NF NX{body[header.end():]}"
+    text = text[:bias.start()] + body + text[bias.end():]
+
+    # add the new ports to the top cell and pass them to the halves and the bias
     top = find_cell(text, TOP)
     body = top.group(0)
     header = re.match(rf"\.subckt[ \t]+{TOP}_open[ \t]+INP[ \t]+INN\b", body, re.I)
     if header is None:
         raise OpenLoopError(f"the ports of {TOP} do not begin with INP INN")
-    body = f"{header.group(0)} GLP GLN D3P D3N{body[header.end():]}"
-    for instance, ports in (("XHP", "GLP D3P"), ("XHN", "GLN D3N")):
+    body = f"{header.group(0)} GLP GLN D3P D3N NF NX{body[header.end():]}"
+    for instance, ports, cell_name, after in (("XHP", "GLP D3P", HALF, 2), ("XHN", "GLN D3N", HALF, 2),
+                                              ("XBIAS", "NF NX", BIAS, 1)):
         line = find_instance(body, instance, TOP)
         nodes = line.group(0).split()
         cell = [node for node in nodes if "=" not in node][-1]
-        if cell.lower() != f"{HALF}_open":
-            raise OpenLoopError(f"{instance} is not an instance of {HALF}: {line.group(0)}")
-        body = replace_line(body, line, nodes[:2] + ports.split() + nodes[2:])
+        if cell.lower() != f"{cell_name}_open":
+            raise OpenLoopError(f"{instance} is not an instance of {cell_name}: {line.group(0)}")
+        body = replace_line(body, line, nodes[:after] + ports.split() + nodes[after:])
     return text[:top.start()] + body + text[top.end():]
 
 

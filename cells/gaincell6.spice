@@ -40,7 +40,7 @@ XMNR XR VBN VSS VSS sg13_lv_nmos w=32u l=2u
 XMF VDD N1 VBN VSS sg13_lv_nmos w=6u l=1u
 XRF VBN VSS VSS rppd w=0.5u l=20u
 * CN1 sets the dominant pole of the MF loop; without it the loop rings at the hd3 swing
-XCN1 N1 VSS cap_cmim w=20u l=20u
+XCN1 N1 VSS cap_cmim w=60u l=60u
 * replica of M1 for the MIB2 cascode, so its gate follows V_GS1
 XMPB2 VBNC VBP VDD VDD sg13_lv_pmos w=8u l=1u m=2
 XMR1 VBNC VBNC RX VSS sg13_lv_nmos w=4u l=0.35u
