@@ -42,22 +42,33 @@ design: $(STAMP)
 common: $(STAMP)
 	$(PYTHON) -m wangaincell.design --common benches/common.inc
 
+# Bench runs on the schematic, one printout line per run. signoff sim cuts its own lines
+# short, so wangaincell.printout reads every figure from the run folders. Each printout is
+# written beside its target first so that a failed run leaves the last one in place.
+SIM_CORES ?= 1
+SIM := signoff sim -j $(SIM_CORES) signoff/gaincell6.toml
+RUNS := build/signoff/gaincell6.sim
+PRINTOUT := $(PYTHON) -m wangaincell.printout
+
 # Operating points of the schematic at every corner and code, read by design.py
-op:
-	echo "# written by make op from signoff sim signoff/gaincell6.toml op --schematic --at code=0,1,2,3,4; do not edit" > benches/op.txt.new
-	signoff sim signoff/gaincell6.toml op --schematic --at code=0,1,2,3,4 | grep '^op ' >> benches/op.txt.new
+op: $(STAMP)
+	$(SIM) op --schematic --at code=0,1,2,3,4
+	echo "# written by make op from signoff sim signoff/gaincell6.toml op --schematic --at code=0,1,2,3,4 and python -m wangaincell.printout; do not edit" > benches/op.txt.new
+	$(PRINTOUT) op $(RUNS).op/spec/op >> benches/op.txt.new || { rm -f benches/op.txt.new; exit 1; }
 	mv benches/op.txt.new benches/op.txt
 
 # Loop gain of the schematic at every corner, read by design.py
-loop:
-	echo "# written by make loop from signoff sim signoff/gaincell6.toml loop --schematic; do not edit" > benches/loop.txt.new
-	signoff sim signoff/gaincell6.toml loop --schematic | grep '^loop ' >> benches/loop.txt.new
+loop: $(STAMP)
+	$(SIM) loop --schematic
+	echo "# written by make loop from signoff sim signoff/gaincell6.toml loop --schematic and python -m wangaincell.printout; do not edit" > benches/loop.txt.new
+	$(PRINTOUT) loop $(RUNS).loop/spec/loop >> benches/loop.txt.new || { rm -f benches/loop.txt.new; exit 1; }
 	mv benches/loop.txt.new benches/loop.txt
 
 # Gain of the schematic at every code at the typical corner, against which the gain equation is tested
-gain:
-	echo "# written by make gain from signoff sim signoff/gaincell6.toml ac --schematic --corner tt; do not edit" > benches/ac_tt.txt.new
-	signoff sim signoff/gaincell6.toml ac --schematic --corner tt | grep '^ac tt cload=2e-13' >> benches/ac_tt.txt.new
+gain: $(STAMP)
+	$(SIM) ac --schematic --corner tt
+	echo "# written by make gain from signoff sim signoff/gaincell6.toml ac --schematic --corner tt and python -m wangaincell.printout --only cload=2e-13; do not edit" > benches/ac_tt.txt.new
+	$(PRINTOUT) ac $(RUNS).ac/spec/ac --only cload=2e-13 >> benches/ac_tt.txt.new || { rm -f benches/ac_tt.txt.new; exit 1; }
 	mv benches/ac_tt.txt.new benches/ac_tt.txt
 
 clean:

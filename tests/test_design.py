@@ -14,8 +14,14 @@ from wangaincell import design
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "op"
+PRINTOUTS = ROOT / "tests" / "cases" / "printout"
 IDEAL = {"g_m1": math.inf, "a": math.inf}
 TWO_CORNERS = {"tt": 1.2, "slow_cold": 1.08}
+CORNERS = design.load_corners()
+
+# Codes of the two-corner op cases, and of the pair and tie cases
+TWO_CODES = (1, 4)
+PAIR_CODES = (0, 1, 4)
 
 VOLTS = {"dv_ib1": 0.30, "dv_m3": 0.15, "dv_m1": 0.15, "v_gs1": 0.50, "v_sg3": 0.55}
 
@@ -228,6 +234,61 @@ def test_bad_source_conductance_raises(g_src, message):
         design.design_string(1.4e-3, 60.0, 1600.0, r_switch=150.0, r_3=40e3, g_src=g_src)
 
 
+# Terms outside the paper
+
+def test_output_conductance_and_attenuator_against_hand_calculation():
+    # The case of test_full_equation_at_a_30, 3.77953. g_out = 50 uS beside R_L = 2000 ohm leaves
+    # 2000/(1 + 0.1) = 1818.18 ohm, so G = 3.77953/1.1 = 3.43593 = 10.7209 dB. An attenuator of
+    # 0.5 ahead of the gate halves the gain, 1.88976 = 5.5282 dB.
+    g_m1 = 1 / 375
+    assert design.gain(g_m1, 30.0, 2000.0, 500.0, g_out=50e-6) == pytest.approx(3.43593, abs=1e-5)
+    assert design.gain_db(g_m1, 30.0, 2000.0, 500.0, g_out=50e-6) == pytest.approx(10.7209, abs=1e-4)
+    assert design.gain(g_m1, 30.0, 2000.0, 500.0, ratio=0.5) == pytest.approx(1.88976, abs=1e-5)
+    assert design.gain_db(g_m1, 30.0, 2000.0, 500.0, ratio=0.5) == pytest.approx(5.5282, abs=1e-4)
+
+    # The inverse takes g_out too, and gives 500 ohm back
+    wanted = design.gain_db(g_m1, 30.0, 2000.0, 500.0, g_out=50e-6)
+    assert design.r_c_for_gain(wanted, g_m1, 30.0, 2000.0, g_out=50e-6) == pytest.approx(500.0)
+
+
+def test_terms_outside_the_paper_vanish():
+    plain = design.gain(1.4e-3, 60.0, 1600.0, 400.0, 1.0, 135.484, 40e3, 30e-6)
+    assert design.gain(1.4e-3, 60.0, 1600.0, 400.0, 1.0, 135.484, 40e3, 30e-6, ratio=1.0, g_out=0.0) == plain
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ratio": 1.000001}, "attenuator ratio 1.000001 is above 1"),
+    ({"ratio": 0.0}, "attenuator ratio must be positive"),
+    ({"ratio": None}, "attenuator ratio is missing"),
+    ({"g_out": -1e-6}, "g_out must be positive"),
+    ({"g_out": math.nan}, "g_out is NaN"),
+])
+def test_bad_terms_outside_the_paper_raise(change, message):
+    with pytest.raises(ValueError, match=message):
+        design.gain(1.4e-3, 60.0, 1600.0, 400.0, **change)
+
+
+def test_string_takes_values_per_code():
+    # The same number at every code gives the same string as the number alone
+    codes = (1, 2, 3, 4)
+    plain = design.design_string(1.4e-3, 60.0, 1600.0, 1.0, r_switch=150.0, r_3=40e3, g_src=30e-6)
+    each = design.design_string({code: 1.4e-3 for code in codes}, {code: 60.0 for code in codes}, 1600.0,
+                                {code: 1.0 for code in codes}, r_switch={2: 150.0, 3: 150.0, 4: 150.0},
+                                r_3={code: 40e3 for code in codes}, g_src={code: 30e-6 for code in codes})
+    assert each == plain
+
+    # A larger copy ratio at code 4 alone moves only the tap of code 4 out
+    larger = design.design_string(1.4e-3, 60.0, 1600.0, {1: 1.0, 2: 1.0, 3: 1.0, 4: 1.1},
+                                  r_switch=150.0, r_3=40e3, g_src=30e-6)
+    assert larger[0].code == 4 and larger[0].r_c > plain[0].r_c
+    assert [tap.r_c for tap in larger[1:]] == [tap.r_c for tap in plain[1:]]
+
+    with pytest.raises(ValueError, match="k_copy has no value for code 3"):
+        design.design_string(1.4e-3, 60.0, 1600.0, {1: 1.0, 2: 1.0, 4: 1.0})
+    with pytest.raises(ValueError, match="R_switch has no value for code 2"):
+        design.design_string(1.4e-3, 60.0, 1600.0, r_switch={3: 150.0, 4: 150.0}, r_3=40e3)
+
+
 # Six-decibel string
 
 def test_six_db_string_ideal():
@@ -243,15 +304,100 @@ def test_six_db_string_ideal():
     assert [tap.error_db for tap in taps] == pytest.approx(expected, abs=1e-9)
 
 
-def test_design_point_string():
-    # Code 1 with g_src = 30 uS: 1/D = 10^(-6/20) / 1593.80 - 30 uS = 314.461 - 30 = 284.461 uS,
-    # so D = 3515.42 ohm and R_c = (3515.42 - 11.905) x 60/61 = 3446.1 ohm, 17.30 units of
-    # 199.22 ohm. The bypassed taps inside it sit at 1.93, 3.97 and 8.19 units, so the tap
-    # positions 2, 4, 8 and 17 give segments 2, 2, 4 and 9. Without the sources code 1 would
-    # sit at 3116.2 ohm, 15.64 units, and the string would end at 16.
-    assert design.G_SOURCES == 30e-6
-    assert design.half_string_units() == [2, 2, 4, 9]
+def schematic_string():
+    """Segments of the string of gc6_half in cells/gaincell6.spice, centre outward to node S."""
+    text = (ROOT / "cells" / "gaincell6.spice").read_text()
+    half = text[text.index(".subckt gc6_half"):]
+    half = half[:half.index(".ends")]
+    neighbours = {}
+    for line in half.splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("XRS"):
+            assert fields[4] == "rppd" and fields[5:] == [f"w={design.UNIT_W:g}u", f"l={design.UNIT_L:g}u"], line
+            first, second = fields[1].upper(), fields[2].upper()
+            neighbours.setdefault(first, []).append(second)
+            neighbours.setdefault(second, []).append(first)
+
+    # Walk the chain from the centre and count the units up to each tap
+    chain, previous, node = [], None, "CEN"
+    while True:
+        following = [name for name in neighbours.get(node, []) if name != previous]
+        if not following:
+            break
+        assert len(following) == 1, f"the string branches at {node}"
+        previous, node = node, following[0]
+        chain.append(node)
+    assert chain and chain[-1] == "S", f"the string ends at {chain[-1:]}, not at node S"
+    positions = [chain.index(tap) + 1 for tap in ("T4", "T3", "T2", "S")]
+    return [positions[0]] + [outer - inner for inner, outer in zip(positions, positions[1:])]
+
+
+def test_drawn_string_is_the_schematic_string():
+    # The build draws rstring_half from half_string_units(), so it must be gc6_half's string
+    assert schematic_string() == [2, 2, 4, 9]
+    assert design.half_string_units() == schematic_string()
     assert design.R_L == pytest.approx(8 * design.rppd_ohms(1.0, 0.5))
+
+
+def read_cases():
+    return (design.read_op(CASES / "good.txt", CORNERS),
+            design.read_loop(PRINTOUTS / "loop_good.txt", CORNERS))
+
+
+def test_tt_string_against_hand_calculation():
+    # The tt lines of good.txt give g_m1 = 1.4 mS, g_m3 = 1.5 mS, k_copy = 1, g_src = 30 uS and
+    # 150 ohm on every bypass switch, and loop_good.txt gives A = 60, so r_3 = 60/1.5 mS = 40 kohm.
+    # Code 1: 1/D = 10^(-6/20) / 1593.80 - 30 uS = 314.461 - 30 = 284.461 uS, so D = 3515.42 ohm
+    # and R_c = (3515.42 - 11.905) x 60/61 = 3446.1 ohm, 17.30 units of 199.22 ohm. The bypassed
+    # taps inside it sit at 1.93, 3.97 and 8.19 units, so the tap positions 2, 4, 8 and 17 give
+    # segments 2, 2, 4 and 9.
+    op, loop = read_cases()
+    taps = design.tt_string(op, loop)
+    assert [tap.units for tap in taps] == [2, 2, 4, 9]
+    assert taps[-1].r_c == pytest.approx(3446.1, abs=0.1)
+    assert [tap.r_c / design.rppd_ohms(1.0, 0.5) for tap in taps] == pytest.approx(
+        [1.93, 3.97, 8.19, 17.30], abs=0.01)
+
+
+def test_measured_values_against_hand_calculation():
+    # r_3 = A/g_m3 at each code: 60/1.5 mS = 40 kohm at tt, 71.5/1.9 mS = 37.632 kohm at slow_cold.
+    # Each code's select switch is 576 ohm, and bypasses 2 to 4 are 150 ohm.
+    op, loop = read_cases()
+    tt = design.measured(op, loop, "tt")
+    assert tt.a == 60.0
+    assert tt.r_3 == {code: pytest.approx(40e3) for code in range(5)}
+    assert tt.r_select == {code: 576.0 for code in range(5)}
+    assert tt.r_bypass == {2: 150.0, 3: 150.0, 4: 150.0}
+    assert tt.g_m1[3] == 0.0014 and tt.k_copy[0] == 1.0 and tt.g_src[4] == 3e-5
+    assert design.measured(op, loop, "slow_cold").r_3[1] == pytest.approx(37632, abs=1)
+
+
+def test_measured_values_need_every_input():
+    op, loop = read_cases()
+    with pytest.raises(ValueError, match="no operating point and loop figures for corner typical"):
+        design.measured(op, loop, "typical")
+    with pytest.raises(ValueError, match="must both be given"):
+        design.measured(op, None, "tt")
+    with pytest.raises(ValueError, match="no operating point for corner tt at code 2"):
+        design.measured({"tt": {code: op["tt"][code] for code in (0, 1, 3, 4)}}, loop, "tt")
+    bad = {"tt": {"a_follower": -34.9}}
+    with pytest.raises(ValueError, match="a_follower at tt must be positive"):
+        design.measured(op, bad, "tt")
+
+
+TT_STRING_REASON = ("with the measured tt values the equation puts the tap of code 2 at 8.77 units and "
+                    "code 1 at 18.34, a string of 2, 2, 5 and 9 units against the 2, 2, 4 and 9 that "
+                    "gc6_half draws, because k_copy is the DC copy ratio and the op printout has no "
+                    "output conductance of M8")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=TT_STRING_REASON)
+def test_string_of_the_committed_printouts_is_the_drawn_string():
+    op = design.read_op(ROOT / design.OP_FILE, CORNERS)
+    loop = design.read_loop(ROOT / design.LOOP_FILE, CORNERS)
+    units = [tap.units for tap in design.tt_string(op, loop)]
+    print(f"string from the tt values: {units}, drawn: {design.half_string_units()}")
+    assert units == design.half_string_units()
 
 
 def test_six_db_string_finite_a_shrinks_taps():
@@ -371,6 +517,13 @@ def test_vdd_min_equations():
     assert bypassed == pytest.approx(0.49919, abs=1e-5)
     assert design.vdd_min_follower(0.3, 0.15, 0.5) == pytest.approx(0.95)
 
+    # A 600 ohm select switch in series with the 250 ohm bypass: 7500 || 250 = 241.935 ohm,
+    # (241.935 + 600) x 100 uA + 0.45 = 0.53419 V
+    assert design.vdd_min_bypassed(7500, 250, 200e-6, 100e-6, 0.3, 0.15, r_select=600) == \
+        pytest.approx(0.53419, abs=1e-5)
+    with pytest.raises(ValueError, match="R_select must be positive"):
+        design.vdd_min_bypassed(7500, 250, 200e-6, 100e-6, 0.3, 0.15, r_select=-600)
+
 
 def test_icmr():
     low, high = design.icmr(1.2, 0.3, 0.15, 0.5, 0.55, -0.4, 7500, 250, 200e-6, 100e-6)
@@ -380,6 +533,8 @@ def test_icmr():
     # Let the string drop set ICMR- with a large current
     low, _ = design.icmr(1.2, 0.3, 0.15, 0.5, 0.55, 0.4, 7500, 250, 2.1e-3, 100e-6)
     assert low == pytest.approx(491.935 * 2e-3 + 0.15 - 0.55, abs=1e-5)
+    low, _ = design.icmr(1.2, 0.3, 0.15, 0.5, 0.55, 0.4, 7500, 250, 2.1e-3, 100e-6, r_select=600)
+    assert low == pytest.approx(841.935 * 2e-3 + 0.15 - 0.55, abs=1e-5)
 
 
 def test_reversed_string_current_raises():
@@ -641,43 +796,65 @@ def test_missing_hd3_row_raises(tmp_path):
 # Operating points of the op bench
 
 def test_read_op_good_file():
-    op = design.read_op(CASES / "good.txt", design.load_corners())
+    op = design.read_op(CASES / "good.txt", CORNERS)
     assert list(op) == ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
-    for values in op.values():
-        assert list(values) == list(design.OP_KEYS)
-    assert op["tt"]["vcm_out"] == 0.17751
-    assert op["tt"]["g_m1"] == 0.0014
-    assert op["slow_cold"]["loop_gain"] == 71.5
+    for points in op.values():
+        assert list(points) == [0, 1, 2, 3, 4]
+        for values in points.values():
+            assert list(values) == list(design.OP_KEYS)
+    assert len(design.OP_KEYS) == 80
+    assert op["tt"][1]["vcm_out"] == 0.17751
+    assert op["tt"][2]["i_by2"] == -0.9
+    assert op["slow_cold"][4]["sat_m1"] == -0.01
+    assert op["fast_hot"][3]["r_sw1"] == 1.8e11
 
 
 def test_op_device_volts_against_hand_calculation():
-    # slow_cold: dV_M1 is M1 and its cascode, 0.11 + 0.11 V
-    volts = design.op_device_volts(design.read_op(CASES / "good.txt", design.load_corners()))
+    # slow_cold: dV_M1 is M1 and its cascode, 0.11 + 0.11 V, at every code of good.txt
+    op = design.read_op(CASES / "good.txt", CORNERS)
+    volts = design.op_device_volts(op)
     assert volts["slow_cold"] == pytest.approx(
         {"dv_ib1": 0.13, "dv_m3": 0.12, "dv_m1": 0.22, "v_gs1": 0.46, "v_sg3": 0.64})
+    assert design.op_device_volts(op, 4) == volts
+    with pytest.raises(ValueError, match="no operating point for corner tt at code 0"):
+        design.op_device_volts(design.read_op(CASES / "two.txt", TWO_CORNERS, TWO_CODES), 0)
 
 
 @pytest.mark.parametrize("name, message", [
     ("missing_corner.txt", "no operating point for corner slow_cold"),
-    ("twice.txt", "line 4: corner tt is given twice"),
-    ("missing_key.txt", "corner slow_cold lacks g_m3"),
-    ("unit_in_value.txt", "v_s=0.78V of corner slow_cold is not a finite number"),
-    ("nan_value.txt", "loop_gain=nan of corner slow_cold is not a finite number"),
-    ("infinite_value.txt", "g_m1=1e999 of corner slow_cold is not a finite number"),
-    ("duplicate_key.txt", "v_s of corner tt is given twice"),
+    ("missing_code.txt", "corner slow_cold lacks code 4"),
+    ("twice.txt", "line 4: corner tt code 1 is given twice"),
+    ("missing_key.txt", "corner slow_cold code 4 lacks g_m3"),
+    ("unit_in_value.txt", "v_s=0.78V of corner slow_cold code=1.0 is not a finite number"),
+    ("nan_value.txt", "vd3_per_vgs3=nan of corner slow_cold code=1.0 is not a finite number"),
+    ("infinite_value.txt", "g_m1=1e999 of corner slow_cold code=4.0 is not a finite number"),
+    ("duplicate_key.txt", "v_s of corner tt code=1.0 is given twice"),
     ("stray_line.txt", "line 3: cannot parse 'Warning: op did not converge"),
-    ("truncated.txt", "'vcm_out' of corner slow_cold is not key=value"),
-    ("no_colon.txt", "line 3: cannot parse 'op slow_cold vcm_in"),
-    ("unknown_corner.txt", "line 4: unknown corner 'typical'"),
-    ("empty_item.txt", "'' of corner slow_cold is not key=value"),
+    ("truncated.txt", "'vcm_out' of corner slow_cold code=4.0 is not key=value"),
+    ("no_colon.txt", "line 4: cannot parse 'op slow_cold code=1.0 vcm_in"),
+    ("unknown_corner.txt", "line 6: unknown corner 'typical'"),
+    ("empty_item.txt", "'' of corner slow_cold code=1.0 is not key=value"),
+    ("cut_short.txt", "'v_dsat_m1c=0.13 and 50 more' of corner tt code=1.0 is not key=value"),
+    ("no_code.txt", "line 2: corner tt needs the parameters code, got none"),
+    ("unknown_code.txt", "line 4: code=5 of corner tt is not one of the codes 1, 4"),
+    ("fractional_code.txt", "line 4: code=1.5 of corner tt is not one of the codes 1, 4"),
+    ("extra_parameter.txt", "corner tt needs the parameters code, got vdd=1.2 code=1"),
+    ("code_twice.txt", "line 2: code of corner tt is given twice"),
+    ("loop_line.txt", "line 6: cannot parse 'loop tt: a_follower=34.894"),
 ])
 def test_bad_op_file_raises(name, message):
     with pytest.raises(ValueError, match=re.escape(message)):
-        design.read_op(CASES / name, TWO_CORNERS)
+        design.read_op(CASES / name, TWO_CORNERS, TWO_CODES)
+
+
+def test_op_file_needs_every_code():
+    assert list(design.read_op(CASES / "two.txt", TWO_CORNERS, TWO_CODES)["tt"]) == [1, 4]
+    with pytest.raises(ValueError, match="corner tt lacks code 0, 2, 3"):
+        design.read_op(CASES / "two.txt", TWO_CORNERS)
 
 
 def test_missing_op_file_raises(tmp_path):
-    with pytest.raises(ValueError, match="not found"):
+    with pytest.raises(ValueError, match="op printout .* not found; make op writes it"):
         design.read_op(tmp_path / "op.txt", TWO_CORNERS)
     with pytest.raises(ValueError, match="corners are missing"):
         design.read_op(CASES / "pair.txt", None)
@@ -685,18 +862,253 @@ def test_missing_op_file_raises(tmp_path):
 
 def test_comment_only_op_file_raises():
     with pytest.raises(ValueError, match="no operating point for corner tt, slow_cold"):
-        design.read_op(CASES / "comment_only.txt", TWO_CORNERS)
+        design.read_op(CASES / "comment_only.txt", TWO_CORNERS, TWO_CODES)
 
 
-def test_extra_op_key_is_read_and_left_out():
-    op = design.read_op(CASES / "extra_key.txt", TWO_CORNERS)
-    assert list(op["slow_cold"]) == list(design.OP_KEYS)
-    assert op["slow_cold"] == design.read_op(CASES / "pair.txt", TWO_CORNERS)["slow_cold"]
+def test_extra_op_key_is_read_and_kept():
+    op = design.read_op(CASES / "extra_key.txt", TWO_CORNERS, TWO_CODES)
+    plain = design.read_op(CASES / "two.txt", TWO_CORNERS, TWO_CODES)
+    assert list(op["slow_cold"][4]) == list(design.OP_KEYS) + ["v_d3"]
+    assert op["slow_cold"][4]["v_d3"] == 0.46
+    assert op["tt"] == plain["tt"]
 
+
+# Loop and ac printouts
+
+def test_read_loop_good_file():
+    loop = design.read_loop(PRINTOUTS / "loop_good.txt", CORNERS)
+    assert list(loop) == list(CORNERS)
+    assert loop["slow_cold"]["a_follower"] == 71.5
+    assert list(loop["tt"]) == list(design.LOOP_KEYS)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("loop_missing_corner.txt", "has no loop figures for corner slow_cold"),
+    ("loop_twice.txt", "line 4: corner tt is given twice"),
+    ("loop_missing_key.txt", "corner slow_cold lacks pm_cm_deg"),
+    ("loop_parameter.txt", "line 2: corner tt takes no parameters"),
+    ("loop_zero_a.txt", "a_follower of corner slow_cold in"),
+    ("loop_nan.txt", "a_dm=nan of corner tt is not a finite number"),
+    ("loop_unknown_corner.txt", "line 4: unknown corner 'typical'"),
+    ("loop_truncated.txt", "corner slow_cold lacks fc_dm_mhz, fc_cm_mhz, pm_dm_deg, pm_cm_deg"),
+])
+def test_bad_loop_file_raises(name, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        design.read_loop(PRINTOUTS / name, TWO_CORNERS)
+
+
+def test_missing_loop_file_raises(tmp_path):
+    with pytest.raises(ValueError, match="loop printout .* not found; make loop writes it"):
+        design.read_loop(tmp_path / "loop.txt", TWO_CORNERS)
+    with pytest.raises(ValueError, match="cannot parse 'op tt code=1.0"):
+        design.read_loop(CASES / "two.txt", TWO_CORNERS)
+
+
+def test_read_ac_good_file():
+    ac = design.read_ac(PRINTOUTS / "ac_good.txt")
+    assert list(ac) == [0, 1, 2, 3, 4]
+    assert ac[1]["g10"] == -5.9 and ac[4]["gain_error_db"] == -0.45
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ac_missing_code.txt", "has no gain for code 3"),
+    ("ac_truncated.txt", "line 4: 'gain_e' of corner tt cload=2e-13 code=2 is not key=value"),
+    ("ac_cload.txt", "line 6: cload=1e-13 is not the 2e-13 F of the gain row"),
+    ("ac_corner.txt", "line 6: corner 'slow_hot' is not tt, the corner of the gain check"),
+    ("ac_inconsistent.txt", "line 3: g10=-5.9 is +0.1000 dB from code 1's nominal gain, but gain_error_db=0.2"),
+    ("ac_twice.txt", "line 7: code 1 is given twice"),
+    ("ac_no_g10.txt", "code 0 lacks g10"),
+    ("ac_no_cload.txt", "line 5: corner tt needs the parameters cload, code, got code=3"),
+])
+def test_bad_ac_file_raises(name, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        design.read_ac(PRINTOUTS / name)
+
+
+def test_missing_ac_file_raises(tmp_path):
+    with pytest.raises(ValueError, match="ac printout .* not found; make gain writes it"):
+        design.read_ac(tmp_path / "ac_tt.txt")
+
+
+# Rest margins and switch currents
+
+def margins(**codes):
+    """Operating points {code: {sat_DEVICE: value}} from code_N={device: value}."""
+    return {int(name.split("_")[1]): {f"sat_{device}": value for device, value in devices.items()}
+            for name, devices in codes.items()}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_rest_margin_either_order(reverse):
+    # m1 at code 1 is 0.05 V, the least; m3 at code 0 is 0.1 V
+    points = margins(code_0={"m3": 0.1, "m1": 0.2}, code_1={"m3": 0.15, "m1": 0.05})
+    devices = ("m1", "m3") if reverse else ("m3", "m1")
+    if reverse:
+        points = dict(reversed(list(points.items())))
+    assert design.least_rest_margin(points, devices) == (0.05, (("m1", 1),))
+
+    # The other way round, m3 at code 0 is the least
+    points = margins(code_0={"m3": 0.04, "m1": 0.2}, code_1={"m3": 0.15, "m1": 0.05})
+    assert design.least_rest_margin(points, devices) == (0.04, (("m3", 0),))
+
+
+@pytest.mark.parametrize("gap, named", [(0.9e-6, (("m3", 0), ("m1", 1))), (1.1e-6, (("m1", 1),))])
+def test_least_rest_margin_ties_within_1_uv(gap, named):
+    points = margins(code_0={"m3": 0.05 + gap, "m1": 0.2}, code_1={"m3": 0.15, "m1": 0.05})
+    least, where = design.least_rest_margin(points, ("m3", "m1"))
+    assert least == pytest.approx(0.05) and where == named
+
+
+def test_least_rest_margin_negative_and_missing():
+    points = margins(code_0={"m3": -0.02, "m1": 0.2}, code_4={"m3": 0.15, "m1": 0.05})
+    assert design.least_rest_margin(points, ("m3", "m1")) == (-0.02, (("m3", 0),))
+    with pytest.raises(ValueError, match="the operating point at code 0 lacks sat_m8"):
+        design.least_rest_margin(points, ("m3", "m1", "m8"))
+    with pytest.raises(ValueError, match="no operating points given"):
+        design.least_rest_margin({})
+
+
+def currents(**codes):
+    return {int(name.split("_")[1]): {f"i_{switch}": value for switch, value in switches.items()}
+            for name, switches in codes.items()}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_switch_current_either_order(reverse):
+    # Code 1 turns on sw1 alone and code 2 turns on sw2 and by2. sw2 carries 9 uA at code 1, where
+    # it is off, so it does not count.
+    points = currents(code_1={"sw1": -0.3, "sw2": 9.0}, code_2={"sw1": 9.0, "sw2": 0.2, "by2": 0.29})
+    if reverse:
+        points = dict(reversed(list(points.items())))
+    assert design.largest_switch_current(points) == (0.3, (("sw1", 1),))
+
+    points = currents(code_1={"sw1": -0.3, "sw2": 9.0}, code_2={"sw1": 9.0, "sw2": 0.2, "by2": -0.31})
+    if reverse:
+        points = dict(reversed(list(points.items())))
+    assert design.largest_switch_current(points) == (0.31, (("by2", 2),))
+
+
+@pytest.mark.parametrize("gap, named", [(0.9e-6, (("sw1", 0), ("sw4", 4))), (1.1e-6, (("sw4", 4),))])
+def test_largest_switch_current_ties_within_1_pa(gap, named):
+    # Currents are in uA, so TIE_UA is 1 pA. Code 0 runs on sw1 as code 1 does.
+    points = currents(code_0={"sw1": 0.5 - gap}, code_4={"sw4": 0.5, "by4": 0.1})
+    current, where = design.largest_switch_current(points)
+    assert current == pytest.approx(0.5) and where == named
+
+
+def test_largest_switch_current_needs_the_on_switches():
+    with pytest.raises(ValueError, match="the operating point at code 3 lacks i_by3"):
+        design.largest_switch_current(currents(code_3={"sw3": 0.2}))
+
+
+# Equation against the ac bench
+
+def test_string_gains_against_hand_calculation():
+    # tt of good.txt and loop_good.txt on the drawn string, 2, 4, 8 and 17 units from the centre.
+    # Code 1: R_c = 17 units = 3386.82 ohm, D = 11.905 + 3386.82 x 61/60 = 3455.17 ohm, so
+    # G = 1593.80 x (289.421 + 30) uS = 0.50909, -5.864 dB.
+    # Code 0 is code 1 behind the 0.5 of the attenuator, -5.864 - 6.021 = -11.885 dB.
+    # Code 2: R_c = 8 units = 1593.80 ohm and R_byp = 150 || 9 units = 150 || 1793.02 = 138.42 ohm,
+    # which adds 138.42/56 = 2.472 ohm. D = 11.905 + 1620.36 + 2.472 = 1634.74 ohm, so
+    # G = 1593.80 x (611.72 + 30) uS = 1.02276, +0.196 dB.
+    # Code 4: R_c = 2 units = 398.45 ohm and R_byp = 150 || 2988.37 = 142.83 ohm, so
+    # D = 405.09 + 11.905 + 2.551 = 419.55 ohm and G = 1593.80 x 2413.53 uS = 3.84668, 11.702 dB.
+    op, loop = read_cases()
+    gains = {row.code: row for row in design.string_gains([2, 2, 4, 9], design.measured(op, loop, "tt"))}
+    assert gains[1].gain_db == pytest.approx(-5.864, abs=1e-3)
+    assert gains[0].gain_db == pytest.approx(-11.885, abs=1e-3) and gains[0].ratio == 0.5
+    assert gains[0].r_c == gains[1].r_c == pytest.approx(3386.82, abs=0.01)
+    assert gains[2].r_byp == pytest.approx(138.42, abs=0.01)
+    assert gains[2].gain_db == pytest.approx(0.196, abs=1e-3)
+    assert gains[4].r_byp == pytest.approx(142.83, abs=0.01)
+    assert gains[4].gain_db == pytest.approx(11.702, abs=1e-3)
+    assert gains[4].error_db == pytest.approx(-0.298, abs=1e-3)
+
+
+@pytest.mark.parametrize("units, message", [
+    ([2, 2, 4], "a string needs 4 segments"),
+    ([2, 0, 4, 9], "a string needs 4 segments"),
+    ([2, 2.5, 4, 9], "a string needs 4 segments"),
+    (None, "a string needs 4 segments"),
+])
+def test_string_gains_refuse_a_bad_string(units, message):
+    op, loop = read_cases()
+    with pytest.raises(ValueError, match=message):
+        design.string_gains(units, design.measured(op, loop, "tt"))
+
+
+def test_string_gains_need_every_code():
+    op, loop = read_cases()
+    del op["tt"][0]
+    with pytest.raises(ValueError, match="no measured values at code 0 of corner tt"):
+        design.string_gains([2, 2, 4, 9], design.measured(op, loop, "tt"))
+    with pytest.raises(ValueError, match="r_by3 at tt code 3 is missing"):
+        design.measured({"tt": {code: {**op["tt"][1], "r_by3": None} for code in range(5)}}, loop, "tt")
+
+
+def equation_against_bench(op_path, loop_path, ac_path):
+    op = design.read_op(op_path, CORNERS)
+    loop = design.read_loop(loop_path, CORNERS)
+    gains = design.string_gains(design.half_string_units(), design.measured(op, loop, "tt"))
+    rows = {row.code: row for row in design.against_bench(gains, design.read_ac(ac_path))}
+    for row in rows.values():
+        print(f"code {row.code}: equation {row.equation_db:+.3f} dB, bench {row.bench_db:+.3f} dB, "
+              f"error {row.error_db:+.3f} dB")
+    return rows
+
+
+# Code 1 runs on the outer tap with no bypass switch and no attenuator, so only g_m1, A, R_c,
+# k_copy and g_src enter the gain there. It tests the equation itself.
+BENCH_CODE = 1
+
+BENCH_REASON = ("the equation is 0.47 dB above the bench at code 1: it takes k_copy as the DC copy "
+                "ratio of 1.108, and the op printout holds no output conductance of M8 beside R_L")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=BENCH_REASON)
+def test_equation_holds_the_bench_at_code_1():
+    rows = equation_against_bench(ROOT / design.OP_FILE, ROOT / design.LOOP_FILE, ROOT / design.AC_FILE)
+    assert rows[BENCH_CODE].met(0.1), f"equation less bench {rows[BENCH_CODE].error_db:+.3f} dB"
+
+
+@pytest.mark.parametrize("name, error, met", [
+    ("ac_within_above.txt", -0.0998, True), ("ac_past_above.txt", -0.1002, False),
+    ("ac_within_below.txt", 0.0998, True), ("ac_past_below.txt", 0.1002, False),
+])
+def test_equation_against_bench_at_0_1_db(name, error, met):
+    # The equation gives -5.864062 dB at code 1, and each case puts the bench 0.0998 or 0.1002 dB
+    # above or below it, rounded to five digits as the printout writes it
+    rows = equation_against_bench(CASES / "good.txt", PRINTOUTS / "loop_good.txt", PRINTOUTS / name)
+    assert rows[BENCH_CODE].error_db == pytest.approx(error, abs=1e-4)
+    assert rows[BENCH_CODE].met(0.1) is met
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt", "not found; make gain writes it"),
+    ("ac_truncated.txt", "is not key=value"),
+    ("ac_missing_code.txt", "has no gain for code 3"),
+])
+def test_equation_against_a_missing_or_garbled_ac_printout(name, message):
+    with pytest.raises(ValueError, match=message):
+        equation_against_bench(CASES / "good.txt", PRINTOUTS / "loop_good.txt", PRINTOUTS / name)
+
+
+def test_against_bench_needs_every_code():
+    op, loop = read_cases()
+    gains = design.string_gains([2, 2, 4, 9], design.measured(op, loop, "tt"))
+    ac = design.read_ac(PRINTOUTS / "ac_good.txt")
+    del ac[2]
+    with pytest.raises(ValueError, match="the ac bench has no gain for code 2"):
+        design.against_bench(gains, ac)
+    with pytest.raises(ValueError, match="ac gains are missing"):
+        design.against_bench(gains, None)
+
+
+# Window of node S through the op printout
 
 def _pair_windows(name, order):
     corners = {corner: TWO_CORNERS[corner] for corner in order}
-    op = design.read_op(CASES / name, corners)
+    op = design.read_op(CASES / name, corners, PAIR_CODES)
     return op, design.corner_windows(corners, design.op_device_volts(op))
 
 
@@ -760,14 +1172,32 @@ def test_op_rooms_of_code_0_match_code_1():
     assert tt.below == pytest.approx(0.146631, abs=1e-6)
 
 
-def test_op_rooms_need_every_corner():
+def test_op_rooms_need_every_corner_and_code():
     op, windows = _pair_windows("pair.txt", ("tt", "slow_cold"))
     with pytest.raises(ValueError, match="no operating point for corner slow_cold"):
         design.op_rooms(windows, {"tt": op["tt"]}, 0.2)
+    with pytest.raises(ValueError, match="no operating point for corner tt at code 3"):
+        design.op_rooms(windows, op, 0.2, code=3)
     with pytest.raises(ValueError, match="no corner windows"):
         design.op_rooms([], op, 0.2)
     with pytest.raises(ValueError, match="no operating-point rooms"):
         design.least_room([])
+
+
+def test_windows_take_each_corner_own_switches():
+    # At tt a 2 kohm select switch and a 100 ohm bypass across 3 kohm carry 300 - 100 = 200 uA:
+    # (3000 || 100 + 2000) x 200 uA + 0.26 - 0.529 = 2096.77 x 200 uA - 0.269 = 0.15035 V, above
+    # V_GS1 - |V_th3| = 0.39771 - 0.379 = 0.0187 V. slow_cold takes 3 kohm: 3096.77 x 200 uA
+    # + 0.22 - 0.64 = 0.19935 V.
+    op, _ = _pair_windows("pair.txt", ("tt", "slow_cold"))
+    volts = design.op_device_volts(op)
+    windows = design.corner_windows(TWO_CORNERS, volts, r_r=3000.0, r_sw=100.0, i_b1=300e-6, i_b2=100e-6,
+                                    r_select={"tt": 2000.0, "slow_cold": 3000.0})
+    assert windows[0].icmr_low == pytest.approx(0.15035, abs=1e-5)
+    assert windows[1].icmr_low == pytest.approx(0.19935, abs=1e-5)
+    with pytest.raises(ValueError, match="r_select has no value for corner slow_cold"):
+        design.corner_windows(TWO_CORNERS, volts, r_r=3000.0, r_sw=100.0, i_b1=300e-6, i_b2=100e-6,
+                              r_select={"tt": 2000.0})
 
 
 # Printed tables
@@ -779,9 +1209,13 @@ def run_design(*arguments):
     return result
 
 
+CASE_FILES = ("--op", str(CASES / "good.txt"), "--loop", str(PRINTOUTS / "loop_good.txt"),
+              "--ac", str(PRINTOUTS / "ac_good.txt"))
+
+
 @pytest.fixture(scope="module")
 def printed():
-    result = run_design("--op", str(CASES / "good.txt"))
+    result = run_design(*CASE_FILES)
     assert result.returncode == 0, result.stderr
     return result.stdout
 
@@ -798,25 +1232,46 @@ def printed_row(text, heading, first):
     raise AssertionError(f"no row {first!r} under {heading!r}")
 
 
+def test_printed_measured_values_against_hand_calculation(printed):
+    # tt: A = 60, r_3 = 60/1.5 mS = 40 kohm. mnr has the least margin, 0.05 V at every code, and
+    # by2 carries -0.9 uA at code 2, more than any switch that is on. sw3 carries 5 uA at code 1,
+    # where it is off, so it does not count.
+    # slow_hot: m3 at code 3 alone, 0.02 V, and sw4 at code 4, 0.5 uA; r_3 = 48.3/1.5 mS.
+    # slow_cold: mib2c at code 0 and m1 at code 4 tie at -0.01 V, and sw1 carries 0.4 uA at codes
+    # 0 and 1, negative at code 0; r_3 = 71.5/1.9 mS = 37.63 kohm.
+    # fast_cold: every device but mnr starts at 0.3 V and rises, so mib1 is the least at every
+    # code; by4 at code 4 carries 0.3 uA.
+    text = printed
+    heading = "Measured values per corner"
+    assert printed_row(text, heading, "tt")[1:] == ["60.00", "40.00", "1.4000", "1.5000", "1.0000", "30.00",
+                                                    "0.0500", "mnr(0,1,2,3,4)", "0.9000", "by2(2)"]
+    assert printed_row(text, heading, "slow_hot")[1:3] == ["48.30", "32.20"]
+    assert printed_row(text, heading, "slow_hot")[7:] == ["0.0200", "m3(3)", "0.5000", "sw4(4)"]
+    assert printed_row(text, heading, "slow_cold")[1:3] == ["71.50", "37.63"]
+    assert printed_row(text, heading, "slow_cold")[7:] == ["-0.0100", "mib2c(0),m1(4)", "0.4000", "sw1(0,1)"]
+    assert printed_row(text, heading, "fast_cold")[7:] == ["0.3000", "mib1(0,1,2,3,4)", "0.3000", "by4(4)"]
+    assert printed_row(text, heading, "fast_hot")[7:] == ["0.3000", "mib1(0,1,2,3,4)", "0.3000", "sw2(2)"]
+
+
 def test_printed_string_against_hand_calculation(printed):
     # The unit is 260 x 0.5/1.006 + 2 x 35 = 199.22 ohm and R_L = 8 units = 1593.80 ohm, with
-    # 1/(g_m1·A) = 1/(1.4 mS x 60) = 11.905 ohm and g_src = 30 uS.
+    # 1/(g_m1·A) = 1/(1.4 mS x 60) = 11.905 ohm and g_src = 30 uS from the tt lines.
     # Code 1 has no bypass: 1/D = 314.461 - 30 = 284.461 uS, so R_c = (3515.42 - 11.905) x 60/61
     # = 3446.1 ohm, 1813.8 ohm past the exact code-2 tap. It is drawn as 17 units, 3386.8 ohm:
     # D = 11.905 + 3443.27 = 3455.17 ohm, G = 1593.80 x (289.421 + 30) uS = 0.50909, -5.864 dB.
     # Code 4 is drawn as 2 units, 398.45 ohm, with R_byp = 150 || 15 units = 150 || 2988.37
     # = 142.83 ohm and g_m1·r_3 = 56: D = 405.09 + 11.905 + 2.551 = 419.55 ohm, so
     # G = 1593.80 x (2383.53 + 30) uS = 3.84668, 11.702 dB.
-    # Code 0 is code 1 behind the drawn 10/19 attenuator, 20·log10(10/19) = -5.575 dB: -11.439 dB.
     text = printed
-    assert "R_L = 8 units = 1593.8 ohm" in text
-    assert "g_src = 30 uS, unit 1 x 0.5 um = 199.2 ohm" in text
-    heading = "Degeneration string per half"
+    assert "R_L = 8 units = 1593.8 ohm, unit 1 x 0.5 um = 199.2 ohm" in text
+    assert printed_row(text, "Degeneration string per half", "4")[1:] == \
+        ["1.4000", "1.0000", "30.00", "40.00", "576.0", "150.0"]
+    heading = "Taps from the centre outward"
     assert printed_row(text, heading, "1") == ["1", "-6", "3446.1", "1813.8", "1.1381", "9", "3387", "0.0",
                                                "+0.136"]
     row = printed_row(text, heading, "4")
     assert row[5:] == ["2", "398", "142.8", "-0.298"]
-    assert "Code 0 runs on the tap of code 1" in text and "-11.439 dB, error +0.561 dB" in text
+    assert "Segments from the tt values: 2, 2, 4, 9. gc6_half draws 2, 2, 4, 9" in text
 
     # The exact code-4 tap of 384.3 ohm meets 1/(10^0.6 / 1593.80 - 30 uS) = 405.210 ohm of
     # denominator: (61/60) x 384.35 + 11.905 + (150 || (3446.08 - 384.35)) / 56
@@ -826,19 +1281,38 @@ def test_printed_string_against_hand_calculation(printed):
     assert 61 / 60 * r_c + 1 / 0.084 + r_byp / 56 == pytest.approx(405.210, abs=0.1)
 
 
-def test_printed_attenuator_against_hand_calculation(printed):
-    # One rppd unit of 0.5 x 20 um is 260 x 20/0.506 + 2 x 35/0.5 = 10416.68 ohm, so R_A = 9 units
-    # = 93.750 kohm and R_B = 10 units = 104.167 kohm, 197.917 kohm in all against
-    # 100 x 1593.80 ohm = 159.380 kohm. The ratio is 10/19, -5.575 dB.
-    # cap_cmim fits 49 a + 28 p = 74.6 fF and 100 a + 40 p = 151.6 fF with a = 1.50095 fF/um^2
-    # and p = 0.037619 fF/um. C_A = 1.50095 x 240.25 + 0.037619 x 62 = 362.94 fF and
-    # C_B = 1.50095 x 196 + 0.037619 x 56 = 296.29 fF. C_A·R_A/R_B = 326.64 fF, so the gate
-    # must add 30.35 fF. R_A || R_B = 49.342 kohm with 362.94 + 326.64 = 689.58 fF is 34.025 ns,
-    # a corner of 4.678 MHz.
+def test_printed_gain_against_the_bench(printed):
+    # The equation gives -11.885, -5.864, +0.196, +5.936 and +11.702 dB at codes 0 to 4 on the
+    # drawn string (test_string_gains_against_hand_calculation), and ac_good.txt has the bench at
+    # -11.95, -5.90, 0.25, 6.10 and 11.55 dB. Code 3 is furthest off, -0.164 dB, and codes 0, 1
+    # and 2 lie within 0.1 dB.
     text = printed
-    assert "R_A 9 and R_B 10 rppd units of 0.5 x 20 um = 10416.7 ohm" in text
-    assert printed_row(text, "Attenuator per half as drawn", "9/10")[1:] == \
-        ["93.75", "104.17", "197.92", "159.38", "-5.575", "362.9", "296.3", "30.3", "4.678"]
+    heading = "Gain at tt by the equation"
+    assert "Code 0 runs on the tap of code 1 behind the drawn attenuator of 0.5000" in text
+    assert printed_row(text, heading, "0")[1:] == ["-12", "3386.8", "0.0", "-11.885", "+0.115", "3386.8",
+                                                   "-11.885", "+0.115", "-11.950", "+0.065"]
+    assert printed_row(text, heading, "1")[-2:] == ["-5.900", "+0.036"]
+    assert printed_row(text, heading, "2")[-2:] == ["+0.250", "-0.054"]
+    assert printed_row(text, heading, "3")[-2:] == ["+6.100", "-0.164"]
+    assert printed_row(text, heading, "4")[1:6] == ["+12", "398.4", "142.8", "+11.702", "-0.298"]
+    assert printed_row(text, heading, "4")[-2:] == ["+11.550", "+0.152"]
+    assert "Equation less bench: -0.164 dB at worst, at code 3; 3 of 5 codes within 0.1 dB" in text
+
+
+def test_printed_attenuator_against_hand_calculation(printed):
+    # One rppd unit of 0.5 x 20 um is 260 x 20/0.506 + 2 x 35/0.5 = 10416.68 ohm, so R_A and R_B
+    # are 10 units = 104.167 kohm each, 208.333 kohm in all against 100 x 1593.80 ohm = 159.380 kohm.
+    # The ratio is 1/2, -6.021 dB.
+    # cap_cmim fits 49 a + 28 p = 74.6 fF and 100 a + 40 p = 151.6 fF with a = 1.50095 fF/um^2
+    # and p = 0.037619 fF/um. C_A = 1.50095 x 246.49 + 0.037619 x 62.8 = 372.33 fF and
+    # C_B = 1.50095 x 196 + 0.037619 x 56 = 296.29 fF. C_A·R_A/R_B = 372.33 fF, so the gate
+    # must add 76.04 fF. R_A || R_B = 52.083 kohm with 372.33 + 372.33 = 744.67 fF is 38.785 ns,
+    # a corner of 4.104 MHz.
+    text = printed
+    assert "R_A 10 and R_B 10 rppd units of 0.5 x 20 um = 10416.7 ohm" in text
+    assert "cap_cmim C_A 15.7 x 15.7 um and C_B 14 x 14 um" in text
+    assert printed_row(text, "Attenuator per half as drawn", "10/10")[1:] == \
+        ["104.17", "104.17", "208.33", "159.38", "-6.021", "372.3", "296.3", "76.0", "4.104"]
 
 
 def test_cmim_fit_reproduces_the_kit():
@@ -865,34 +1339,37 @@ def test_cmim_bad_sizes_raise(w, l, message):
 
 
 def test_drawn_attenuator_compensates():
+    # R_A and R_B are both 10 units, so the ratio is 0.5 and the gate must make up C_A - C_B
     att = design.drawn_attenuator()
     assert att.r_a * att.c_a == pytest.approx(att.r_b * att.c_b)
-    assert att.c_a == pytest.approx(design.cmim_farads(15.5, 15.5))
+    assert att.ratio == 0.5
+    assert att.c_a == pytest.approx(design.cmim_farads(15.7, 15.7))
     assert att.c_b_drawn == pytest.approx(design.cmim_farads(14.0, 14.0))
+    assert att.c_gate == pytest.approx(att.c_a - att.c_b_drawn)
 
 
-@pytest.mark.parametrize("side, accepted", [(14.77, True), (14.75, False)])
+@pytest.mark.parametrize("side, accepted", [(14.005, True), (14.0, False)])
 def test_drawn_attenuator_without_room_for_the_gate_raises(monkeypatch, side, accepted):
-    # C_A·R_A/R_B equals the 296.29 fF of C_B at a C_A of 296.29 / 0.9 = 329.21 fF, which
-    # 1.50095 s^2 + 0.150476 s reaches at a side s of 14.760 um
+    # With R_A = R_B the gate adds C_A - C_B, which is positive only for a C_A wider than the
+    # 14 um of C_B. One 5 nm grid step wider gives 1.50095 x 0.14 + 0.150476 x 0.005 = 0.211 fF.
     monkeypatch.setattr(design, "ATT_C_A_SIDE", side)
     if accepted:
-        assert design.drawn_attenuator().c_gate > 0
+        assert design.drawn_attenuator().c_gate == pytest.approx(0.2109e-15, abs=1e-19)
     else:
         with pytest.raises(ValueError, match="no gate capacitance compensates it"):
             design.drawn_attenuator()
 
 
 def test_printed_supply_against_hand_calculation(printed):
-    # R_r = 17 - 2 = 15 units = 2988.4 ohm, R_sw = 150 ohm, and at tt dV_IB1 = 0.155 V and
-    # dV_M1 = 0.13 + 0.13 V from the op file.
-    # Equation (5): 3138.4 x 100 uA + 0.415 = 0.729 V, and 3138.4 x 4 uA + 0.415 = 0.428 V.
-    # Equation (8): (2988.4 || 150 + 150) = 292.8 ohm, so 0.444 V and 0.416 V.
+    # R_r = 17 - 2 = 15 units = 2988.4 ohm, by4 is 150 ohm and sw4 576 ohm at tt code 4, and
+    # dV_IB1 = 0.155 V and dV_M1 = 0.13 + 0.13 V from the op file.
+    # Equation (5): (2988.4 + 576) x 100 uA + 0.415 = 0.771 V, and x 4 uA 0.429 V.
+    # Equation (8): (2988.4 || 150 + 576) = 718.8 ohm, so 0.487 V and 0.418 V.
     # Equation (9): 0.155 + 0.15 + 0.39771 = 0.703 V.
     text = printed
-    assert "R_r = 2988.4 ohm, R_sw = 150 ohm" in text
-    assert printed_row(text, "Minimum supply", "M1")[-4:] == ["100", "0.729", "0.444", "0.703"]
-    assert printed_row(text, "Minimum supply", "4")[-4:] == ["4", "0.428", "0.416", "0.703"]
+    assert "drawn R_r = 2988.4 ohm, bypass 150.0 ohm, select 576.0 ohm" in text
+    assert printed_row(text, "Minimum supply", "M1")[-4:] == ["100", "0.771", "0.487", "0.703"]
+    assert printed_row(text, "Minimum supply", "4")[-4:] == ["4", "0.429", "0.418", "0.703"]
 
 
 def test_printed_window_against_hand_calculation(printed):
@@ -901,8 +1378,8 @@ def test_printed_window_against_hand_calculation(printed):
     # tt's, 0.54771 - 0.529 = 0.0187 V, and the lowest top slow_cold's, so
     # V_CM = (0.0187 + 0.310) / 2 = 0.164 V and S rests at 0.164 + 0.64 = 0.804 V at slow_cold.
     text = printed
-    assert text.startswith("Degeneration string")
-    assert f"Device voltages from {CASES / 'good.txt'}" in text
+    assert text.startswith("Measured values per corner")
+    assert f"Device voltages from {CASES / 'good.txt'}, the op bench on the schematic at code 1" in text
     assert printed_row(text, "Device voltages from", "slow_cold")[1:] == \
         ["0.130", "0.120", "0.220", "0.460", "0.640"]
     row = printed_row(text, "Window of node S", "slow_cold")
@@ -946,24 +1423,37 @@ def test_missing_default_op_file_fails(monkeypatch, capsys):
     assert "Window of node S" not in capsys.readouterr().out
 
 
-def test_printed_default_op_file(monkeypatch, capsys):
+def test_printed_default_files(monkeypatch, capsys):
     monkeypatch.setattr(design, "OP_FILE", Path("tests/cases/op/good.txt"))
+    monkeypatch.setattr(design, "LOOP_FILE", Path("tests/cases/printout/loop_good.txt"))
+    monkeypatch.setattr(design, "AC_FILE", Path("tests/cases/printout/ac_good.txt"))
     assert design.main([]) == 0
     text = capsys.readouterr().out
     assert "Least room at code 1: +59 mV at tt" in text
+    assert "Equation less bench: -0.164 dB at worst, at code 3" in text
 
 
-def test_named_op_file_that_is_missing_fails(tmp_path):
-    result = run_design("--op", str(tmp_path / "op.txt"))
+def test_printed_committed_printouts():
+    result = run_design()
+    assert result.returncode == 0, result.stderr
+    assert "gc6_half draws 2, 2, 4, 9" in result.stdout
+
+
+@pytest.mark.parametrize("option, path, message", [
+    ("--op", "absent.txt", "not found; make op writes it"),
+    ("--loop", "absent.txt", "not found; make loop writes it"),
+    ("--ac", "absent.txt", "not found; make gain writes it"),
+    ("--op", str(CASES / "stray_line.txt"), "cannot parse"),
+    ("--loop", str(PRINTOUTS / "loop_nan.txt"), "a_dm=nan of corner tt is not a finite number"),
+    ("--ac", str(PRINTOUTS / "ac_truncated.txt"), "is not key=value"),
+])
+def test_missing_or_garbled_printout_fails_the_printout(tmp_path, option, path, message):
+    arguments = dict(zip(CASE_FILES[::2], CASE_FILES[1::2]))
+    arguments[option] = str(tmp_path / path) if path == "absent.txt" else path
+    result = run_design(*[item for pair in arguments.items() for item in pair])
     assert result.returncode == 1
-    assert "not found" in result.stderr
+    assert message in result.stderr
     assert result.stdout.count("Window of node S") == 0
-
-
-def test_garbled_op_file_fails_the_printout():
-    result = run_design("--op", str(CASES / "stray_line.txt"))
-    assert result.returncode == 1
-    assert "cannot parse" in result.stderr
 
 
 # Bench constants

@@ -165,15 +165,69 @@ has no layout yet, so no row is signed off, and every row stays in `signoff/pend
 
 ## Design equations
 
-`python -m wangaincell.design` prints the string of one half, the minimum supply of equations (5),
-(8) and (9) of the paper, the window of node S at each locked corner, and the margin of each code's
-swing with S resting at the one V_CM that every corner shares. That V_CM is the centre of the input
-window common to all corners, whose lower end is the larger of the window's floor and ICMR- of
-equation (10). Where two corners set a limit within 1 uV of each other, both are named. The gain uses
-equation (7) of the paper with the R_c/A term, times the copy ratio, plus the bypass term
-R_byp/(g_m1·r_3). The device voltages come from `benches/op.txt`, the op bench's printout on the
-schematic at every corner. Without that file the printout fails, so run `make op` after every
-change of the schematic.
+`python -m wangaincell.design` prints the design tables of the gain cell from three printouts of
+benches run on the schematic. Each value that the equations take is measured at the corner and code
+where it is used, and the printout fails when a printout is missing or cannot be read, so run the
+three targets below after every change of the schematic or its benches.
+
+| Printout | Written by | One line per | Read for |
+|---|---|---|---|
+| `benches/op.txt` | `make op` | corner and code | g_m1, g_m3, k_copy, g_src, switch on-resistances, device voltages, margins, switch currents |
+| `benches/loop.txt` | `make loop` | corner | A, the a_follower of the loop bench |
+| `benches/ac_tt.txt` | `make gain` | code, at tt with 0.2 pF on each output | g10, against which the equation is compared |
+
+Each target runs `signoff sim` on the schematic and then `python -m wangaincell.printout BENCH
+FOLDER`, which reads the `run.log` or `command.log` of every run folder under FOLDER and prints every
+figure of the run on one line, corners in the locked order and then runs by their parameter values
+(`--only cload=2e-13` keeps the runs of one value). The stdout of `signoff sim` is not used, because
+it cuts each line after about 25 figures. The collector exits with status 1 when FOLDER holds no run
+folder, when a run prints no figure, when any log of a run holds an ngspice error or a failed
+measure, when a folder name does not start with a locked corner, or when a run prints one figure
+twice with different values.
+
+The gain is equation (7) of the paper with its R_c/A term, times the copy ratio k_copy, plus the
+bypass term R_byp/(g_m1·r_3) and the current g_src·v_S of the output conductance of MIB1 and MIT.
+A is the gain g_m3·r_3 of the follower with the gates of M1 and M1a open for signals, and r_3 is
+taken as A/g_m3. Note that `vd3_per_vgs3` of the op printout is the closed-loop gain from the
+gate-source voltage of M3 to D3, which is not A. R_byp at codes 2 to 4 is the on-resistance of that
+code's bypass switch in parallel with the string outside its tap. Two terms lie outside the paper:
+the attenuator ratio R_B/(R_A + R_B) ahead of the gate at code 0, and the output conductance of M8
+beside R_L. The op bench does not print the latter, so the printout leaves R_L alone.
+
+The printout holds, in order:
+
+- A, r_3, g_m1, g_m3, k_copy and g_src at each corner, with the least rest margin (V_DS - V_dsat)
+  over every code and every device of half P and of the bias, and the largest DC current through a
+  switch that is on (the select switch of the code, sw1 at codes 0 and 1, and the bypass switch at
+  codes 2 to 4), each with the devices and codes that set it
+- the string of one half designed from the tt values, and the gain of every code at tt by the
+  equation, for that string and for the drawn one, beside g10 of the ac bench
+- the drawn attenuator of code 0, with the gate capacitance that compensates it
+- the minimum supply of equations (5), (8) and (9), with the select and bypass switches of tt at
+  code 4
+- the window of node S at each locked corner, the margin of each code's swing with S resting at the
+  one V_CM that every corner shares, and the room at S's operating point at code 1
+
+V_CM is the centre of the input window common to all corners, whose lower end is the larger of the
+window's floor and ICMR- of equation (10). Where two corners set a limit within 1 uV of each other,
+both are named, and margins within 1 uV or currents within 1 pA of the extreme are named together.
+
+The build draws `rstring_half` from `half_string_units()`, the string of `gc6_half` in the
+schematic, 2, 2, 4 and 9 units from the centre. The committed printouts design a string of 2, 2, 5
+and 9 units at tt, and the schematic keeps its own until the equation meets the bench. At tt the
+equation stands above the bench at every code:
+
+| Code | Equation, drawn string | Bench g10 | Equation less bench |
+|---|---|---|---|
+| 0 | -11.408 dB | -11.798 dB | +0.390 dB |
+| 1 | -5.388 dB | -5.859 dB | +0.471 dB |
+| 2 | +0.760 dB | +0.321 dB | +0.440 dB |
+| 3 | +6.486 dB | +6.076 dB | +0.410 dB |
+| 4 | +12.292 dB | +11.790 dB | +0.502 dB |
+
+The tests hold the equation to the bench within 0.1 dB at code 1, which has neither a bypass switch
+nor the attenuator, and list that case as a miss while k_copy is the DC copy ratio and M8's output
+conductance is not measured.
 
 ## Matching checker
 
