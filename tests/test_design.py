@@ -368,7 +368,9 @@ def test_measured_values_against_hand_calculation():
     assert tt.r_3 == {code: pytest.approx(40e3) for code in range(5)}
     assert tt.r_select == {code: 576.0 for code in range(5)}
     assert tt.r_bypass == {2: 150.0, 3: 150.0, 4: 150.0}
-    assert tt.g_m1[3] == 0.0014 and tt.k_copy[0] == 1.0 and tt.g_src[4] == 3e-5
+    assert tt.g_m1[3] == 0.0014 and tt.g_src[4] == 3e-5
+    # k_copy_ss of 1.01593797 with g_ds8 of 10 uS beside R_L of 1593.797 ohm: 1.01593797/(1 + 0.01593797) = 1.0
+    assert tt.k_copy[0] == pytest.approx(1.0, rel=1e-8)
     assert design.measured(op, loop, "slow_cold").r_3[1] == pytest.approx(37632, abs=1)
 
 
@@ -385,13 +387,6 @@ def test_measured_values_need_every_input():
         design.measured(op, bad, "tt")
 
 
-TT_STRING_REASON = ("with the measured tt values the equation puts the tap of code 2 at 8.77 units and "
-                    "code 1 at 18.34, a string of 2, 2, 5 and 9 units against the 2, 2, 4 and 9 that "
-                    "gc6_half draws, because k_copy is the DC copy ratio and the op printout has no "
-                    "output conductance of M8")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=TT_STRING_REASON)
 def test_string_of_the_committed_printouts_is_the_drawn_string():
     op = design.read_op(ROOT / design.OP_FILE, CORNERS)
     loop = design.read_loop(ROOT / design.LOOP_FILE, CORNERS)
@@ -802,7 +797,7 @@ def test_read_op_good_file():
         assert list(points) == [0, 1, 2, 3, 4]
         for values in points.values():
             assert list(values) == list(design.OP_KEYS)
-    assert len(design.OP_KEYS) == 80
+    assert len(design.OP_KEYS) == 82
     assert op["tt"][1]["vcm_out"] == 0.17751
     assert op["tt"][2]["i_by2"] == -0.9
     assert op["slow_cold"][4]["sat_m1"] == -0.01
@@ -1061,11 +1056,6 @@ def equation_against_bench(op_path, loop_path, ac_path):
 # k_copy and g_src enter the gain there. It tests the equation itself.
 BENCH_CODE = 1
 
-BENCH_REASON = ("the equation is 0.47 dB above the bench at code 1: it takes k_copy as the DC copy "
-                "ratio of 1.108, and the op printout holds no output conductance of M8 beside R_L")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=BENCH_REASON)
 def test_equation_holds_the_bench_at_code_1():
     rows = equation_against_bench(ROOT / design.OP_FILE, ROOT / design.LOOP_FILE, ROOT / design.AC_FILE)
     assert rows[BENCH_CODE].met(0.1), f"equation less bench {rows[BENCH_CODE].error_db:+.3f} dB"

@@ -74,13 +74,14 @@ BYPASS_SWITCH = {2: "by2", 3: "by3", 4: "by4"}
 # Keys of each line of benches/op.txt, one line per corner and code
 OP_KEYS = (("vcm_in", "vcm_out", "v_s", "v_gs1", "v_sg3", "v_dsat_ib1", "v_sd_ib1", "v_dsat_mit",
             "v_sd_mit", "v_dsat_m3", "v_sd_m3", "v_dsat_m1", "v_dsat_m1c", "g_m1", "g_m3", "g_src",
-            "i_m1", "k_copy", "g_ds3", "g_sink", "a_hand", "vd3_per_vgs3")
+            "i_m1", "k_copy", "k_copy_ss", "g_ds8", "g_ds3", "g_sink", "a_hand", "vd3_per_vgs3")
            + tuple(f"sat_{device}" for device in HALF_DEVICES + BIAS_DEVICES)
            + tuple(f"{peak}_{device}" for peak in ("neg", "pos") for device in HALF_DEVICES)
            + tuple(f"{kind}_{switch}" for kind in ("i", "r") for switch in SWITCHES))
 
 # Keys of each line of benches/loop.txt, one line per corner
-LOOP_KEYS = ("a_follower", "a_dm", "a_cm", "fc_dm_mhz", "fc_cm_mhz", "pm_dm_deg", "pm_cm_deg")
+LOOP_KEYS = ("a_follower", "a_dm", "a_cm", "fc_dm_mhz", "fc_cm_mhz", "pm_dm_deg", "pm_cm_deg",
+             "a_bias", "fc_bias_mhz", "pm_bias_deg")
 
 # Lines of benches/ac_tt.txt: the typical corner at the load of the gain_error row
 AC_CORNER = "tt"
@@ -808,7 +809,9 @@ def measured(op, loop, corner):
 
     A is a_follower of the loop bench, and r_3 = A/g_m3 at each code. The
     select and bypass on-resistances are those of the switches that each
-    code turns on, at that code.
+    code turns on, at that code. k_copy is the copy ratio for signals
+    (k_copy_ss of the op bench) times R_L·r_o8/(R_L + r_o8)/R_L, which folds
+    the output conductance of M8 (g_ds8) beside R_L into it.
     """
     if op is None or loop is None:
         raise ValueError("operating points and loop figures must both be given")
@@ -826,7 +829,9 @@ def measured(op, loop, corner):
     if missing:
         raise ValueError(f"no operating point for corner {corner} at code {missing[0]}, "
                          "whose bypass switch the string needs")
-    return Measured(corner, a, each("g_m1"), g_m3, each("k_copy"), each("g_src"),
+    k_copy = {code: value / (1.0 + R_L * g_ds8)
+              for (code, value), g_ds8 in zip(each("k_copy_ss").items(), each("g_ds8").values())}
+    return Measured(corner, a, each("g_m1"), g_m3, k_copy, each("g_src"),
                     {code: a / value for code, value in g_m3.items()},
                     {code: _number(f"r_{SELECT_SWITCH[code]} at {corner} code {code}",
                                    points[code].get(f"r_{SELECT_SWITCH[code]}")) for code in points},
@@ -1372,8 +1377,8 @@ def main(argv=None):
     print(f"Gain at tt by the equation with the tt values, for the drawn string and for the string "
           f"from the tt values, beside g10 of {ac_path}")
     print(f"Code {ATTENUATED_CODE} runs on the tap of code {ATTENUATED_TAP} behind the drawn attenuator "
-          f"of {att.ratio:.4f}. k_copy is the DC copy ratio, and R_L stands alone because the op "
-          "printout holds no output conductance of M8.")
+          f"of {att.ratio:.4f}. k_copy is the copy ratio for signals with the output conductance "
+          "of M8 beside R_L folded in.")
     on_drawn = string_gains(drawn, tt, r_l, r_unit, att.ratio)
     on_designed = string_gains(designed, tt, r_l, r_unit, att.ratio)
     bench = against_bench(on_drawn, ac)

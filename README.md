@@ -166,10 +166,10 @@ of `benches/common.inc`, and each prints the common mode that it settles at.
 
 | Bench | Prints |
 |---|---|
-| op | Device voltages, V_DS − V_dsat of every device of half P and of the bias (`sat_`), the same of half P at the negative and positive peak of the hd3 swing (`neg_`, `pos_`), DC current and on-resistance of each switch (`i_`, `r_`), the DC copy ratio, and A by hand from g_m3 and the conductances at D3 (`a_hand`) |
+| op | Device voltages, V_DS − V_dsat of every device of half P and of the bias (`sat_`), the same of half P at the negative and positive peak of the hd3 swing (`neg_`, `pos_`), DC current and on-resistance of each switch (`i_`, `r_`), the DC and the signal copy ratio (`k_copy`, `k_copy_ss`), M8's output conductance, and A by hand from g_m3 and the conductances at D3 (`a_hand`) |
 | ac | Gain error at 10 MHz, −3 dB bandwidth, peaking, supply current, and the flatness of the attenuator from 100 kHz to 100 MHz (`att_flat_db`) |
 | step | Overshoot of the common mode of S after a 10 mV input common-mode step and of the differential output after a 20 mV step, against the last 20 ns of a record that runs 200 ns past the step |
-| loop | A = g_m3·r_3 with the gates of M1 and M1a open for signals (`a_follower`), and the return ratio of the loop broken there, differential and common mode, with crossover and phase margin |
+| loop | A = g_m3·r_3 with the gates of M1 and M1a open for signals (`a_follower`), the return ratio of the loop broken there, differential and common mode, and that of the bias follower MF broken at its gate, each with crossover and phase margin |
 
 The loop bench is a command bench (`benches/loop.py`), because it opens the loop in a copy of the
 cell that `benches/open_loop.py` writes from the netlist that signoff gives. It works on the
@@ -218,7 +218,10 @@ taken as A/g_m3. Note that `vd3_per_vgs3` of the op printout is the closed-loop 
 gate-source voltage of M3 to D3, which is not A. R_byp at codes 2 to 4 is the on-resistance of that
 code's bypass switch in parallel with the string outside its tap. Two terms lie outside the paper:
 the attenuator ratio R_B/(R_A + R_B) ahead of the gate at code 0, and the output conductance of M8
-beside R_L. The op bench does not print the latter, so the printout leaves R_L alone.
+beside R_L. k_copy is the copy ratio for signals (`k_copy_ss`, from the transconductances of the two
+mirrors), divided by 1 + R_L·g_ds8 to fold in the output conductance of M8. The DC ratio `k_copy`
+is 0.7 to 2.8 % higher, and with it and R_L alone the equation stood 0.39 to 0.50 dB above the
+bench at tt.
 
 The printout holds, in order:
 
@@ -239,21 +242,21 @@ window's floor and ICMR- of equation (10). Where two corners set a limit within 
 both are named, and margins within 1 uV or currents within 1 pA of the extreme are named together.
 
 The build draws `rstring_half` from `half_string_units()`, the string of `gc6_half` in the
-schematic, 2, 2, 4 and 9 units from the centre. The committed printouts design a string of 2, 2, 5
-and 9 units at tt, and the schematic keeps its own until the equation meets the bench. At tt the
-equation stands above the bench at every code:
+schematic, 2, 2, 4 and 9 units from the centre, and a test holds it to the string that the equation
+designs from the tt values, which is the same. At tt the equation (`python -m wangaincell.design`
+on the committed printouts) and the ac bench (`benches/ac_tt.txt`) agree as follows:
 
 | Code | Equation, drawn string | Bench g10 | Equation less bench |
 |---|---|---|---|
-| 0 | -11.408 dB | -11.798 dB | +0.390 dB |
-| 1 | -5.388 dB | -5.859 dB | +0.471 dB |
-| 2 | +0.760 dB | +0.321 dB | +0.440 dB |
-| 3 | +6.486 dB | +6.076 dB | +0.410 dB |
-| 4 | +12.292 dB | +11.790 dB | +0.502 dB |
+| 0 | -11.786 dB | -11.798 dB | +0.012 dB |
+| 1 | -5.766 dB | -5.859 dB | +0.093 dB |
+| 2 | +0.382 dB | +0.321 dB | +0.062 dB |
+| 3 | +6.108 dB | +6.076 dB | +0.032 dB |
+| 4 | +11.914 dB | +11.790 dB | +0.124 dB |
 
 The tests hold the equation to the bench within 0.1 dB at code 1, which has neither a bypass switch
-nor the attenuator, and list that case as a miss while k_copy is the DC copy ratio and M8's output
-conductance is not measured.
+nor the attenuator, so that only g_m1, A, R_c, k_copy and g_src enter. Code 4 is 0.124 dB apart,
+where the loop's return ratio is lowest and the bypass term largest.
 
 ## Matching checker
 
