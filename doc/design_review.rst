@@ -277,7 +277,7 @@ ac, step and loop benches on the schematic (``signoff sim signoff/gaincell6.toml
      - major
      - The op bench prints V_DS - V_dsat of every device of half P and of the bias, and the DC
        current of each switch. At rest every device keeps at least 50 mV at every corner and
-       code but MIB2C at fast_hot (-34 mV) and its replica MNRC in the bias (36 mV). There the
+       code but MIB2C at fast_hot (-34 mV) and its replica MNRC in the bias (36 mV, B5). There the
        criterion of the repair is A at fast_hot within 20 % of A at tt: 30.5 against 34.9, 13 %
        lower. MIB2 keeps 56 mV at fast_hot. The largest DC current through an on switch is
        0.95 uA (slow_cold), against 1 uA
@@ -308,3 +308,65 @@ ac, step and loop benches on the schematic (``signoff sim signoff/gaincell6.toml
        fast_cold code 1 and 1.168 dB at fast_cold code 0 and stays open as
        ``gaincell6:spec:peaking_light_load/schematic``. Damping at the source of the peak is
        the work of the closure of the schematic
+
+Review of the MIB2 bias line
+----------------------------
+
+The repair of A2 changed the bias: MIB2's reference became a replica of one unit of the stack at
+node S, with MNR diode-connected through the follower MF. One reviewer had only the requirements of
+the repair and the changed plan with the netlist of the bias and the top of one half, closed each
+half with a switch and a string of their own, and ran ngspice at every corner. Their harness
+reproduced the designer's switch currents within 0.2 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - Row
+     - Failing case
+     - Severity
+     - Taken, and covered by
+   * - B1
+     - With the MIB2 gates of both halves on VBN (about 5.9 pF behind MF), the loop that MF closes
+       had 20 to 28 degrees of phase margin and peaked 6 to 9 dB at 12 to 23 MHz, on the signal
+     - major
+     - Taken. CN1 grew from 20 um to 60 um square. The loop bench now breaks this loop at MF's
+       gate (``a_bias``, ``pm_bias_deg``): 59.9 degrees at fast_cold to 69.9 at slow_hot
+       (``make loop``), against 18.8 to 26.9 degrees with the 20 um CN1 in the same bench
+   * - B2
+     - One MIB1 unit and one MIB2 unit set the current of ten, so their mismatch alone gave the
+       switch current a sigma of 1.5 uA at tt over 100 samples, 53 % of them past 1 uA
+     - major
+     - Not taken in this repair. A replica of ten units would need a CN1 about ten times larger
+       for the same phase margin. The current crosses an on switch of 440 to 750 ohm, so 1.5 uA
+       moves MD by about 1 mV. The hd3, offset and psrr rows, run over mismatch samples, will
+       judge it once their benches exist
+   * - B3
+     - VBN follows VDD at about -19 dB at 50 MHz, which costs 4 to 11 dB of PSRR in the
+       reviewer's harness (27 dB at fast_cold against 38 dB with VBN held quiet)
+     - major, provisional
+     - Not taken yet. The psrr bench is not built; its row will show whether the full cell
+       meets 35 dB
+   * - B4
+     - N1 sits near S only at slow_cold (S - N1 of 0 to 0.22 V elsewhere), so the switch current
+       rests on how the follower's V_GS tracks node S, and the input common mode may move only
+       from 0.185 to 0.220 V before some corner passes 1 uA
+     - moderate
+     - Taken as a known weakness. The op bench prints the switch currents at every corner and
+       code, at most 0.95 uA (slow_cold). A cascaded cell hands on its own output common mode,
+       0.18 to 0.20 V on the schematic
+   * - B5
+     - MNRC keeps only 36 mV of saturation at fast_hot
+     - moderate
+     - Listed. MNRC is the replica of MIB2C, which is out of saturation at fast_hot (-34 mV)
+       under the same squeeze at D3, and the repair judges that stack by A at fast_hot
+   * - B6
+     - The PMOS line carries 10.2 to 11.5 uA instead of 10 uA, because MB1's drain sits higher
+       than MB0's
+     - minor
+     - Not taken. It scales every current by up to 15 % (fast_cold), which the op bench measures
+       and ``design.py`` takes as it is
+
+Checked and found sound by the reviewer: A at fast_hot 13.6 % under A at tt; every other device at
+least 52 mV in saturation at rest; the switch current independent of the code within 0.001 uA;
+start-up from VDD ramps of 10 ns and 1 us at every corner; 0.78 to 0.94 mA of supply current.
