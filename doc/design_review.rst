@@ -285,9 +285,13 @@ ac, step and loop benches on the schematic (``signoff sim signoff/gaincell6.toml
      - The op bench's loop gain was not A, and the gain model rested on errors that cancel at tt
      - major
      - The loop bench measures A with the gates of M1 and M1a open for signals, and the op bench
-       gives a second figure by hand (see above). ``design.py`` takes A, g_m1, the copy ratio,
-       the source conductance and the switch resistances from the printouts, with no fitted
-       constant
+       gives a second figure by hand (see above): 34.9 against 34.1 at tt, 30.5 against 28.8 at
+       fast_hot. ``design.py`` takes A, g_m1, the copy ratio for signals with M8's output
+       conductance, the source conductance and the switch resistances from the printouts, with no
+       fitted constant. At tt the equation stands +0.012, +0.093, +0.062, +0.032 and +0.124 dB
+       from the ac bench at codes 0 to 4 (``python -m wangaincell.design``), and
+       ``tests/test_design.py`` holds code 1 to 0.1 dB. The string that the equation designs
+       from the tt values is the drawn one, 2, 2, 4 and 9 units
    * - A4
      - The attenuator was not compensated, so the code-0 gain fell 0.38 to 0.59 dB from
        100 kHz to 30 MHz

@@ -20,8 +20,10 @@ environment.
 | `make test` | Runs the project's own tests |
 
 `make build` builds the layouts and netlists alone, and `make design` prints the design tables.
-`make op` runs the op bench on the schematic at every corner and saves its printout to
-`benches/op.txt`, which `design.py` reads. `make common` writes `benches/common.inc` from
+`make op` runs the op bench on the schematic at every corner and code and saves its printout to
+`benches/op.txt`, `make loop` saves the loop bench's to `benches/loop.txt`, and `make gain` saves
+the ac bench's at the typical corner to `benches/ac_tt.txt`. `design.py` reads all three, so run
+them after every change of the schematic. `make common` writes `benches/common.inc` from
 `design.py`.
 `.ci/run` runs `make test`, then `make signoff`, and prints the open list.
 
