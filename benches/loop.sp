@@ -1,6 +1,7 @@
 gaincell6 loop gain
 * Return ratio of the gm-boosting loop, broken at the gates of M1 and M1a of both halves,
-* differential and common mode, and the follower gain A with the loop open for signals
+* differential and common mode, and the follower gain A with the loop open for signals.
+* Return ratio of the bias follower loop, broken at the gate of MF in the bias.
 .param code=4 cload=0.2p
 .csparam code={code}
 .include benches/common.inc
@@ -77,13 +78,13 @@ CLN3 OUTN3 0 {cload}
 * loop of the bias follower MF, broken at its gate, by voltage and by current injection
 XCM6 OUTP6 OUTN6 VCM6 gc6_cmfollow
 VTB6 NF6 NX6 dc 0 ac 1
-XDUT6 VCM6 VCM6 GP6 GN6 GP6 GN6 NF6 NX6 OUTP6 OUTN6 IBIAS6 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+XDUT6 VCM6 VCM6 D3P6 D3N6 D3P6 D3N6 NF6 NX6 OUTP6 OUTN6 IBIAS6 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
 CLP6 OUTP6 0 {cload}
 CLN6 OUTN6 0 {cload}
 XCM7 OUTP7 OUTN7 VCM7 gc6_cmfollow
 VMB7 NF7 NX7 dc 0
 IIB7 0 NF7 dc 0 ac 1
-XDUT7 VCM7 VCM7 GP7 GN7 GP7 GN7 NF7 NX7 OUTP7 OUTN7 IBIAS7 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
+XDUT7 VCM7 VCM7 D3P7 D3N7 D3P7 D3N7 NF7 NX7 OUTP7 OUTN7 IBIAS7 SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6_open
 CLP7 OUTP7 0 {cload}
 CLN7 OUTN7 0 {cload}
 

@@ -66,9 +66,23 @@ def open_copy(text):
     if len(nodes) < 5 or nodes[2].upper() != "N1":
         raise OpenLoopError(f"the gate of XMF is not N1: {line.group(0)}")
     body = replace_line(body, line, nodes[:2] + ["NF"] + nodes[3:])
-    body = re.sub(r"\bN1\b", "NX", body, flags=re.I)
-    header = re.match(rf"\.subckt[ \t]+{BIAS}_open\b", body, re.I)
-    body = f"{header.group(0)} NF NX{body[header.end():]}"
+    header = re.match(rf"\.subckt[ \t]+{BIAS}_open\b([^\n]*(?:\n\+[^\n]*)*)", body, re.I)
+    if header is None:
+        raise OpenLoopError(f"cannot read the ports of {BIAS}")
+    if "N1" in header.group(1).upper().replace("+", " ").split():
+        raise OpenLoopError(f"N1 is a port of {BIAS}")
+
+    # rename N1 where it stands as a node, and refuse any other use of it, such as v(N1) in an expression
+    lines = body.split("\n")
+    for number, text_line in enumerate(lines):
+        if text_line.lstrip().startswith("*"):
+            continue
+        tokens = re.split(r"(\s+)", text_line)
+        lines[number] = "".join("NX" if token.upper() == "N1" else token for token in tokens)
+        if re.search(r"\bN1\b", lines[number], re.I):
+            raise OpenLoopError(f"N1 of {BIAS} is used other than as a node: {text_line.strip()}")
+    body = "\n".join(lines)
+    body = f"{body[:header.start(1)]} NF NX{body[header.start(1):]}"
     text = text[:bias.start()] + body + text[bias.end():]
 
     # add the new ports to the top cell and pass them to the halves and the bias

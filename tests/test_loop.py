@@ -18,10 +18,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "loop"
 LINEAR = CASES / "linear.spice"
 LOOP = ROOT / "benches" / "loop.py"
-FIGURES = ("a_follower", "a_dm", "a_cm", "fc_dm_mhz", "fc_cm_mhz", "pm_dm_deg", "pm_cm_deg")
+FIGURES = ("a_follower", "a_dm", "a_cm", "fc_dm_mhz", "fc_cm_mhz", "pm_dm_deg", "pm_cm_deg",
+           "a_bias", "fc_bias_mhz", "pm_bias_deg")
 
 GOOD_VALUES = {"a_follower": 34.89419, "a_dm": 18.05730, "a_cm": 211.0677, "fc_dm_mhz": 195.1299,
-               "fc_cm_mhz": 149.1777, "pm_dm_deg": 68.84720, "pm_cm_deg": 53.61720}
+               "fc_cm_mhz": 149.1777, "pm_dm_deg": 68.84720, "pm_cm_deg": 53.61720,
+               "a_bias": 11.79812, "fc_bias_mhz": 3.833904, "pm_bias_deg": 65.66371}
 
 
 def load(name):
@@ -73,29 +75,40 @@ def test_open_copy_moves_the_gates_and_nothing_else():
     renamed = {name: f"{name}_open" for name in before}
 
     # check the new ports and instance nodes
-    half, top = after["gc6_half_open"], after["gaincell6_open"]
+    half, bias, top = after["gc6_half_open"], after["gc6_bias_open"], after["gaincell6_open"]
     assert half["ports"] == ["G", "GL", "D3"] + before["gc6_half"]["ports"][1:]
-    assert top["ports"] == ["INP", "INN", "GLP", "GLN", "D3P", "D3N"] + before["gaincell6"]["ports"][2:]
+    assert bias["ports"] == ["NF", "NX"] + before["gc6_bias"]["ports"]
+    assert top["ports"] == ["INP", "INN", "GLP", "GLN", "D3P", "D3N", "NF", "NX"] + before["gaincell6"]["ports"][2:]
     expected = {("gc6_half", "XM1"): lambda line: line[:2] + ["GL"] + line[3:],
                 ("gc6_half", "XM1A"): lambda line: line[:2] + ["GL"] + line[3:],
+                ("gc6_bias", "XMF"): lambda line: line[:2] + ["NF"] + line[3:],
                 ("gaincell6", "XHP"): lambda line: line[:2] + ["GLP", "D3P"] + line[2:],
-                ("gaincell6", "XHN"): lambda line: line[:2] + ["GLN", "D3N"] + line[2:]}
+                ("gaincell6", "XHN"): lambda line: line[:2] + ["GLN", "D3N"] + line[2:],
+                ("gaincell6", "XBIAS"): lambda line: line[:1] + ["NF", "NX"] + line[1:]}
 
-    # compare every line, token by token
+    # compare every line, token by token, with N1 of the bias renamed NX
     changed = 0
     for name, cell in before.items():
         assert len(after[renamed[name]]["lines"]) == len(cell["lines"]), name
         for old, new in zip(cell["lines"], after[renamed[name]]["lines"]):
-            want = [renamed.get(token, token) for token in old]
-            if (name, old[0]) in expected:
-                want = expected[name, old[0]](want)
-                changed += 1
+            plain = [renamed.get(token, token) for token in old]
+            want = expected[name, old[0]](plain) if (name, old[0]) in expected else plain
+            if name == "gc6_bias":
+                want = ["NX" if token == "N1" else token for token in want]
+            changed += want != plain
             assert new == want, f"{name}: {' '.join(old)} became {' '.join(new)}"
-    assert changed == 4
+    assert changed == 9
 
-    # keep D3 on M3, the sink and CD3
-    d3 = [line[0] for line in half["lines"] if "D3" in line[1:]]
-    assert d3 == ["XM3", "RSINK", "CD3"]
+    # keep D3 on M3, the sink and CD3, and N1 on everything but MF's gate
+    assert [line[0] for line in half["lines"] if "D3" in line[1:]] == ["XM3", "RSINK", "CD3"]
+    assert [line[0] for line in bias["lines"] if "NX" in line[1:]] == ["XMNRC", "RN1", "CN1"]
+    assert [line[0] for line in bias["lines"] if "NF" in line[1:]] == ["XMF"]
+
+    # leave the comments alone apart from the subcircuit names
+    comments = [line for line in source.splitlines() if line.startswith("*")]
+    for name in before:
+        comments = [re.sub(rf"\b{name}\b", f"{name}_open", line) for line in comments]
+    assert [line for line in opened.splitlines() if line.startswith("*")] == comments
 
 
 def test_open_copy_of_the_schematic():
@@ -108,6 +121,17 @@ def test_open_copy_of_the_schematic():
     assert element(top, "XHP")[1:4] == ["GP", "GLP", "D3P"]
     assert element(top, "XHN")[1:4] == ["GN", "GLN", "D3N"]
     assert all(line[-1] != "gc6_half" for line in top["lines"])
+
+    # check the bias follower's break
+    bias = opened["gc6_bias_open"]
+    print(" ".join(element(bias, "XMF")))
+    assert bias["ports"][:3] == ["NF", "NX", "IBIAS"]
+    assert element(bias, "XMF")[1:4] == ["VDD", "NF", "VBN"]
+    assert [line[0] for line in bias["lines"] if "NX" in line[1:]] == ["XMPB1", "XMNRC", "XCN1"]
+    assert not any(token.upper() == "N1" for line in bias["lines"] for token in line)
+    assert top["ports"][:8] == ["INP", "INN", "GLP", "GLN", "D3P", "D3N", "NF", "NX"]
+    assert element(top, "XBIAS")[:4] == ["XBIAS", "NF", "NX", "IBIAS"]
+    assert element(top, "XBIAS")[-1] == "gc6_bias_open"
 
 
 @pytest.mark.parametrize("case, message", [
@@ -122,11 +146,39 @@ def test_open_copy_of_the_schematic():
     ("no_xhn", "expected one XHN in gaincell6, found 0"),
     ("two_xhn", "expected one XHP in gaincell6, found 0"),
     ("gl_taken", "gc6_half already has a net GL"),
+    ("no_bias", "expected one subcircuit gc6_bias, found 0"),
+    ("no_xmf", "expected one XMF in gc6_bias, found 0"),
+    ("two_xmf", "expected one XMF in gc6_bias, found 2"),
+    ("xmf_gate_vbn", "the gate of XMF is not N1"),
+    ("no_xbias", "expected one XBIAS in gaincell6, found 0"),
+    ("xbias_half", "XBIAS is not an instance of gc6_bias"),
+    ("nf_taken", "gc6_bias already has a net NF"),
+    ("nx_taken", "gc6_bias already has a net NX"),
+    ("top_nx_taken", "gaincell6 already has a net NX"),
+    ("n1_port", "N1 is a port of gc6_bias"),
+    ("n1_expression", "N1 of gc6_bias is used other than as a node: BMON MON VSS V=v(N1)"),
+    ("bias_header_split", "cannot read the ports of gc6_bias"),
 ])
 def test_open_copy_refuses(case, message):
     print(f"{case}: expecting '{message}'")
     with pytest.raises(open_loop.OpenLoopError, match=re.escape(message)):
         open_loop.open_copy((CASES / f"{case}.spice").read_text())
+
+
+@pytest.mark.parametrize("ports, message", [
+    ("IBIAS VBP VBN VBNC VBC\n+ VDD VSS", None),
+    ("IBIAS VBP VBN VBNC VBC\n+ N1 VDD VSS", "N1 is a port of gc6_bias"),
+])
+def test_open_copy_reads_a_continued_bias_header(ports, message):
+    source = LINEAR.read_text().replace(".subckt gc6_bias IBIAS VBP VBN VBNC VBC VDD VSS", f".subckt gc6_bias {ports}")
+    assert ports in source
+    print(f"bias header: {ports!r}, expecting {message or 'NF NX in front'}")
+    if message is None:
+        opened = open_loop.open_copy(source)
+        assert f".subckt gc6_bias_open NF NX {ports}\n" in opened
+    else:
+        with pytest.raises(open_loop.OpenLoopError, match=re.escape(message)):
+            open_loop.open_copy(source)
 
 
 def test_open_loop_script(tmp_path):
@@ -135,7 +187,9 @@ def test_open_loop_script(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "open_loop.py"), str(LINEAR), str(target)],
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
-    assert element(subcircuits(target.read_text())["gc6_half_open"], "XM1")[2] == "GL"
+    written = subcircuits(target.read_text())
+    assert element(written["gc6_half_open"], "XM1")[2] == "GL"
+    assert element(written["gc6_bias_open"], "XMF")[2] == "NF"
 
     # fail with a message and write nothing
     bad = tmp_path / "bad.spice"
@@ -151,7 +205,7 @@ def test_open_loop_script(tmp_path):
 
 def ngspice_output(values=GOOD_VALUES):
     measured = "".join(f"{name:<20}=  {value:.6e}\n" for name, value in values.items()
-                       if name in ("a_follower", "a_dm", "a_cm"))
+                       if name in ("a_follower", "a_dm", "a_cm", "a_bias"))
     printed = "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
     return "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" + measured + printed
 
@@ -290,6 +344,8 @@ def test_loop_fails_on_a_missing_netlist(bench):
     ((CASES / "no_half.spice").read_bytes(), "expected one subcircuit gc6_half, found 0"),
     (LINEAR.read_bytes()[:LINEAR.read_bytes().index(b".subckt gaincell6")], "subcircuit gaincell6, found 0"),
     (LINEAR.read_bytes().replace(b"XM1 S D3", b"XM1 S G"), "the gate of XM1 is not D3"),
+    (LINEAR.read_bytes()[:LINEAR.read_bytes().index(b".subckt gc6_bias")], "subcircuit gc6_bias, found 0"),
+    (LINEAR.read_bytes().replace(b"XMF VDD N1", b"XMF VDD VBN"), "the gate of XMF is not N1"),
 ])
 def test_loop_fails_on_a_garbled_netlist(bench, content, message):
     netlist = bench["tmp"] / "garbled.spice"
@@ -370,18 +426,43 @@ def follower_gain(model, frequency):
     return abs(v_d3 / (1 - v_s))
 
 
-def crossover(model, mode):
+def bias_model():
+    bias = subcircuits(LINEAR.read_text())["gc6_bias"]
+    follower, sink, cascode = element(bias, "XMF"), element(bias, "XMNR"), element(bias, "XMNRC")
+    return {"g_mf": parameter(follower, "gm"), "c_mf": parameter(follower, "cg"),
+            "g_mnr": parameter(sink, "gm"), "c_mnr": parameter(sink, "cg"),
+            "g_mnrc": parameter(cascode, "gm"), "c_mnrc": parameter(cascode, "cg"),
+            "g_f": 1 / spice_number(element(bias, "RF")[3]), "g_bnc": 1 / spice_number(element(bias, "RBNC")[3]),
+            "g_n1": 1 / spice_number(element(bias, "RN1")[3]), "c_n1": spice_number(element(bias, "CN1")[3])}
+
+
+def bias_return_ratio(bias, frequency, gate_load=True):
+    # drive MF's gate with 1 V and solve VBN, XR and VBNC, with MNRC's gate held by RBNC
+    s = 2j * math.pi * frequency
+    g_mnrc = bias["g_mnrc"] + s * bias["c_mnrc"]
+    matrix = np.array([[bias["g_mf"] + s * bias["c_mf"] + bias["g_f"] + s * bias["c_mnr"], 0, 0],
+                       [bias["g_mnr"], g_mnrc, -g_mnrc],
+                       [0, -s * bias["c_mnrc"], bias["g_bnc"] + s * bias["c_mnrc"]]])
+    v_bn, v_xr, v_bnc = np.linalg.solve(matrix, np.array([bias["g_mf"] + s * bias["c_mf"], 0, 0]))
+
+    # load N1 with the admittance of MF's gate, which VBN partly bootstraps
+    y_gate = s * bias["c_mf"] * (1 - v_bn) if gate_load else 0.0
+    v_n1 = -bias["g_mnrc"] * (v_bnc - v_xr) / (bias["g_n1"] + s * bias["c_n1"] + y_gate)
+    return -v_n1
+
+
+def crossover(ratio):
     low, high = math.log10(1e5), math.log10(1e10)
-    assert abs(return_ratio(model, 10**low, mode)) > 1 > abs(return_ratio(model, 10**high, mode))
+    assert abs(ratio(10**low)) > 1 > abs(ratio(10**high))
     for _ in range(60):
         middle = (low + high) / 2
-        if abs(return_ratio(model, 10**middle, mode)) > 1:
+        if abs(ratio(10**middle)) > 1:
             low = middle
         else:
             high = middle
     frequency = 10**low
     grid = np.append(np.logspace(5, low, 400), frequency)
-    phase = np.unwrap([cmath.phase(return_ratio(model, f, mode)) for f in grid])
+    phase = np.unwrap([cmath.phase(ratio(f)) for f in grid])
     return frequency, 180 + math.degrees(phase[-1])
 
 
@@ -393,20 +474,27 @@ def test_loop_measures_the_return_ratio_of_a_linear_model(bench):
     measured = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
 
     # compute the model's figures
-    model = linear_model()
-    fc_dm, pm_dm = crossover(model, "dm")
-    fc_cm, pm_cm = crossover(model, "cm")
+    model, bias = linear_model(), bias_model()
+    fc_dm, pm_dm = crossover(lambda frequency: return_ratio(model, frequency, "dm"))
+    fc_cm, pm_cm = crossover(lambda frequency: return_ratio(model, frequency, "cm"))
+    fc_bias, pm_bias = crossover(lambda frequency: bias_return_ratio(bias, frequency))
     expected = {"a_follower": follower_gain(model, 1e6), "a_dm": return_ratio(model, 1e6, "dm").real,
                 "a_cm": return_ratio(model, 1e6, "cm").real, "fc_dm_mhz": fc_dm / 1e6, "fc_cm_mhz": fc_cm / 1e6,
-                "pm_dm_deg": pm_dm, "pm_cm_deg": pm_cm}
+                "pm_dm_deg": pm_dm, "pm_cm_deg": pm_cm, "a_bias": bias_return_ratio(bias, 1e5).real,
+                "fc_bias_mhz": fc_bias / 1e6, "pm_bias_deg": pm_bias}
     for name in FIGURES:
         print(f"{name}: bench {measured[name]:.5g}, model {expected[name]:.5g}")
-    for name in ("a_follower", "a_dm", "a_cm"):
+    for name in ("a_follower", "a_dm", "a_cm", "a_bias"):
         assert measured[name] == pytest.approx(expected[name], rel=1e-3), name
-    for name in ("fc_dm_mhz", "fc_cm_mhz"):
+    for name in ("fc_dm_mhz", "fc_cm_mhz", "fc_bias_mhz"):
         assert measured[name] == pytest.approx(expected[name], rel=0.01), name
-    for name in ("pm_dm_deg", "pm_cm_deg"):
+    for name in ("pm_dm_deg", "pm_cm_deg", "pm_bias_deg"):
         assert measured[name] == pytest.approx(expected[name], abs=1.0), name
+
+    # MF's gate must load N1 enough that a bench which ignored it would miss the crossover
+    unloaded, _ = crossover(lambda frequency: bias_return_ratio(bias, frequency, gate_load=False))
+    print(f"fc_bias_mhz without the gate load: {unloaded / 1e6:.5g}")
+    assert abs(unloaded / fc_bias - 1) > 0.05
 
 
 # The bench on the schematic, against the op bench
@@ -451,3 +539,7 @@ def test_loop_bench_against_the_op_bench_at_tt():
     # the common-mode current of the string returns through the centre capacitor, so node S
     # has the higher impedance, and the larger return ratio, in common mode
     assert 0 < loop["a_dm"] < loop["a_cm"]
+
+    # the bias follower's loop must be a negative feedback loop that settles
+    assert math.isfinite(loop["a_bias"]) and loop["a_bias"] > 0
+    assert loop["pm_bias_deg"] > 0
