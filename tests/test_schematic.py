@@ -24,7 +24,9 @@ def simulate(bench, *options):
         if match:
             figures[match.group(1)] = {name: float(value) for name, value in
                                        re.findall(r"([a-z_0-9]+)=([-+0-9.eE]+)", match.group(2))}
-    if run.returncode != 0 or not figures:
+    # a missed row exits 1 with every figure printed; a run that failed prints no figures
+    failed = [line for line in run.stdout.splitlines() if re.match(rf"{bench} \S+[^:]*: ngspice", line)]
+    if run.returncode not in (0, 1) or failed or not figures:
         pytest.fail(f"the {bench} bench did not run:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
     return figures
 
@@ -51,3 +53,16 @@ def test_step_overshoot_against_a_longer_record():
     assert short["dm_overshoot_pct"] == pytest.approx(long["dm_overshoot_pct"], abs=0.3)
     assert short["cm_overshoot_pct"] == pytest.approx(long["cm_overshoot_pct"], abs=0.3)
     assert short["dm_step_mv"] == pytest.approx(long["dm_step_mv"], rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the gate of M3 takes a share of C_B that changes with the follower's loop "
+                          "gain, so the attenuator is 0.136 to 0.165 dB from flat at slow_hot, "
+                          "slow_cold and fast_hot; three attempts in doc/attempts/attenuator.rst")
+def test_attenuator_flat_within_0_1_db():
+    runs = simulate("ac", "--at", "code=0")
+    flatness = {run: figures["att_flat_db"] for run, figures in runs.items()}
+    for run, value in flatness.items():
+        print(f"{run}: attenuator flat within {value:.3f} dB from 100 kHz to 100 MHz")
+    assert len(flatness) == len(CORNERS)
+    assert max(flatness.values()) <= 0.1
