@@ -1,5 +1,6 @@
 """Build command."""
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -14,21 +15,11 @@ import gdsread
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("ccpair_m3", "rstring_half", "mirror_m1", "mimbank_d3", "guardring_string")
 
-# Kit layer numbers (sg13g2.lyp), kept apart from wangaincell.pdk
-LAYERS = {
-    "Activ": (1, 0),
-    "nSD.block": (7, 21),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "PWell.block": (46, 21),
-    "IND": (27, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+# Kit layer numbers (sg13g2.lyp) of the rule cases, kept apart from wangaincell.pdk
+_spec = importlib.util.spec_from_file_location("rule_cases", ROOT / "tests" / "cases" / "rules" / "make_cases.py")
+_cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_cases)
+LAYERS = _cases.LAYERS
 
 # Metal and width in um past which each spacing rule takes a line as wide
 WIDE_LINES = {

@@ -36,6 +36,13 @@ def load(name):
 open_loop = load("open_loop")
 
 
+def test_figures_are_those_that_design_reads():
+    # loop.py runs under any python3, so it keeps its own list beside design.LOOP_KEYS
+    from wangaincell import design
+    assert tuple(load("loop").FIGURES) == FIGURES
+    assert tuple(design.LOOP_KEYS) == FIGURES
+
+
 # Reading netlists back
 
 def subcircuits(text):
