@@ -81,7 +81,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build", help="output folder")
     args = parser.parse_args(argv)
-    cells = build_all(args.build)
+    try:
+        cells = build_all(args.build)
+    except Exception as error:
+        # One line that names the failure, ahead of the traceback, for logs read by their error lines
+        print(f"build error: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
+        raise
     print(f"built {len(cells)} cells in {args.build}: {' '.join(cells)}")
     return 0
 

@@ -3,6 +3,7 @@
 import json
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -102,7 +103,16 @@ def library():
         for folder in (path, path / "pycell4klayout-api" / "source" / "python"):
             if str(folder) not in sys.path:
                 sys.path.insert(0, str(folder))
-        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        # The kit writes each preprocessed PCell module to <module>_pre.py in the temporary folder
+        # and removes it after the import, so two builds side by side would share that file: give
+        # this import a temporary folder of its own
+        saved = tempfile.tempdir
+        with tempfile.TemporaryDirectory(prefix="sg13g2_pycells-") as private:
+            tempfile.tempdir = private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+            finally:
+                tempfile.tempdir = saved
         _library = db.Library.library_by_name("SG13_dev")
         if _library is None:
             raise LayoutError("the kit's Python code loaded but registered no SG13_dev library")
