@@ -1342,7 +1342,7 @@ def test_drawn_attenuator_compensates():
 def test_drawn_attenuator_without_room_for_the_gate_raises(monkeypatch, side, accepted):
     # With R_A = R_B the gate adds C_A - C_B, which is positive only for a C_A wider than the
     # 14 um of C_B. One 5 nm grid step wider gives 1.50095 x 0.14 + 0.150476 x 0.005 = 0.211 fF.
-    monkeypatch.setattr(design, "ATT_C_A_SIDE", side)
+    monkeypatch.setattr(design.equations, "ATT_C_A_SIDE", side)
     if accepted:
         assert design.drawn_attenuator().c_gate == pytest.approx(0.2109e-15, abs=1e-19)
     else:
@@ -1407,16 +1407,16 @@ def test_printed_operating_point_against_hand_calculation(printed):
 
 
 def test_missing_default_op_file_fails(monkeypatch, capsys):
-    monkeypatch.setattr(design, "OP_FILE", Path("tests/cases/op/absent.txt"))
+    monkeypatch.setattr(design.printouts, "OP_FILE", Path("tests/cases/op/absent.txt"))
     with pytest.raises(ValueError, match="absent.txt not found; make op writes it"):
         design.main([])
     assert "Window of node S" not in capsys.readouterr().out
 
 
 def test_printed_default_files(monkeypatch, capsys):
-    monkeypatch.setattr(design, "OP_FILE", Path("tests/cases/op/good.txt"))
-    monkeypatch.setattr(design, "LOOP_FILE", Path("tests/cases/printout/loop_good.txt"))
-    monkeypatch.setattr(design, "AC_FILE", Path("tests/cases/printout/ac_good.txt"))
+    monkeypatch.setattr(design.printouts, "OP_FILE", Path("tests/cases/op/good.txt"))
+    monkeypatch.setattr(design.printouts, "LOOP_FILE", Path("tests/cases/printout/loop_good.txt"))
+    monkeypatch.setattr(design.printouts, "AC_FILE", Path("tests/cases/printout/ac_good.txt"))
     assert design.main([]) == 0
     text = capsys.readouterr().out
     assert "Least room at code 1: +59 mV at tt" in text
@@ -1473,7 +1473,7 @@ def test_follower_corner_and_resistor():
 @pytest.mark.parametrize("scale, accepted", [(1 - 1e-6, True), (1 + 1e-6, False)])
 def test_follower_at_1_hz(monkeypatch, scale, accepted):
     # 5 kohm with 1/(2 pi x 5 kohm x 1 Hz) = 31.831 uF puts the corner at 1 Hz
-    monkeypatch.setattr(design, "C_FOLLOW", 1 / (2 * math.pi * 5e3 * scale))
+    monkeypatch.setattr(design.report, "C_FOLLOW", 1 / (2 * math.pi * 5e3 * scale))
     if accepted:
         assert "cfollow=31.831" in design.common_text()
     else:
@@ -1482,7 +1482,7 @@ def test_follower_at_1_hz(monkeypatch, scale, accepted):
 
 
 def test_uneven_gain_steps_are_refused(monkeypatch):
-    monkeypatch.setattr(design, "NOMINAL_GAIN_DB", {0: -12.0, 1: -6.0, 2: 0.0, 3: 6.0, 4: 11.0})
+    monkeypatch.setattr(design.equations, "NOMINAL_GAIN_DB", {0: -12.0, 1: -6.0, 2: 0.0, 3: 6.0, 4: 11.0})
     with pytest.raises(ValueError, match="do not step evenly"):
         design.common_text()
 
