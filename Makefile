@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 STAMP := build/.installed
 
-.PHONY: all build test signoff design common op loop gain matching clean
+.PHONY: all build test signoff design common op loop gain matching budget clean
 
 all: build
 
@@ -70,6 +70,22 @@ gain: $(STAMP)
 	echo "# written by make gain from signoff sim signoff/gaincell6.toml ac --schematic --corner tt and python -m wangaincell.printout --only cload=2e-13; do not edit" > benches/ac_tt.txt.new
 	$(PRINTOUT) ac $(RUNS).ac/spec/ac --only cload=2e-13 >> benches/ac_tt.txt.new || { rm -f benches/ac_tt.txt.new; exit 1; }
 	mv benches/ac_tt.txt.new benches/ac_tt.txt
+
+# Gain and step response of the schematic with the layout's wiring budget added, at every
+# corner and code. signoff sim exits 1 when a row is missed, and the printout must still be
+# made then, so only a higher exit stops the target. The printout refuses a run whose log
+# holds an ngspice error.
+BUDGET_RUNS := build/signoff/budget.sim.ac+step
+BUDGET_TXT := build/budget/budget.txt
+
+budget: $(STAMP)
+	$(PYTHON) -m wangaincell.budget
+	signoff sim -j $(SIM_CORES) signoff/budget.toml ac step --schematic; status=$$?; [ $$status -le 1 ] || exit $$status
+	echo "# written by make budget from signoff sim signoff/budget.toml ac step --schematic and python -m wangaincell.printout; do not edit" > $(BUDGET_TXT).new
+	$(PRINTOUT) ac $(BUDGET_RUNS)/spec/ac >> $(BUDGET_TXT).new || { rm -f $(BUDGET_TXT).new; exit 1; }
+	$(PRINTOUT) step $(BUDGET_RUNS)/spec/step >> $(BUDGET_TXT).new || { rm -f $(BUDGET_TXT).new; exit 1; }
+	mv $(BUDGET_TXT).new $(BUDGET_TXT)
+	cat $(BUDGET_TXT)
 
 clean:
 	rm -rf build spec
