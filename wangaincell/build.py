@@ -18,13 +18,13 @@ M1C_UNIT_L = 0.5
 M1_GROUPS = [{"name": "M1", "cascode": "M1C", "units": 4, "node": "Y1", "drain": "MD"},
              {"name": "M1A", "cascode": "M1AC", "units": 2, "node": "Y1A", "drain": "G7"}]
 
-# Compensation bank at D3 of one half, as gc6_half lists it: CB3, CB2 and CB1 switched, CD3 fixed
+# Compensation bank at D3 of one half, as gc6_half lists it: CB3, CB2, CB1 and CB4, each switched
 CAP_UNIT_UM = 7.0
 BANK_GROUPS = [
-    {"name": "CB3", "units": 1, "switch": (0.15, 0.13), "letter": "C"},
-    {"name": "CB2", "units": 4, "switch": (0.15, 0.13), "letter": "B"},
-    {"name": "CB1", "units": 10, "switch": (0.3, 0.13), "letter": "A"},
-    {"name": "CD3", "units": 1, "switch": None, "letter": "F"},
+    {"name": "CB3", "units": 1, "switch": (0.15, 0.26), "letter": "C"},
+    {"name": "CB2", "units": 4, "switch": (0.15, 0.2), "letter": "B"},
+    {"name": "CB1", "units": 8, "switch": (0.15, 0.2), "letter": "A"},
+    {"name": "CB4", "units": 1, "switch": (0.3, 0.13), "letter": "F"},
 ]
 
 # Space from the degeneration string to its guard rings, in um
@@ -56,7 +56,8 @@ def build_all(folder="build"):
     cells.append("mirror_m1")
 
     # Compensation bank at D3
-    print("building mimbank_d3 with 16 units of cap_cmim 7 um by 7 um", flush=True)
+    units = sum(group["units"] for group in BANK_GROUPS)
+    print(f"building mimbank_d3 with {units} units of cap_cmim {CAP_UNIT_UM:g} um by {CAP_UNIT_UM:g} um", flush=True)
     record = mimbank.draw("mimbank_d3", CAP_UNIT_UM, CAP_UNIT_UM, BANK_GROUPS, build=folder)
     print("mimbank_d3 rows from the bottom: " + " ".join(record["rows"]), flush=True)
     cells.append("mimbank_d3")
