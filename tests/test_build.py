@@ -87,10 +87,18 @@ def test_build_writes_every_configured_cell(built):
     assert {net: index for index, net in enumerate(nets) if not net.startswith("$")} == \
         {"C": 0, "T4": 2, "T3": 4, "T2": 8, "T1": 17}
 
-    # Compensation bank: CB2 on the four centre places, CB3 (C) and CD3 (F) in opposite corners
-    assert "mimbank_d3 rows from the bottom: AAAC ABBA ABBA FAAA" in run.stdout
+    # Compensation bank: 14 switched units in 2 rows of 7, CB2 in the middle, CB3 (C) and CB4 (F)
+    # in opposite corners, and no plate fixed on VSS
+    assert "building mimbank_d3 with 14 units of cap_cmim 7 um by 7 um" in run.stdout
+    assert "mimbank_d3 rows from the bottom: AABBAAC FAABBAA" in run.stdout
     plates, gates = gdsread.bank_units(tmp_path / "gds" / "mimbank_d3.gds")
-    assert len(plates) == 16 and len(gates) == 15
+    assert len(plates) == 14 and len(gates) == 14
+    assert not [plate for plate in plates if plate.bottom == "VSS"]
+
+    # Read the rows back from the drawn switches
+    rows = gdsread.rows(gates, {"CB1": "A", "CB2": "B", "CB3": "C", "CB4": "F"})
+    print(f"mimbank_d3 rows read back: {' '.join(rows)}")
+    assert rows == ["AABBAAC", "FAABBAA"]
 
 
 def test_matching_checker_passes_every_built_primitive(built):
