@@ -68,7 +68,7 @@ First review
    * - R7
      - The simplified gain equation drops the R_c/A term (-0.28 dB at A = 30)
      - major
-     - ``design.py`` uses the full equation
+     - ``wangaincell.design`` uses the full equation
      - ``tests/test_design.py``: the hand-computed case at A = 30 (11.549 dB against 11.827 dB
        without the term) and the errors of Table 1 of the VGA paper within 0.01 dB. The op bench
        prints A at every corner (6.0 to 7.7, far below the design point, see below)
@@ -163,7 +163,7 @@ Found while the design equations were built
        equation (3) written out equals equation (7)
    * - D2
      - The plan's headroom figures did not follow from its own inputs. With the starting device
-       voltages of ``design.py``, ``python -m wangaincell.design`` gives a window of S of 0.25 V
+       voltages of ``wangaincell.design``, ``python -m wangaincell.design`` gives a window of S of 0.25 V
        at tt and 0.03 V at slow_cold, against the 0.4 V that code 0 needs for its swing alone.
      - blocker
      - The attenuator of code 0 in the schematic, and the window of S at every corner from the
@@ -213,7 +213,7 @@ Review of the revision
        (``make op``), and ``python -m wangaincell.design`` prints the room on each side of S
        at code 1 from it. I_out·R_L is 0.164 V at slow_cold, where S sits at 0.728 V in a
        window of 0.610 V to 0.927 V. The room below S is small at the hot corners (-11 mV at
-       slow_hot for the full code-1 swing), which the hd3 row will judge. ``design.py`` prints
+       slow_hot for the full code-1 swing), which the hd3 row will judge. ``wangaincell.design`` prints
        the room but does not yet choose I_out·R_L itself
    * - T2
      - At code 4 the common-mode loop is about four times faster than the differential one, for
@@ -234,7 +234,7 @@ Review of the revision
    * - T4
      - The gain equation had no bypass term, so the missing_bypass fault may pass the gain row
      - major
-     - The term R_byp/(g_m1·r_3) in ``gain()`` of ``design.py`` with a hand-computed test.
+     - The term R_byp/(g_m1·r_3) in ``gain()`` of ``wangaincell.design`` with a hand-computed test.
        Not built yet: the run with BYP4 removed from one half, and the missing_bypass fault
    * - T5
      - The new rows were not in the reviewer's copy of the lock
@@ -286,7 +286,7 @@ ac, step and loop benches on the schematic (``signoff sim signoff/gaincell6.toml
      - major
      - The loop bench measures A with the gates of M1 and M1a open for signals, and the op bench
        gives a second figure by hand (see above): 34.9 against 34.1 at tt, 30.5 against 28.8 at
-       fast_hot. ``design.py`` takes A, g_m1, the copy ratio for signals with M8's output
+       fast_hot. ``wangaincell.design`` takes A, g_m1, the copy ratio for signals with M8's output
        conductance, the source conductance and the switch resistances from the printouts, with no
        fitted constant. At tt the equation stands +0.012, +0.093, +0.062, +0.032 and +0.124 dB
        from the ac bench at codes 0 to 4 (``python -m wangaincell.design``), and
@@ -308,10 +308,70 @@ ac, step and loop benches on the schematic (``signoff sim signoff/gaincell6.toml
      - The 0.2 pF load hid a transconductance peak: 1.78 dB of peaking at fast_cold code 1
        with 0.1 pF per output
      - major
-     - The locked row peaking_light_load, run by the ac bench at 0.1 pF. It reads 1.667 dB at
-       fast_cold code 1 and 1.168 dB at fast_cold code 0 and stays open as
-       ``gaincell6:spec:peaking_light_load/schematic``. Damping at the source of the peak is
-       the work of the closure of the schematic
+     - The locked row peaking_light_load, run by the ac bench at 0.1 pF. The peak is the zero
+       that the capacitance at S and MD makes with R_c at codes 0 to 2. Two-finger units for the
+       large devices at S, MD and D3, narrower select switches SW2 to SW4, and bank switches
+       whose resistance damps the loop near its crossover bring it to 0.735 dB at fast_cold
+       code 1 on the schematic. The budget copy, with 20 fF more at S, MD and the taps, reads
+       2.03 dB at fast_cold code 2 (``make budget``), so the row stays open with that figure.
+       ``doc/attempts/schematic.rst`` holds the attempts
+
+Review of the layout plan
+-------------------------
+
+The findings are those of "Design review of the plan" (section Review of the layout plan). The
+figures under "Covered by" come from ``signoff sim signoff/gaincell6.toml BENCH --schematic`` and
+from ``make budget`` on the same schematic, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - Row
+     - Failing case
+     - Severity
+     - Covered by
+   * - L1
+     - The wiring budget spent the bandwidth reserve once per net, while an on switch joins the
+       wiring of several nets (243 to 247 MHz at slow_hot code 4 by the reviewers' split of the
+       figures)
+     - major
+     - ``python -m wangaincell.budget`` writes a copy of the schematic with 20 fF on D3, S, MD,
+       T2, T3, T4 and OUT of each half, 5 fF on the gate of M3 and 3 ohm at the string centre,
+       and ``make budget`` runs the ac and step benches on it through ``signoff/budget.toml``;
+       ``tests/test_budget.py`` reads the copy back. The copy meets gain_error, peaking,
+       supply_current and both overshoot rows, and misses bandwidth (247.8 MHz at slow_hot
+       code 3) and peaking_light_load (2.03 dB at fast_cold code 2). The capacitance that the
+       budget adds at MD and S lifts the gain at codes 0 to 2, so it raises the bandwidth there
+       and the peak with it (``doc/attempts/schematic.rst``, attempt 9)
+   * - L2
+     - The metal and vias of the code-4 string path add to R_c, 0.02 to 0.03 dB per ohm per half
+     - major
+     - The budget copy carries 3 ohm per half at the centre: the code-4 gain error moves from
+       -0.404 dB on the schematic to -0.461 dB at slow_hot. Not built yet: the string block of
+       the layout, its extracted values in the design package, and the extracted gain_error row
+   * - L3
+     - Scaling the resistors down slows the code-4 loop
+     - major
+     - Taken: the resistors keep their values and the closure worked on A, g_m3 and the
+       capacitance at D3 in the plan's order. A is measured twice, as a_follower by the loop
+       bench (31.1 to 36.2) and as a_hand from g_m3 and the conductances at D3 by the op bench
+       (29.8 to 35.5).
+       Code 4 now takes no bank capacitance, and its loop crosses over at 201 MHz at slow_hot
+       against 140 MHz before (``make loop``)
+   * - L4
+     - Longer top sources put 70 to 250 fF on S and MD, about 1.7 dB of peaking at fast_cold
+       code 1
+     - major
+     - Taken: MIB1 and MIT stay 1 um long with the ninth string unit, and are two-finger units,
+       which share one drain. The attempts show the size of the effect: 20 fF more at MD alone
+       raises the light-load peaking at code 1 from 0.735 dB to 1.48 dB
+   * - L5
+     - The layout ringed the followers but not the pair devices M1 and M1a
+     - moderate
+     - Not built yet: the rings come with the gaincell6 layout, and the ring and pin checker with
+       ring_gap are built with the assembly (``wangaincell:check:rings`` and
+       ``wangaincell:fault:ring_gap`` in ``signoff/pending``)
 
 Review of the MIB2 bias line
 ----------------------------
@@ -369,7 +429,7 @@ reproduced the designer's switch currents within 0.2 uA.
        than MB0's
      - minor
      - Not taken. It scales every current by up to 15 % (fast_cold), which the op bench measures
-       and ``design.py`` takes as it is
+       and ``wangaincell.design`` takes as it is
 
 Checked and found sound by the reviewer: A at fast_hot 13.6 % under A at tt; every other device at
 least 52 mV in saturation at rest; the switch current independent of the code within 0.001 uA;

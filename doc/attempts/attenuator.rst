@@ -45,4 +45,4 @@ and 0.151 dB. The spread between slow_cold and fast_hot, about 0.3 dB between 10
 comes from the gate of M3, whose bootstrapped capacitance changes with the follower's loop gain.
 A smaller share of the gate in C_B would need larger C_A and C_B, while C_A and C_B in series
 already load the driving cell with about 0.19 pF at code 0, by hand from the cap_cmim constants of
-``design.py`` (1.52 fF/um²), against the 0.2 pF that a driving cell can take.
+``wangaincell.design`` (1.52 fF/um²), against the 0.2 pF that a driving cell can take.

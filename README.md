@@ -22,9 +22,10 @@ environment.
 `make build` builds the layouts and netlists alone, and `make design` prints the design tables.
 `make op` runs the op bench on the schematic at every corner and code and saves its printout to
 `benches/op.txt`, `make loop` saves the loop bench's to `benches/loop.txt`, and `make gain` saves
-the ac bench's at the typical corner to `benches/ac_tt.txt`. `design.py` reads all three, so run
-them after every change of the schematic. `make common` writes `benches/common.inc` from
-`design.py`.
+the ac bench's at the typical corner to `benches/ac_tt.txt`. The design package reads all three,
+so run them after every change of the schematic. `make common` writes `benches/common.inc` from
+it. `make budget` runs the ac and step benches on the wiring-budget copy of the schematic (see
+Gain cell).
 `.ci/run` runs `make test`, then `make signoff`, and prints the open list.
 
 ## Sign-off
@@ -43,7 +44,8 @@ The specification is `signoff/gaincell6.limits.toml`, a copy of the locked file.
 |---|---|
 | `cells/gaincell6.spice` | Hand-written schematic of the gain cell |
 | `benches/` | ngspice decks (op, ac, step), the generated `common.inc`, the op printout `op.txt` |
-| `wangaincell/design.py` | Gain equation, string segments, attenuator, minimum supply, window of node S per corner |
+| `wangaincell/design/` | Gain equation, string segments, attenuator and minimum supply (`equations.py`), the bench printouts and the locked limits (`printouts.py`), window of node S per corner (`window.py`), bench constants and printed tables (`report.py`) |
+| `wangaincell/budget.py` | Writes the wiring-budget copy of the schematic to `build/budget/`, run by `make budget` through `signoff/budget.toml` |
 | `wangaincell/pdk.py` | SG13G2 layers, the 5 nm grid, SG13_dev PCells, ties, vias and port labels |
 | `wangaincell/primitives/` | Generators of the primitives |
 | `wangaincell/checks/` | The matching checker and the kit rule script |
@@ -62,7 +64,7 @@ code from the drawing, so LVS compares two independent views.
 |---|---|---|
 | `ccpair` | Two devices as ABBA and BAAB rows with one dummy at each end of each row, a p+ ring | `ccpair_m3`, the follower pair M3/M4: PMOS, four units of 4 um by 0.5 um each, every unit in an n-well on its own source |
 | `mirror` | Cascode current mirror: a row of bottom units under a row of cascode units, each row symmetric by ratio group with one dummy at each end, a p+ ring (PMOS: one n-well in an n+ ring inside a p+ ring) | `mirror_m1`, the pair device M1 (4 units) and its copy M1a (2 units) of 5 um by 0.35 um, with cascodes M1C and M1aC of 5 um by 0.5 um, dummies on VSS |
-| `mimbank` | Identical cap_cmim units in a full, regular array. Each unit of a switched group has its own NMOS switch from its bottom plate to VSS, groups of several units share one centroid, and a p+ tie sits under every unit | `mimbank_d3`, the compensation bank at D3 of one half: 16 units of 7 um by 7 um, CD3 fixed, CB1 of 10 units with 0.3 um by 0.13 um switches, CB2 of 4 and CB3 of 1 with 0.15 um by 0.13 um switches |
+| `mimbank` | Identical cap_cmim units in a full, regular array. Each unit of a switched group has its own NMOS switch from its bottom plate to VSS, groups of several units share one centroid, and a p+ tie sits under every unit | `mimbank_d3`, the compensation bank at D3 of one half: 14 switched units of 7 um by 7 um, CB1 of 8 and CB2 of 4 units with 0.15 um by 0.2 um switches, CB3 of 1 with a 0.15 um by 0.26 um switch and CB4 of 1 with a 0.3 um by 0.13 um switch |
 | `guardring` | Closed tie rings around a box or around a cell already built, from the inside out: p+ in pSD on VSS, n+ in an NWell ring on VDD | `guardring_string`, the degeneration string `rstring_half` inside a p+ ring and an n-well ring, each 1 um wide, 1 um clear of the string; ports C, T1 to T4, VSS, VDD |
 | `rstring` | Identical rppd units in series with taps, one dummy unit at each end, a p+ ring | `rstring_half`, one half of the degeneration string: units of 1 um by 0.5 um (199 ohm), segments from the centre as `python -m wangaincell.design` prints them, taps T1 (node S) to T4 |
 
@@ -111,8 +113,8 @@ capacitance to the substrate, is the one that is switched or tied to VSS. Each s
 its own bottom plate with a substrate tie, and its gate reaches a Metal2 track of its group in
 every row. Groups of several units take point-symmetric pairs of places from the centre out, the
 smallest group first, and single units take the outermost places that are left. `mimbank_d3`
-therefore has CB2 on the four centre places, CB1 on ten edge places, and CB3 and CD3 in opposite
-corners. A group with an odd number of units, more than one, needs the centre place of an array
+therefore has two rows of seven, CB2 on the four centre places, CB1 on the eight places beside
+them, and CB3 and CB4 in opposite corners. A group with an odd number of units, more than one, needs the centre place of an array
 with an odd number of rows and columns. The array is the squarest one that the unit count fills.
 The bank has no dummy units, so edge and centre units see different surroundings (0.94 fF against
 0.98 fF from D3 to a plate in the netlist that `signoff run signoff/gaincell6.toml` extracts).
@@ -144,7 +146,7 @@ and T4. Each switch sits in an n-well of its own, tied to its tap (select) or to
 because with the well on VDD the body effect left too little overdrive and SW1 saturated at the
 code-1 swing. The t1 switch is on unless SEL2, SEL3 or SEL4 is high, so code 0, code 1 and an
 empty code all close the loop. The compensation bank at D3 has one switch to VSS per cap_cmim
-unit. The code-0 attenuator sits between each input pin and the gate of M3, with R_A and R_B of
+unit (see Compensation below). The code-0 attenuator sits between each input pin and the gate of M3, with R_A and R_B of
 ten rppd units each and C_A and C_B compensated with the gate of M3 counted. All bias comes from
 IBIAS.
 
@@ -160,7 +162,7 @@ M1C.
 | INP, INN | analog in | Differential input, at the output common mode of a cell like this one |
 | OUTP, OUTN | analog out | Differential output into 0.2 pF each |
 | IBIAS | analog in | 10 uA sunk into the cell |
-| SEL0 to SEL4 | digital in | One-hot code lines at VDD levels; SEL1 is not used inside, because the t1 switch follows SEL2 to SEL4 |
+| SEL0 to SEL4 | digital in | One-hot code lines at VDD levels; SEL1 is not used inside, because the t1 switch follows SEL2 to SEL4 and the bank unit CB4 follows SEL2 and SEL4 |
 | VDD, VSS | supply | 1.2 V ± 10 %; VSS is the substrate |
 
 The benches drive the cell at its own output common mode through the follower `gc6_cmfollow`
@@ -177,19 +179,53 @@ The loop bench is a command bench (`benches/loop.py`), because it opens the loop
 cell that `benches/open_loop.py` writes from the netlist that signoff gives. It works on the
 schematic only, since the copy needs the subcircuit `gc6_half`.
 
-The rows measured on the schematic (`signoff sim signoff/gaincell6.toml BENCH --schematic`) stand
-as follows. The cell has no layout yet, so no row is signed off, and every row stays in
-`signoff/pending`.
+The rows measured on the schematic (`signoff sim signoff/gaincell6.toml BENCH --schematic`) and
+on its wiring-budget copy (`make budget`) stand as follows. The cell has no layout yet, so no row is
+signed off, and every row stays in `signoff/pending`. The sizing attempts behind these figures are
+in `doc/attempts/schematic.rst`.
 
-| Row | Bench | Worst on the schematic | Limit |
-|---|---|---|---|
-| gain_error | ac | +0.536 dB at slow_cold code 0, −0.502 dB at slow_hot code 4 | ±0.6 dB |
-| bandwidth | ac | 194.6 MHz at slow_hot code 4 (missed at every code at slow_hot and at code 4 at fast_hot) | at least 250 MHz |
-| peaking | ac | 0.916 dB at fast_cold code 1 | at most 1 dB |
-| peaking_light_load | ac | 1.667 dB at fast_cold code 1 (missed there and at code 0) | at most 1 dB |
-| supply_current | ac | 0.944 mA at fast_cold | at most 2 mA |
-| cm_overshoot | step | 19.1 % at fast_hot code 4 | at most 20 % |
-| dm_overshoot | step | 12.5 % at fast_cold code 1 | at most 20 % |
+| Row | Bench | Worst on the schematic | Worst on the budget copy | Limit |
+|---|---|---|---|---|
+| gain_error | ac | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | +0.530 dB, −0.461 dB | ±0.6 dB |
+| bandwidth | ac | 230.1 MHz at slow_hot code 3 (missed there only; every other point at least 252.1 MHz) | 247.8 MHz at slow_hot code 3 (missed) | at least 250 MHz |
+| peaking | ac | 0.048 dB at fast_cold code 1 | 0.862 dB at fast_cold code 1 | at most 1 dB |
+| peaking_light_load | ac | 0.735 dB at fast_cold code 1 | 2.03 dB at fast_cold code 2 (missed at codes 0 to 2) | at most 1 dB |
+| supply_current | ac | 0.945 mA at fast_cold | 0.945 mA | at most 2 mA |
+| cm_overshoot | step | 16.7 % at fast_hot code 4 | 18.4 % at fast_hot code 4 | at most 20 % |
+| dm_overshoot | step | 4.3 % at fast_cold code 4 | 12.2 % at fast_cold code 2 | at most 20 % |
+
+### Compensation
+
+The loop M3, D3, M1, S has its dominant pole at D3, and each code takes its own bank units there:
+
+| Code | Units at D3 | Switch of each unit |
+|---|---|---|
+| 0, 1 | CB1 (8) and CB4 (1) | 0.15 um by 0.2 um, CB4 0.3 um by 0.13 um |
+| 2 | CB2 (4) | 0.15 um by 0.2 um |
+| 3 | CB3 (1) and CB4 (1) | 0.15 um by 0.26 um, CB4 0.3 um by 0.13 um |
+| 4 | none | |
+
+Code 4 has the smallest R_c and so the slowest loop, and any capacitance at D3 costs it bandwidth,
+so it runs on the devices at D3 alone. CB4 is on when neither SEL2 nor SEL4 is high (`gc6_nor2`).
+At codes 0 and 1 the capacitance at S and MD forms a zero with R_c that lifts the gain near
+250 MHz at the fast corners, where the loop is fastest, so those codes need the most damping. The
+small, slightly long switches put a few kilohms in series with each unit, which damps the loop
+near its crossover at the fast corners while the unit still acts as a capacitor below it. Do not
+lengthen them further: with 0.35 um to 0.4 um switches the bank stops acting below the crossover
+and the gain sags by about 2.6 dB over the decade below the -3 dB point (slow_hot, code 1), as
+`doc/attempts/schematic.rst` records. The large devices of each half and the PMOS units of the
+bias are two-finger units (`ng=2`), which share one drain and so carry about half the drain
+capacitance of single fingers; M1, M1a and their cascodes stay single fingers as `mirror_m1` draws
+them.
+
+### Wiring budget
+
+The layout will add wiring at D3, S, MD, the taps and the outputs, and resistance in the string
+path. `python -m wangaincell.budget` writes a bench-only copy of the schematic to
+`build/budget/gaincell6.spice` with 20 fF to VSS on D3, S, MD, T2, T3, T4 and OUT of each half,
+5 fF on the gate of M3, and 3 ohm between the string centre and the first unit of each half.
+`make budget` writes the copy and runs the ac and step benches on it through
+`signoff/budget.toml`, which includes the same locked limits. The copy is never signed off.
 
 ## Design equations
 
