@@ -38,6 +38,14 @@ def replace_line(body, line, nodes):
     return body[:line.start()] + " ".join(nodes) + body[line.end():]
 
 
+def move_gate(body, device, cell, gate, port):
+    line = find_instance(body, device, cell)
+    nodes = line.group(0).split()
+    if len(nodes) < 5 or nodes[2].upper() != gate:
+        raise OpenLoopError(f"the gate of {device} is not {gate}: {line.group(0)}")
+    return replace_line(body, line, nodes[:2] + [port] + nodes[3:])
+
+
 def open_copy(text):
     names = {name.lower(): name for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
     for name in names.values():
@@ -47,11 +55,7 @@ def open_copy(text):
     half = find_cell(text, HALF)
     body = half.group(0)
     for device in ("XM1", "XM1A"):
-        line = find_instance(body, device, HALF)
-        nodes = line.group(0).split()
-        if len(nodes) < 5 or nodes[2].upper() != "D3":
-            raise OpenLoopError(f"the gate of {device} is not D3: {line.group(0)}")
-        body = replace_line(body, line, nodes[:2] + ["GL"] + nodes[3:])
+        body = move_gate(body, device, HALF, "D3", "GL")
     header = re.match(rf"\.subckt[ \t]+{HALF}_open[ \t]+\S+", body, re.I)
     if header is None:
         raise OpenLoopError(f"{HALF} has no ports")
@@ -61,11 +65,7 @@ def open_copy(text):
     # put the gate of the bias follower MF on a new port NF and bring its node N1 out as NX
     bias = find_cell(text, BIAS)
     body = bias.group(0)
-    line = find_instance(body, "XMF", BIAS)
-    nodes = line.group(0).split()
-    if len(nodes) < 5 or nodes[2].upper() != "N1":
-        raise OpenLoopError(f"the gate of XMF is not N1: {line.group(0)}")
-    body = replace_line(body, line, nodes[:2] + ["NF"] + nodes[3:])
+    body = move_gate(body, "XMF", BIAS, "N1", "NF")
     header = re.match(rf"\.subckt[ \t]+{BIAS}_open\b([^\n]*(?:\n\+[^\n]*)*)", body, re.I)
     if header is None:
         raise OpenLoopError(f"cannot read the ports of {BIAS}")
