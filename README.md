@@ -173,6 +173,7 @@ of `benches/common.inc`, and each prints the common mode that it settles at.
 | op | Device voltages, V_DS − V_dsat of every device of half P and of the bias (`sat_`), the same of half P at the negative and positive peak of the hd3 swing (`neg_`, `pos_`), DC current and on-resistance of each switch (`i_`, `r_`), the DC and the signal copy ratio (`k_copy`, `k_copy_ss`), M8's output conductance, and A by hand from g_m3 and the conductances at D3 (`a_hand`) |
 | ac | Gain error at 10 MHz, −3 dB bandwidth, peaking, supply current, and the flatness of the attenuator from 100 kHz to 100 MHz (`att_flat_db`) |
 | step | Overshoot of the common mode of S after a 10 mV input common-mode step and of the differential output after a 20 mV step, against the last 20 ns of a record that runs 200 ns past the step |
+| cascade | Gain error of the cell at 10 MHz from its own input pins, while a second gaincell6 at code 2 drives it from the driver's own output common mode; the driver's gain and the common mode at the cell's input |
 | loop | A = g_m3·r_3 with the gates of M1 and M1a open for signals (`a_follower`), the return ratio of the loop broken there, differential and common mode, and that of the bias follower MF broken at its gate, each with crossover and phase margin |
 
 The loop bench is a command bench (`benches/loop.py`), because it opens the loop in a copy of the
@@ -193,6 +194,7 @@ in `doc/attempts/schematic.rst`.
 | supply_current | ac | 0.945 mA at fast_cold | 0.945 mA | at most 2 mA |
 | cm_overshoot | step | 16.7 % at fast_hot code 4 | 18.4 % at fast_hot code 4 | at most 20 % |
 | dm_overshoot | step | 4.3 % at fast_cold code 4 | 12.2 % at fast_cold code 2 | at most 20 % |
+| cascade_gain_error | cascade | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | not run | ±0.6 dB |
 
 ### Compensation
 
@@ -286,15 +288,15 @@ on the committed printouts) and the ac bench (`benches/ac_tt.txt`) agree as foll
 
 | Code | Equation, drawn string | Bench g10 | Equation less bench |
 |---|---|---|---|
-| 0 | -11.786 dB | -11.798 dB | +0.012 dB |
-| 1 | -5.766 dB | -5.859 dB | +0.093 dB |
-| 2 | +0.382 dB | +0.321 dB | +0.062 dB |
-| 3 | +6.108 dB | +6.076 dB | +0.032 dB |
-| 4 | +11.914 dB | +11.790 dB | +0.124 dB |
+| 0 | -11.792 dB | -11.768 dB | -0.024 dB |
+| 1 | -5.771 dB | -5.869 dB | +0.097 dB |
+| 2 | +0.381 dB | +0.379 dB | +0.002 dB |
+| 3 | +6.110 dB | +6.136 dB | -0.026 dB |
+| 4 | +11.918 dB | +11.856 dB | +0.062 dB |
 
 The tests hold the equation to the bench within 0.1 dB at code 1, which has neither a bypass switch
-nor the attenuator, so that only g_m1, A, R_c, k_copy and g_src enter. Code 4 is 0.124 dB apart,
-where the loop's return ratio is lowest and the bypass term largest.
+nor the attenuator, so that only g_m1, A, R_c, k_copy and g_src enter. Every code now agrees within
+0.1 dB, code 1 by the least margin.
 
 ## Matching checker
 
