@@ -173,6 +173,7 @@ of `benches/common.inc`, and each prints the common mode that it settles at.
 | op | Device voltages, V_DS − V_dsat of every device of half P and of the bias (`sat_`), the same of half P at the negative and positive peak of the hd3 swing (`neg_`, `pos_`), DC current and on-resistance of each switch (`i_`, `r_`), the DC and the signal copy ratio (`k_copy`, `k_copy_ss`), M8's output conductance, and A by hand from g_m3 and the conductances at D3 (`a_hand`) |
 | ac | Gain error at 10 MHz, −3 dB bandwidth, peaking, supply current, and the flatness of the attenuator from 100 kHz to 100 MHz (`att_flat_db`) |
 | step | Overshoot of the common mode of S after a 10 mV input common-mode step and of the differential output after a 20 mV step, against the last 20 ns of a record that runs 200 ns past the step |
+| hd3 | Third and second harmonic of the differential output against the fundamental, with the input set for vout_pp at the code's nominal gain, from a record of four whole periods of fin after 50 ns of settling, by ngspice's fft with a rectangular window; the fundamental in mVpp |
 | cascade | Gain error of the cell at 10 MHz from its own input pins, while a second gaincell6 at code 2 drives it from the driver's own output common mode; the driver's gain and the common mode at the cell's input |
 | loop | A = g_m3·r_3 with the gates of M1 and M1a open for signals (`a_follower`), the return ratio of the loop broken there, differential and common mode, and that of the bias follower MF broken at its gate, each with crossover and phase margin |
 
@@ -194,6 +195,7 @@ in `doc/attempts/schematic.rst`.
 | supply_current | ac | 0.945 mA at fast_cold | 0.945 mA | at most 2 mA |
 | cm_overshoot | step | 16.7 % at fast_hot code 4 | 18.4 % at fast_hot code 4 | at most 20 % |
 | dm_overshoot | step | 4.3 % at fast_cold code 4 | 12.2 % at fast_cold code 2 | at most 20 % |
+| hd3 | hd3 | −46.59 dBc at fast_hot code 0 | not run | at most −40 dBc |
 | cascade_gain_error | cascade | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | not run | ±0.6 dB |
 
 ### Compensation
