@@ -87,5 +87,14 @@ budget: $(STAMP)
 	mv $(BUDGET_TXT).new $(BUDGET_TXT)
 	cat $(BUDGET_TXT)
 
+# Review runs of the design review, each on its own bench copy of the schematic in
+# build/review/RUN and on the schematic itself. A run exits 0 whether or not its finding holds.
+.PHONY: review review-R1 review-R4 review-R10 review-S1 review-T2 review-T4
+
+review: review-R1 review-R4 review-R10 review-S1 review-T2 review-T4
+
+review-R1 review-R4 review-R10 review-S1 review-T2 review-T4: review-%: $(STAMP)
+	$(PYTHON) -m wangaincell.review $* -j $(SIM_CORES)
+
 clean:
 	rm -rf build spec

@@ -1,0 +1,482 @@
+"""Review copies of the gaincell6 schematic."""
+
+import difflib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from wangaincell import netlist, review
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "review"
+SCHEMATIC = ROOT / "cells" / "gaincell6.spice"
+RUNS = ("R1", "R4", "R10", "S1", "T2", "T4")
+BENCHES = {"R1": "ac", "R4": "ac", "R10": "ac", "S1": "ac", "T2": "step", "T4": "ac"}
+
+
+def run_review(*arguments, env=None):
+    result = subprocess.run([sys.executable, "-m", "wangaincell.review", *map(str, arguments)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=900, env=env)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    assert match, f"{text} is not a number"
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def cells(text):
+    """Every .subckt of a netlist, {name: (ports, {ELEMENT: tokens})}."""
+    logical = []
+    for line in text.splitlines():
+        line = re.split(r"\s\$\s|;", line)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            logical[-1] += line[1:].split()
+        else:
+            logical.append(line.split())
+    found, current = {}, None
+    for tokens in logical:
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            assert tokens[1] not in found, f"{tokens[1]} is defined twice"
+            current = tokens[1]
+            found[current] = (tokens[2:], {})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            assert tokens[0].upper() not in found[current][1], f"{tokens[0]} twice in {current}"
+            found[current][1][tokens[0].upper()] = tokens
+    return found
+
+
+def line_changes(before, after):
+    """Lines of before that the copy lost, and lines that it gained."""
+    lost, gained = [], []
+    matcher = difflib.SequenceMatcher(None, before, after, autojunk=False)
+    for tag, i1, i2, j1, j2 in matcher.get_opcodes():
+        if tag != "equal":
+            lost += before[i1:i2]
+            gained += after[j1:j2]
+    return lost, gained
+
+
+def parameter(tokens, key):
+    found = [token.split("=", 1)[1] for token in tokens if token.lower().startswith(key + "=")]
+    assert len(found) == 1, tokens
+    return spice_number(found[0])
+
+
+@pytest.fixture(scope="module")
+def copies(tmp_path_factory):
+    out = tmp_path_factory.mktemp("review")
+    for run in RUNS:
+        print(f"writing the {run} copy of cells/gaincell6.spice", flush=True)
+        result = run_review(run, "--no-run", "--out", out)
+        assert result.returncode == 0, result.stderr
+    return out
+
+
+def read_copy(copies, run):
+    text = (copies / run / "gaincell6.spice").read_text()
+    return text, cells(text), text.splitlines()[1:]
+
+
+SOURCE = SCHEMATIC.read_text()
+SOURCE_CELLS = cells(SOURCE)
+SOURCE_LINES = SOURCE.splitlines()
+
+
+# What every copy holds
+
+@pytest.mark.parametrize("run", RUNS)
+def test_copy_begins_with_its_own_header(copies, run):
+    text, _, _ = read_copy(copies, run)
+    lines = text.splitlines()
+    assert lines[0] == f"* written by python -m wangaincell.review {run} from cells/gaincell6.spice; do not edit"
+    assert lines[1] == SOURCE_LINES[0]
+
+
+@pytest.mark.parametrize("run", RUNS)
+def test_configurations_name_the_copy_and_the_product(copies, run):
+    product_benches = tomllib.loads((ROOT / "signoff" / "gaincell6.toml").read_text())["bench"]
+    bench = [entry for entry in product_benches if entry["name"] == BENCHES[run]]
+    for name, schematic in (("review.toml", copies / run / "gaincell6.spice"),
+                            ("product.toml", Path("cells/gaincell6.spice"))):
+        configuration = tomllib.loads((copies / run / name).read_text())
+        print(f"{run} {name}: {configuration}")
+        assert configuration["include"] == "signoff/gaincell6.limits.toml"
+        assert configuration["cell"] == [{"name": "gaincell6", "layout": "", "schematic": schematic.as_posix()}]
+        assert configuration["bench"] == bench
+        assert set(configuration) == {"include", "name", "cell", "bench"}
+
+
+@pytest.mark.parametrize("run", RUNS)
+def test_copy_parses_as_a_netlist(copies, run, tmp_path):
+    text, found, _ = read_copy(copies, run)
+    path = tmp_path / "copy.spice"
+    path.write_text(text)
+    for name, (ports, _) in found.items():
+        assert list(netlist.read_subckt(path, name).ports) == ports
+    print(f"{run}: {len(found)} subcircuits read back: {', '.join(found)}")
+
+
+# Each edit read back
+
+def test_r1_halves_the_three_bypass_switches(copies):
+    _, found, lines = read_copy(copies, "R1")
+    for name in ("XBY2", "XBY3", "XBY4"):
+        before = SOURCE_CELLS["gc6_half"][1][name]
+        after = found["gc6_half"][1][name]
+        print(f"{name}: w {parameter(before, 'w'):g} to {parameter(after, 'w'):g}")
+        assert parameter(after, "w") == pytest.approx(parameter(before, "w") / 2, rel=1e-9)
+        assert [token for token in after if not token.startswith("w=")] == \
+               [token for token in before if not token.startswith("w=")]
+
+    # Only those three lines differ
+    lost, gained = line_changes(SOURCE_LINES, lines)
+    assert [line.split()[0] for line in lost] == [line.split()[0] for line in gained] == ["XBY2", "XBY3", "XBY4"]
+
+
+def test_r4_removes_every_bank_unit_and_nothing_else(copies):
+    _, found, lines = read_copy(copies, "R4")
+    bank = [name for name in SOURCE_CELLS["gc6_half"][1] if re.fullmatch(r"X(CC|SC)\d+", name)]
+    assert len(bank) == 28
+    assert not [name for name in found["gc6_half"][1] if name.startswith(("XCC", "XSC"))]
+    kept = {name: tokens for name, tokens in SOURCE_CELLS["gc6_half"][1].items() if name not in bank}
+    assert found["gc6_half"][1] == kept
+
+    lost, gained = line_changes(SOURCE_LINES, lines)
+    print(f"R4 removed {len(lost)} lines, added {len(gained)}")
+    assert sorted(line.split()[0].upper() for line in lost) == sorted(bank)
+    assert gained == []
+
+
+def test_r10_doubles_the_length_of_the_sources_and_their_bias_units(copies):
+    _, found, lines = read_copy(copies, "R10")
+    lengthened = {"gc6_half": ("XMIB1", "XMIT"), "gc6_bias": ("XMPD", "XMPB1", "XMPB2", "XMPB3")}
+    for cell, names in lengthened.items():
+        for name in names:
+            before = SOURCE_CELLS[cell][1][name]
+            after = found[cell][1][name]
+            print(f"{cell} {name}: l {parameter(before, 'l'):g} to {parameter(after, 'l'):g}")
+            assert parameter(after, "l") == pytest.approx(2 * parameter(before, "l"), rel=1e-9)
+            assert [token for token in after if not token.startswith("l=")] == \
+                   [token for token in before if not token.startswith("l=")]
+
+    lost, gained = line_changes(SOURCE_LINES, lines)
+    names = sorted(name for group in lengthened.values() for name in group)
+    assert sorted(line.split()[0] for line in lost) == sorted(line.split()[0] for line in gained) == names
+
+
+def test_s1_shorts_m1c_and_leaves_m1ac(copies):
+    _, found, lines = read_copy(copies, "S1")
+    half = found["gc6_half"][1]
+    assert half["XM1C"] == SOURCE_CELLS["gc6_half"][1]["XM1C"]
+    assert half["XM1AC"] == SOURCE_CELLS["gc6_half"][1]["XM1AC"]
+
+    # One new element, a 0 V source from the drain of XM1C to its source
+    added = [name for name in half if name not in SOURCE_CELLS["gc6_half"][1]]
+    assert len(added) == 1
+    short = half[added[0]]
+    drain, source = SOURCE_CELLS["gc6_half"][1]["XM1C"][1], SOURCE_CELLS["gc6_half"][1]["XM1C"][3]
+    print(f"{' '.join(short)} across XM1C, drain {drain}, source {source}")
+    assert short[0].upper().startswith("V")
+    assert sorted(short[1:3]) == sorted([drain, source])
+    assert spice_number(short[3]) == 0 and len(short) == 4
+
+    lost, gained = line_changes(SOURCE_LINES, lines)
+    assert lost == [] and len(gained) == 1 and gained[0].split()[0] == added[0]
+
+
+def test_t2_removes_the_centre_capacitor(copies):
+    _, found, lines = read_copy(copies, "T2")
+    centre = [name for name in SOURCE_CELLS["gaincell6"][1] if name.startswith("XCEN")]
+    assert centre == ["XCEN1", "XCEN2", "XCEN3", "XCEN4"]
+    kept = {name: tokens for name, tokens in SOURCE_CELLS["gaincell6"][1].items() if name not in centre}
+    assert found["gaincell6"][1] == kept
+
+    lost, gained = line_changes(SOURCE_LINES, lines)
+    assert [line.split()[0] for line in lost] == centre and gained == []
+
+
+def test_t4_gives_xhn_a_half_without_by4(copies):
+    _, found, lines = read_copy(copies, "T4")
+    assert set(found) == set(SOURCE_CELLS) | {"gc6_half_no_by4"}
+    for name in SOURCE_CELLS:
+        if name != "gaincell6":
+            assert found[name] == SOURCE_CELLS[name], name
+
+    # The new half is gc6_half less XBY4, with the same ports
+    ports, elements = found["gc6_half_no_by4"]
+    expected = {name: tokens for name, tokens in SOURCE_CELLS["gc6_half"][1].items() if name != "XBY4"}
+    assert ports == SOURCE_CELLS["gc6_half"][0]
+    assert elements == expected
+    print(f"gc6_half_no_by4: {len(elements)} elements, gc6_half {len(SOURCE_CELLS['gc6_half'][1])}")
+
+    # XHN uses it, XHP does not, and the top cell is otherwise the same
+    top = found["gaincell6"][1]
+    assert top["XHN"] == SOURCE_CELLS["gaincell6"][1]["XHN"][:-1] + ["gc6_half_no_by4"]
+    assert top["XHP"] == SOURCE_CELLS["gaincell6"][1]["XHP"]
+    assert {name: tokens for name, tokens in top.items() if name != "XHN"} == \
+           {name: tokens for name, tokens in SOURCE_CELLS["gaincell6"][1].items() if name != "XHN"}
+
+    lost, gained = line_changes(SOURCE_LINES, lines)
+    assert [line.split()[0] for line in lost] == ["XHN"]
+    assert [line for line in gained if line.startswith("XHN ")] == [lost[0][:-len("gc6_half")] + "gc6_half_no_by4"]
+
+
+# Schematics a review cannot edit
+
+@pytest.mark.parametrize("run, case, message", [
+    ("R1", "no_by3.spice", "gc6_half has no XBY3"),
+    ("R1", "by2_without_width.spice", "XBY2 of gc6_half has no w="),
+    ("R1", "by3_width_not_a_number.spice", "XBY3 of gc6_half has w=wide, which is not a number"),
+    ("R1", "no_half.spice", "the schematic has no subcircuit gc6_half"),
+    ("R4", "no_bank.spice", "gc6_half has no bank unit (XCC or XSC line)"),
+    ("R10", "no_mit.spice", "gc6_half has no XMIT"),
+    ("R10", "no_mpb2.spice", "gc6_bias has no XMPB2"),
+    ("R10", "no_bias.spice", "the schematic has no subcircuit gc6_bias"),
+    ("S1", "no_m1c.spice", "gc6_half has no XM1C"),
+    ("S1", "m1c_twice.spice", "gc6_half has 2 lines of XM1C"),
+    ("S1", "m1c_shorted.spice", "XM1C of gc6_half already has its drain on its source (MD)"),
+    ("T2", "no_centre.spice", "gaincell6 has no centre capacitor (XCEN line)"),
+    ("T4", "no_by4.spice", "gc6_half has no XBY4"),
+    ("T4", "no_xhn.spice", "gaincell6 has no XHN"),
+    ("T4", "xhn_other_cell.spice", "XHN of gaincell6 is a gc6_att, not a gc6_half"),
+])
+def test_schematic_without_what_the_edit_needs_fails(run, case, message, tmp_path):
+    schematic = f"tests/cases/review/{case}"
+    result = run_review(run, "--no-run", "--schematic", schematic, "--out", tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == [f"review: {schematic}: {message}"]
+    assert result.stdout == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_schematic_fails(tmp_path):
+    result = run_review("R1", "--schematic", "tests/cases/review/absent.spice", "--out", tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == ["review: schematic tests/cases/review/absent.spice not found"]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_corner_fails(tmp_path):
+    result = run_review("R1", "--corner", "tt,typical", "--out", tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.startswith("review: no locked corner typical (locked: tt, slow_hot")
+
+
+def test_unknown_run_fails(tmp_path):
+    result = run_review("R2", "--no-run", "--out", tmp_path)
+    assert result.returncode == 2
+    assert "invalid choice: 'R2'" in result.stderr
+
+
+def test_missing_signoff_fails(tmp_path):
+    # Keep only the folder of this Python on PATH, which holds no signoff
+    python = Path(sys.executable).parent
+    assert not (python / "signoff").exists()
+    result = run_review("R1", "--corner", "tt", "--out", tmp_path, env={**os.environ, "PATH": str(python)})
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == ["review: signoff is not on PATH"]
+
+
+# Inputs beside the schematic
+
+def test_limits_without_a_row_fails():
+    with pytest.raises(review.ReviewError, match="has 0 rows cm_overshoot, not 1"):
+        review.load_rows(("cm_overshoot",), CASES / "limits" / "no_cm_overshoot.toml")
+
+
+def test_limits_row_without_bounds_fails():
+    with pytest.raises(review.ReviewError, match="row peaking of .* has neither min nor max"):
+        review.load_rows(("peaking",), CASES / "limits" / "unbounded_peaking.toml")
+
+
+def test_garbled_limits_fail():
+    with pytest.raises(review.ReviewError, match="cannot be read"):
+        review.load_rows(("peaking",), CASES / "limits" / "garbled.toml")
+
+
+def test_locked_rows_read():
+    rows = review.load_rows(("gain_error", "bandwidth", "peaking", "cm_overshoot"))
+    assert rows == {"gain_error": (-0.6, 0.6), "bandwidth": (250, None), "peaking": (None, 1.0),
+                    "cm_overshoot": (None, 20)}
+
+
+def test_configuration_without_the_bench_fails():
+    with pytest.raises(review.ReviewError, match="has 0 benches step, not 1"):
+        review.bench_entries(["step"], CASES / "configuration" / "no_step.toml")
+
+
+# Run folders read back
+
+def test_figures_of_every_run_read():
+    runs = review.read_figures(CASES / "runs" / "good", ["tt", "fast_cold"], [4], ["g10", "bw_mhz"])
+    assert runs == {("tt", 4): {"g10": 11.85586, "bw_mhz": 400.5625},
+                    ("fast_cold", 4): {"g10": 11.80021, "bw_mhz": 512.25}}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_g10", r"run tt_cload_2e-13_code_4.0 in .* prints no g10"),
+    ("no_fast_cold", r"has no run at fast_cold code 4"),
+    ("error_line", r"run tt_cload_2e-13_code_4.0: run.log, line 3 holds an error"),
+    ("no_code", r"run tt_cload_2e-13 in .* has no whole code"),
+    ("absent", r"holds no runs"),
+])
+def test_runs_that_cannot_be_read_fail(case, message):
+    with pytest.raises(review.ReviewError, match=message):
+        review.read_figures(CASES / "runs" / case, ["tt", "fast_cold"], [4], ["g10", "bw_mhz"])
+
+
+# Judgements
+
+def figures(values, code=4):
+    """Runs at each corner from {corner: {figure: value}}."""
+    return {(corner, code): dict(figure) for corner, figure in values.items()}
+
+
+ROWS = review.load_rows(("gain_error", "bandwidth", "peaking", "cm_overshoot"))
+
+
+@pytest.mark.parametrize("run, code, limit", [("R1", 4, 0.05), ("R10", 1, 0.1)])
+@pytest.mark.parametrize("past, holds", [(-0.001, True), (0.001, False)])
+def test_gain_move_limit(run, code, limit, past, holds):
+    product = figures({"tt": {"g10": 11.8}, "slow_hot": {"g10": 11.7}}, code)
+    copy = figures({"tt": {"g10": 11.8 + 0.01}, "slow_hot": {"g10": 11.7 - (limit + past)}}, code)
+    lines, verdict, summary = review.REVIEWS[run].judge(product, copy, ["tt", "slow_hot"], (code,), ROWS)
+    print("\n".join(lines), summary, sep="\n")
+    assert verdict is holds
+    assert "slow_hot" in summary and f"{limit + past:.4f}" in summary
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_hot"), ("slow_hot", "tt")])
+def test_gain_move_names_the_largest_move_in_either_order(order):
+    moves = dict(zip(order, (0.01, -0.03)))
+    product = figures({corner: {"g10": 11.8} for corner in order})
+    copy = figures({corner: {"g10": 11.8 + move} for corner, move in moves.items()})
+    _, verdict, summary = review.REVIEWS["R1"].judge(product, copy, ["tt", "slow_hot"], (4,), ROWS)
+    assert verdict and f"at most 0.0300 dB ({order[1]})" in summary
+
+
+@pytest.mark.parametrize("bandwidth, peaking, holds", [
+    (1.049, 0.099, False), (1.051, 0.0, True), (0.949, 0.0, True), (1.0, 0.101, True), (1.0, -0.101, True)])
+def test_bank_change_limits(bandwidth, peaking, holds):
+    corners, codes = ["fast_cold", "slow_hot"], (0, 1)
+    product = {(corner, code): {"bw_mhz": 400.0, "peaking_db": 0.5} for corner in corners for code in codes}
+    copy = {key: {"bw_mhz": 400.0 * 1.2, "peaking_db": 0.5} for key in product}
+    copy[("slow_hot", 1)] = {"bw_mhz": 400.0 * bandwidth, "peaking_db": 0.5 + peaking}
+    lines, verdict, summary = review.REVIEWS["R4"].judge(product, copy, corners, codes, ROWS)
+    print("\n".join(lines), summary, sep="\n")
+    assert len(lines) == 4
+    assert verdict is holds
+    assert ("slow_hot code 1" in summary) is not holds
+
+
+@pytest.mark.parametrize("past, holds", [(0.001, True), (-0.001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cascode_move_limit(past, holds, sign):
+    product = figures({"tt": {"gain_error_db": 0.1}, "fast_hot": {"gain_error_db": 0.2}}, 1)
+    copy = figures({"tt": {"gain_error_db": 0.1 + 0.5}, "fast_hot": {"gain_error_db": 0.2 + sign * (0.1 + past)}}, 1)
+    lines, verdict, summary = review.REVIEWS["S1"].judge(product, copy, ["tt", "fast_hot"], (1,), ROWS)
+    print("\n".join(lines), summary, sep="\n")
+    assert verdict is holds
+    assert f"{0.1 + past:.3f} dB" in summary and "fast_hot" in summary
+
+
+@pytest.mark.parametrize("order", [("tt", "fast_hot"), ("fast_hot", "tt")])
+def test_cascode_names_the_least_move_in_either_order(order):
+    moves = dict(zip(order, (0.3, 0.7)))
+    product = figures({corner: {"gain_error_db": 0.1} for corner in order}, 1)
+    copy = figures({corner: {"gain_error_db": 0.1 + move} for corner, move in moves.items()}, 1)
+    _, verdict, summary = review.REVIEWS["S1"].judge(product, copy, ["tt", "fast_hot"], (1,), ROWS)
+    assert verdict and f"at least 0.300 dB at every corner ({order[0]})" in summary
+    assert "misses the gain_error row at 1 of 2 corners" in summary
+
+
+@pytest.mark.parametrize("overshoot, holds", [(20.01, True), (19.99, False), (20.0, False)])
+def test_centre_overshoot_limit(overshoot, holds):
+    product = figures({"tt": {"cm_overshoot_pct": 15.0, "dm_overshoot_pct": 3.0},
+                       "fast_hot": {"cm_overshoot_pct": 16.0, "dm_overshoot_pct": 4.0}})
+    copy = figures({"tt": {"cm_overshoot_pct": 18.0, "dm_overshoot_pct": 3.1},
+                    "fast_hot": {"cm_overshoot_pct": overshoot, "dm_overshoot_pct": 4.1}})
+    lines, verdict, summary = review.REVIEWS["T2"].judge(product, copy, ["tt", "fast_hot"], (4,), ROWS)
+    print("\n".join(lines), summary, sep="\n")
+    assert verdict is holds
+    assert f"{overshoot:.2f} % at fast_hot against 16.00 %" in summary
+
+
+@pytest.mark.parametrize("order", [("tt", "fast_hot"), ("fast_hot", "tt")])
+def test_centre_names_the_largest_overshoot_in_either_order(order):
+    values = dict(zip(order, (24.0, 27.0)))
+    product = figures({corner: {"cm_overshoot_pct": 15.0, "dm_overshoot_pct": 3.0} for corner in order})
+    copy = figures({corner: {"cm_overshoot_pct": value, "dm_overshoot_pct": 3.0} for corner, value in values.items()})
+    _, verdict, summary = review.REVIEWS["T2"].judge(product, copy, ["tt", "fast_hot"], (4,), ROWS)
+    assert verdict and f"at 2 of 2 corners, 27.00 % at {order[1]}" in summary
+
+
+GOOD_CODE_4 = {"gain_error_db": -0.2, "bw_mhz": 400.0, "peaking_db": 0.01}
+
+
+@pytest.mark.parametrize("figure, value, named", [
+    ("gain_error_db", -0.601, "gain_error"), ("gain_error_db", -0.599, None),
+    ("gain_error_db", 0.601, "gain_error"), ("gain_error_db", 0.599, None),
+    ("bw_mhz", 249.9, "bandwidth"), ("bw_mhz", 250.1, None),
+    ("peaking_db", 1.01, "peaking"), ("peaking_db", 0.99, None)])
+def test_missing_bypass_rows_past_their_limits(figure, value, named):
+    product = figures({"tt": GOOD_CODE_4, "slow_hot": GOOD_CODE_4})
+    copy = figures({"tt": GOOD_CODE_4, "slow_hot": {**GOOD_CODE_4, figure: value}})
+    lines, verdict, summary = review.REVIEWS["T4"].judge(product, copy, ["tt", "slow_hot"], (4,), ROWS)
+    print("\n".join(lines), summary, sep="\n")
+    assert verdict is (named != "gain_error")
+    if named:
+        assert f"must name {named} (slow_hot)" in summary
+    else:
+        assert "must name no code-4 row" in summary
+
+
+def test_missing_bypass_leaves_out_a_row_the_product_misses():
+    product = figures({"tt": GOOD_CODE_4, "slow_hot": {**GOOD_CODE_4, "bw_mhz": 240.0}})
+    copy = figures({"tt": {**GOOD_CODE_4, "bw_mhz": 245.0}, "slow_hot": {**GOOD_CODE_4, "bw_mhz": 230.0}})
+    _, verdict, summary = review.REVIEWS["T4"].judge(product, copy, ["tt", "slow_hot"], (4,), ROWS)
+    assert verdict and summary.endswith("must name bandwidth (tt)")
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_hot"), ("slow_hot", "tt")])
+def test_missing_bypass_names_the_worst_gain_error_in_either_order(order):
+    values = dict(zip(order, (-0.3, 0.4)))
+    product = figures({corner: GOOD_CODE_4 for corner in order})
+    copy = figures({corner: {**GOOD_CODE_4, "gain_error_db": value} for corner, value in values.items()})
+    _, verdict, summary = review.REVIEWS["T4"].judge(product, copy, ["tt", "slow_hot"], (4,), ROWS)
+    assert verdict and f"at worst +0.400 dB at {order[1]}" in summary
+
+
+# One review on the benches
+
+def test_r1_at_tt_runs_on_the_copy(tmp_path):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    result = run_review("R1", "--corner", "tt", "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # The bench ran the copy's switches and the product's
+    for folder, width in (("copy", "w=5u"), ("product", "w=10u")):
+        used = (tmp_path / "R1" / folder / "spec" / "ac" / "tt_cload_2e-13_code_4.0" / "cells.spice").read_text()
+        assert re.search(rf"^XBY4 S SWB4 T4 S sg13_lv_pmos {width} ", used, re.M), folder
+
+    lines = result.stdout.splitlines()
+    assert re.fullmatch(r"review R1 tt: code 4 g10 \d+\.\d{4} dB, \d+\.\d{4} dB with the bypass switches at "
+                        r"half width, moved [-+]\d\.\d{4} dB", lines[-2])
+    assert re.match(r"review R1: (holds|misses), the code-4 gain moves by ", lines[-1])
+    assert (tmp_path / "R1" / "result.txt").read_text().splitlines() == lines[-2:]
