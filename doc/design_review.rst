@@ -26,9 +26,10 @@ First review
      - blocker
      - MIB1 feeds only M3, MIT feeds M1's DC current at MD, so no DC crosses a switch or segment
      - The ac bench, whose gain_error row is met on the schematic at every code and corner
-       (``signoff sim signoff/gaincell6.toml ac --schematic``). Not built yet: the hd3 bench, and
-       the schematic run with the bypass switches at half width (the code-4 gain must move by
-       less than 0.05 dB)
+       (``signoff sim signoff/gaincell6.toml ac --schematic``), and the hd3 row, met on the
+       schematic at -46.59 dBc at worst (fast_hot code 0, hd3 bench). ``make review-R1`` runs a
+       copy with BY2 to BY4 at half width: the code-4 gain moves by 0.019 dB at most (slow_cold),
+       under the 0.05 dB of the finding at every corner
    * - R2
      - Input and output common modes disagree, so the cell cannot take its own output
      - blocker
@@ -51,7 +52,9 @@ First review
      - Each bank unit has one plate on its node and the other on an NMOS switch to VSS
      - The ``mimbank`` primitive, whose signed-off instance ``mimbank_d3`` draws every unit of
        the bank at D3 with its second plate on its own NMOS switch to VSS, and the ac bench at
-       every code on the schematic. Not built yet: the schematic run with the bank removed
+       every code on the schematic. ``make review-R4`` runs a copy without the bank: at codes 0
+       to 3 the peaking reaches 2.0 to 16.9 dB at fast_cold (16.9 dB at code 1) and 0.47 to
+       11.2 dB at slow_hot, so every code that switches units in needs them
    * - R5
      - The gm-boosting loop can ring at code 0 and no row sees it (about 19 degrees of phase
        margin by the reviewers' hand calculation)
@@ -89,9 +92,12 @@ First review
        -12 dB in the reviewers' sketch)
      - major
      - Sources with output resistance above about 100 R_c,max, saturated over the code-0 swing
-     - The gain_error row at code 0, met on the schematic. Not built yet: the hd3 row, and the
-       run with MIB1 and MIT at twice their length (the code-1 gain must move by less than
-       0.1 dB)
+     - The gain_error row at code 0, met on the schematic, and the hd3 row, met on the
+       schematic. ``make review-R10`` runs a copy with MIB1, MIT and the PMOS bias units at twice
+       their length: the code-1 gain moves by -0.128 dB (fast_hot) to -0.365 dB (slow_cold),
+       past the 0.1 dB of the finding at every corner. Listed as a miss: the 1 um sources still
+       shunt R_c, and the ninth string unit offsets their conductance, so longer sources
+       over-correct
 
 Second review
 -------------
@@ -110,8 +116,11 @@ Second review
        1.3 dB at the old code 0). The figures are those of the second review.
      - major
      - M1C and M1aC on the shared VBC in ``cells/gaincell6.spice``, and the gain_error row at
-       codes 0 and 1, met on the schematic (+0.17 to +0.54 dB, ``signoff sim signoff/gaincell6.toml ac --schematic``). Not built yet: the
-       run with M1C shorted
+       codes 0 and 1, met on the schematic (``signoff sim signoff/gaincell6.toml ac
+       --schematic``). ``make review-S1`` runs a copy with M1C shorted: the code-1 gain error
+       moves by 0.078 dB (fast_hot) to 0.447 dB (slow_cold, +0.375 to -0.072 dB) and stays
+       within the row. Listed as a miss: the run does not show the 0.7 to 1.3 dB of the review,
+       which was worked on the old code 0 without the attenuator
    * - S2
      - The common-mode loop has more gain and a lower pole at S than the differential one, and a
        balanced ringing cancels in every differential row. T2 gives its size.
@@ -222,7 +231,10 @@ Review of the revision
      - The centre capacitor, four cap_cmim of 34 um by 34 um (about 7 pF), and the
        cm_overshoot row, met on the schematic. Without it the code-4 common-mode overshoot was
        25 to 30 % at every corner, with it 14 to 17 % (``signoff sim signoff/gaincell6.toml step --schematic`` and the same deck
-       on the schematic before the capacitor was added)
+       on the schematic before the capacitor was added). On the resized schematic, whose code 4
+       takes no bank unit, ``make review-T2`` reads 14.5 to 18.1 % without the capacitor against
+       12.6 to 16.7 % with it, within the row at every corner. Listed as a miss: on this
+       schematic the run does not show the need for the capacitor, which stays for its margin
    * - T3
      - Code 0 selected no tap, so the loop was open, and equal driver edges break before they make
      - blocker
@@ -235,7 +247,10 @@ Review of the revision
      - The gain equation had no bypass term, so the missing_bypass fault may pass the gain row
      - major
      - The term R_byp/(g_m1·r_3) in ``gain()`` of ``wangaincell.design`` with a hand-computed test.
-       Not built yet: the run with BYP4 removed from one half, and the missing_bypass fault
+       ``make review-T4`` runs a copy with BYP4 removed from one half: the code-4 gain error stays
+       within its row (-0.390 dB at slow_hot), and the bandwidth falls to 228.6 MHz at tt,
+       172.2 MHz at slow_hot and 97.0 MHz at fast_hot, so the missing_bypass fault must name
+       spec:bandwidth at code 4, not gain_error. Not built yet: the fault, which needs the layout
    * - T5
      - The new rows were not in the reviewer's copy of the lock
      - checked, not taken
