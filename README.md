@@ -25,7 +25,9 @@ environment.
 the ac bench's at the typical corner to `benches/ac_tt.txt`. The design package reads all three,
 so run them after every change of the schematic. `make common` writes `benches/common.inc` from
 it. `make budget` runs the ac and step benches on the wiring-budget copy of the schematic (see
-Gain cell).
+Gain cell). `make review` (or `make review-R1` and so on) runs the design-review runs R1, R4, R10,
+S1, T2 and T4, each on a copy of the schematic in `build/review/` against the schematic itself,
+and `doc/design_review.rst` gives each result.
 `.ci/run` runs `make test`, then `make signoff`, and prints the open list.
 
 ## Sign-off
