@@ -157,7 +157,8 @@ replica of one unit of the stack at node S: one MIB1 unit feeds one MIB2C unit o
 unit, and MIB2's diode connection runs through the follower MF, so that the PMOS unit sees about
 the drain voltage of MIB1. A cap_cmim at N1 sets the dominant pole of that loop. The gate of
 MIB2C follows V_GS1 through a replica of M1, and the gates of M1C and M1aC follow a replica of
-M1C.
+M1C. CBP, a cap_cmim of 63 um by 63 um (about 6 pF) from VBP to VDD, holds the
+PMOS bias line to the supply at the ripple frequencies, which the psrr row needs.
 
 | Pin | Kind | Description |
 |---|---|---|
@@ -176,6 +177,8 @@ of `benches/common.inc`, and each prints the common mode that it settles at.
 | ac | Gain error at 10 MHz, −3 dB bandwidth, peaking, supply current, and the flatness of the attenuator from 100 kHz to 100 MHz (`att_flat_db`) |
 | step | Overshoot of the common mode of S after a 10 mV input common-mode step and of the differential output after a 20 mV step, against the last 20 ns of a record that runs 200 ns past the step |
 | hd3 | Third and second harmonic of the differential output against the fundamental, with the input set for vout_pp at the code's nominal gain, from a record of four whole periods of fin after 50 ns of settling, by ngspice's fft with a rectangular window; the fundamental in mVpp |
+| psrr | Differential gain and the gain from a ripple on VDD to the differential output at fripple, and their quotient `psrr_db`, for one mismatch sample |
+| offset | DC differential gain from a sweep of ±2 mV, the differential output at zero input, and `vos_mv`, the input that explains it, for one mismatch sample |
 | cascade | Gain error of the cell at 10 MHz from its own input pins, while a second gaincell6 at code 2 drives it from the driver's own output common mode; the driver's gain and the common mode at the cell's input |
 | loop | A = g_m3·r_3 with the gates of M1 and M1a open for signals (`a_follower`), the return ratio of the loop broken there, differential and common mode, and that of the bias follower MF broken at its gate, each with crossover and phase margin |
 
@@ -198,6 +201,8 @@ in `doc/attempts/schematic.rst`.
 | cm_overshoot | step | 16.7 % at fast_hot code 4 | 18.4 % at fast_hot code 4 | at most 20 % |
 | dm_overshoot | step | 4.3 % at fast_cold code 4 | 12.2 % at fast_cold code 2 | at most 20 % |
 | hd3 | hd3 | −46.59 dBc at fast_hot code 0 | not run | at most −40 dBc |
+| psrr | psrr | 36.02 dB at slow_cold, worst of 30 samples | not run | at least 35 dB |
+| offset_sigma | offset | 2.651 mV at slow_cold, sigma of 30 samples | not run | at most 5 mV |
 | cascade_gain_error | cascade | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | not run | ±0.6 dB |
 
 ### Compensation
