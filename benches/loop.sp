@@ -22,7 +22,7 @@ VS2 SEL2 0 {code==2 ? vdd : 0}
 VS3 SEL3 0 {code==3 ? vdd : 0}
 VS4 SEL4 0 {code==4 ? vdd : 0}
 
-* The gates of M1 and M1a load D3 about as much as CD3 does, so a voltage injection alone
+* The gates of M1 and M1a are a large part of the capacitance at D3, so a voltage injection alone
 * overstates the loop near its crossover. Each mode is injected once as a voltage and once as
 * a current, and the two ratios are combined (Middlebrook's double injection).
 

@@ -24,14 +24,6 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends gc6_inv
 
-* Logic NOR of two inputs
-.subckt gc6_nor2 A B Y VDD VSS
-XPA n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPB Y B n1 VDD sg13_lv_pmos w=1u l=0.13u
-XNA Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-.ends gc6_nor2
-
 * Bias from IBIAS
 .subckt gc6_bias IBIAS VBP VBN VBNC VBC VDD VSS
 * PMOS bias line from IBIAS, in units of MIB1
@@ -137,9 +129,9 @@ XSW4 MD SWB4 T4 T4 sg13_lv_pmos w=5u l=0.13u ng=2
 XBY2 S SWB2 T2 S sg13_lv_pmos w=10u l=0.13u ng=2
 XBY3 S SWB3 T3 S sg13_lv_pmos w=10u l=0.13u ng=2
 XBY4 S SWB4 T4 S sg13_lv_pmos w=10u l=0.13u ng=2 m=4
-* compensation bank at D3, one switch per unit: CB3 at code 3, CB2 at code 2, CB1 at codes
-* 0 and 1, and CB4 at codes 0, 1 and 3. Code 4 takes no bank unit, so its loop, the slowest,
-* sees only the devices at D3. The small switches add a series resistance that damps the loop.
+* compensation bank at D3, one switch per unit: CB3 and the small unit CT3 at code 3, CB2 at
+* code 2, CB1 and CB4 at codes 0 and 1. Code 4 takes no bank unit, because its bandwidth falls
+* fastest with capacitance at D3. The small switches add a series resistance that damps the loop.
 XCC1 D3 p1 cap_cmim w=7u l=7u
 XSC1 p1 CB3 VSS VSS sg13_lv_nmos w=0.15u l=0.26u
 XCC2 D3 p2 cap_cmim w=7u l=7u
@@ -168,6 +160,9 @@ XCC13 D3 p13 cap_cmim w=7u l=7u
 XSC13 p13 CB1 VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XCC14 D3 p14 cap_cmim w=7u l=7u
 XSC14 p14 CB4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* a unit of one third, since one more 7 um unit is too much for code 3 and none too little
+XCT3 D3 pt3 cap_cmim w=4u l=4u
+XST3 pt3 CB3 VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 .ends gc6_half
 
 .subckt gaincell6 INP INN OUTP OUTN IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS
@@ -178,7 +173,6 @@ XD3 SEL3 SWB3 VDD VSS gc6_seldrv
 XD4 SEL4 SWB4 VDD VSS gc6_seldrv
 XD0 SEL0 ATTOFF VDD VSS gc6_inv
 XD5 SWB1 CB1 VDD VSS gc6_inv
-XD6 SEL2 SEL4 CB4 VDD VSS gc6_nor2
 XATTP INP GP CTP ATTOFF VSS gc6_att
 XATTN INN GN CTN ATTOFF VSS gc6_att
 * common-mode capacitor at the string centre
@@ -188,6 +182,6 @@ XCEN3 CEN VSS cap_cmim w=34u l=34u
 XCEN4 CEN VSS cap_cmim w=34u l=34u
 XSC CTP SEL0 CTN VSS sg13_lv_nmos w=2u l=0.13u
 * the half at INP drives OUTN
-XHP GP OUTN CEN VBP VBN VBNC VBC SWB1 SWB2 SWB3 SWB4 CB1 SEL2 SEL3 CB4 VDD VSS gc6_half
-XHN GN OUTP CEN VBP VBN VBNC VBC SWB1 SWB2 SWB3 SWB4 CB1 SEL2 SEL3 CB4 VDD VSS gc6_half
+XHP GP OUTN CEN VBP VBN VBNC VBC SWB1 SWB2 SWB3 SWB4 CB1 SEL2 SEL3 CB1 VDD VSS gc6_half
+XHN GN OUTP CEN VBP VBN VBNC VBC SWB1 SWB2 SWB3 SWB4 CB1 SEL2 SEL3 CB1 VDD VSS gc6_half
 .ends gaincell6

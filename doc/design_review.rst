@@ -82,7 +82,10 @@ First review
      - blocker for the flow
      - A core-minute budget per bench in ``doc/benches.rst``, transient records cut to their
        coherent minimum, the spur row at tt only
-     - Not built yet: ``doc/benches.rst``. The CI time of each landing is given in its closing
+     - ``doc/benches.rst`` gives the time of one run of each bench at each corner and the
+       core-seconds of every locked row on the schematic, about 11.4 minutes of two cores, of
+       which the step bench takes two thirds; the hd3 record is 250 ns. Not built yet: the
+       extracted runs and the spur bench. The CI time of each landing is given in its closing
        note
    * - R9
      - Work units too large
@@ -189,13 +192,15 @@ r_3, that is with the gates of M1 and M1a open for signals. The loop bench measu
 (``a_follower``, ``make loop``): 30.5 at fast_hot to 35.9 at fast_cold. The op bench's old
 figure, 6.0 to 7.7, was the same ratio with the loop closed, which the string and M1 load, so it
 is not A; the op bench now prints it as ``vd3_per_vgs3`` and gives a second A by hand from g_m3
-and the conductances at D3 (``a_hand``, 28.8 at fast_hot to 35.2 at fast_cold). The return ratio
+and the conductances at D3 (``a_hand``, 29.8 at fast_hot to 35.5 at fast_cold). The return ratio
 of the loop broken at the gates of M1 and M1a is T = A·g_m1·R/(1 + g_m3·R), with R the
-resistance that S sees, so it is smaller than A at code 4 (``a_dm``, 12.7 to 22.4) and larger in
-common mode (``a_cm``, 130 to 272), and the gain is (R_L/R_c)·T/(1 + T) times the copy ratio. The
+resistance that S sees, so it is smaller than A at code 4 (``a_dm``, 13.0 to 22.5) and larger in
+common mode (``a_cm``, 149 to 302), and the gain is (R_L/R_c)·T/(1 + T) times the copy ratio. The
 loop bench measures T by injecting a voltage and a current at the break and combining the two,
-because the gates of M1 and M1a load D3 about as much as CD3 does. At code 4 the phase margin is
-63 to 76 degrees differential and 52 to 56 degrees common mode (``benches/loop.txt``).
+because the gates of M1 and M1a are a large part of the capacitance at D3. At code 4, which takes
+no bank unit since the bank was resized, the phase margin is 53 to 69 degrees differential and
+52 to 55 degrees common mode (``benches/loop.txt``), against 63 to 76 and 52 to 56 degrees with
+the fixed unit CD3 of before.
 
 The string is drawn in units of 199 ohm (rppd, 1 um by 0.5 um), and R_L is eight of them. The
 segments from the centre are 2, 2, 4 and 9 units. The ninth unit of code 1 offsets the output
@@ -453,3 +458,72 @@ reproduced the designer's switch currents within 0.2 uA.
 Checked and found sound by the reviewer: A at fast_hot 13.6 % under A at tt; every other device at
 least 52 mV in saturation at rest; the switch current independent of the code within 0.001 uA;
 start-up from VDD ramps of 10 ns and 1 us at every corner; 0.78 to 0.94 mA of supply current.
+
+Review of the compensation bank
+-------------------------------
+
+The closure of the schematic changed the compensation: no fixed unit at D3, code 4 without any
+bank unit, resistive bank switches and two-finger units. One reviewer had the requirements and the
+changed plan with the schematic, and ran the ac, step and loop benches and decks of their own at
+the worst corners (the schematic of attempt 7 of ``doc/attempts/schematic.rst``). Figures under
+"Taken" come from ``signoff sim signoff/gaincell6.toml ac step --schematic`` and ``make budget``
+on the schematic that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - Row
+     - Failing case
+     - Severity
+     - Taken, and covered by
+   * - C1
+     - One 7 um unit is too coarse a step for code 3: two units give 230 MHz at slow_hot, one
+       unit 1.07 dB of light-load peaking at fast_cold
+     - blocker
+     - Taken: code 3 takes CB3 and CT3, a 4 um unit outside the array, and CB4 moved to the CB1
+       line. Bandwidth 300 MHz at slow_hot code 3 and 252.0 MHz at worst (slow_hot code 0).
+       Not built yet: the layout of CT3
+   * - C2
+     - The resistive switches droop the band: at slow_hot code 0 the gain is 1 dB down at 94 MHz,
+       against 118 MHz before and 178 MHz with ideal switches, because the zero of unit and
+       switch falls near the crossover at slow_hot (6.75 kohm there against 3.26 kohm at
+       fast_cold); the differential step at slow_hot code 1 settles to 0.2 % in 6.7 ns against
+       3.9 ns
+     - major
+     - Taken as a known weakness, written in the README. No row of the specification measures
+       flatness; the settling row, a stretch row not built yet, will judge the step
+   * - C3
+     - Code 4 without a bank unit has little margin for wiring: 0.915 dB of light-load peaking on
+       the budget copy at fast_cold, 1.04 dB with 25 fF per net
+     - major
+     - Open. The budget copy reads 0.912 dB there; a small unit at every code trades it for
+       bandwidth at slow_hot code 0 (attempt 12). The extracted layout will show the wiring
+       that D3, S and MD carry
+   * - C4
+     - The README and the schematic called code 4 the slowest loop, while the loop bench shows it
+       with the highest crossover; ``benches/loop.sp`` still named CD3, and this page gave the
+       phase margins of before
+     - minor
+     - Taken: the texts now say that code 4's bandwidth falls fastest with capacitance at D3,
+       and the phase margins are those of ``benches/loop.txt``
+   * - C5
+     - The gain error keeps 0.043 dB of margin (+0.557 dB at slow_cold code 0)
+     - minor
+     - Listed. The output conductance of MIB1 and MIT sets it (R10); the extracted string will
+       move it
+   * - C6
+     - The code change from 3 to 4 peaks at 125.5 mV on a 100.8 mV final value, against 120.5 mV
+       before; it settles to 1 % in 5.5 to 9.1 ns
+     - minor
+     - Listed for the settling row, not built yet
+   * - C7
+     - Code 0 at slow_hot keeps 2 MHz of bandwidth: 10 fF more at D3 alone gives 246.9 MHz
+     - minor
+     - Listed. The budget copy, with 20 fF at D3 and the other nets, reads 357.5 MHz there,
+       because the wiring at S and MD lifts the gain at that code
+
+Checked and found sound by the reviewer: CB4's switch follows the SEL edge within 80 to 130 ps in
+both halves of the NOR that drove it then, and the charge of the floating plates is negligible;
+5 % of switch-resistance mismatch between the halves moves the 10 MHz gain by under 0.002 dB; the
+step rows are met with 0.2 pF and with 0.1 pF; the kit model applies ``ng=2``.

@@ -32,9 +32,9 @@ by ``make budget`` on the same schematic:
      - 19.1 %, fast_hot code 4
      - 18.6 %
 
-The loop of code 4 is the slowest, because its R_c is the smallest, and the hot corners run it at
-half the speed of fast_cold, because both transconductances in the loop fall with temperature at a
-fixed bias current. At codes 0 to 2 the capacitance at S and MD forms a zero with R_c that lifts
+The bandwidth of code 4, whose R_c is the smallest, falls fastest with capacitance at D3, and
+the hot corners run every code's loop at about half the speed of fast_cold, because both
+transconductances in the loop fall with temperature at a fixed bias current. At codes 0 to 2 the capacitance at S and MD forms a zero with R_c that lifts
 the gain near 250 MHz. At the slow corners that lift carries the bandwidth, and at fast_cold, where
 the loop is fast enough to pass it, it is the peak. The bank at D3 sets how fast each code's loop
 is, so the same unit count decides both the slow_hot bandwidth and the fast_cold peaking.
@@ -85,7 +85,7 @@ peaking at fast_cold.
      - the same, other sense
      - bandwidth 168 MHz at code 0 (4 um), code 4 262 MHz and falling; not taken
      - 1.51 to 4.00 dB at code 1
-   * - 7. Taken: CD3 becomes the switched unit CB4, on at codes 0, 1 and 3 through a NOR of SEL2 and
+   * - 7. CD3 becomes the switched unit CB4, on at codes 0, 1 and 3 through a NOR of SEL2 and
        SEL4; CB1 8 units and CB2 4 units with 0.15 um by 0.2 um switches, CB3 1 unit with a
        0.15 um by 0.26 um switch; M1C and M1aC single fingers, as ``mirror_m1`` draws them
      - per-code units, with just enough series resistance to damp codes 0 to 2 without the sag of 4
@@ -112,17 +112,32 @@ peaking at fast_cold.
      - not run
      - CB1 of 10: light-load peaking 0.92 dB at code 1, but bandwidth 215 MHz at code 0 (from
        358 MHz); CB2 of 6: 0.40 dB at code 2, bandwidth 199 MHz at code 2
+   * - 11. Taken: as 7, with CB4 on the CB1 line (codes 0 and 1 only, so ``gc6_nor2`` goes) and
+       CT3, a cap_cmim of 4 um by 4 um on a 0.15 um by 0.2 um switch, beside CB3 at code 3; the
+       reviewer of the bank proposed the smaller unit; CBP of 6 pF, for the psrr row
+     - a step of about a third of a unit at code 3
+     - every row met: bandwidth 252.0 MHz at worst (slow_hot code 0), 300 MHz at slow_hot
+       code 3; light-load peaking 0.734 dB (fast_cold code 1); peaking 0.047 dB; gain error
+       +0.557 dB and -0.404 dB; cm_overshoot 17.5 % (fast_hot code 4), dm_overshoot 4.3 %
+       (fast_cold code 3)
+     - bandwidth 287.2 MHz at worst (slow_hot code 4); light-load peaking 2.03 dB (code 2),
+       1.91 dB (code 1), 1.62 dB (code 3) and 1.39 dB (code 0), missed; peaking 0.862 dB; gain
+       error +0.530 dB and -0.461 dB; cm_overshoot 19.2 %, dm_overshoot 12.1 %
+   * - 12. As 11, with a fixed unit of 3 um or 4 um at every code
+     - light-load peaking of the budget copy at code 4 (0.91 dB), and at codes 0 to 3
+     - 3 um: bandwidth 243 MHz at slow_hot code 0, missed; 4 um: 235 MHz
+     - 3 um: light-load peaking 1.83 dB at code 1 and 0.70 dB at code 4; 4 um: 1.77 dB and
+       0.54 dB
 
-Attempt 7 is the schematic on main. It meets every row of the ac and step benches on the schematic
-but the bandwidth at slow_hot code 3, which reads 230.1 MHz against 250 MHz. Code 3 takes two units
-and falls short, one unit meets the bandwidth and misses the light-load peaking (attempt 8), and
-the bank has no smaller step. The budget copy misses the bandwidth at slow_hot code 3 (247.8 MHz)
-and the light-load peaking at codes 0 to 2 (at most 2.03 dB). Attempts 9 and 10 show why the two
-copies pull apart: the 20 fF that the budget adds at MD and S lift the gain at codes 0 to 2, which
-raises the slow_hot bandwidth by about 100 MHz and the fast_cold peak by about 1.2 dB, and one bank
-unit more per code moves the budget copy from one miss to the other. A bank that meets both copies
-at every corner was not found, so ``gaincell6:spec:bandwidth/schematic`` stays open with
-230.1 MHz, and the light-load peaking of the budget copy is named in the row of
-``peaking_light_load``. A bias current that rises with temperature would narrow the factor of two
+Attempt 11 is the schematic on main. It meets every row of the ac and step benches on the
+schematic at every code and corner, with 2 MHz of bandwidth to spare at slow_hot code 0. The
+budget copy meets the bandwidth everywhere, at least 287.2 MHz, and misses the light-load peaking
+at codes 0 to 3 (at most 2.03 dB), while code 4 keeps 0.09 dB to its limit. Attempts 9 and 10 show
+why the two copies pull apart: the 20 fF that the budget adds at MD and S lift the gain at codes 0
+to 3, which raises the slow_hot bandwidth by about 100 MHz and the fast_cold peak by about 1.2 dB,
+and one bank unit more per code moves the budget copy from one miss to the other. A bank that
+meets both copies at every corner was not found, so the light-load peaking of the budget copy is
+named in the row of ``peaking_light_load`` in ``signoff/pending``, and the extracted layout will
+decide the row. A bias current that rises with temperature would narrow the factor of two
 between the loop at fast_cold and at slow_hot, which is what sets this trade, and is the next
 lever; it changes the bias architecture and needs one reviewer first.

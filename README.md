@@ -165,7 +165,7 @@ PMOS bias line to the supply at the ripple frequencies, which the psrr row needs
 | INP, INN | analog in | Differential input, at the output common mode of a cell like this one |
 | OUTP, OUTN | analog out | Differential output into 0.2 pF each |
 | IBIAS | analog in | 10 uA sunk into the cell |
-| SEL0 to SEL4 | digital in | One-hot code lines at VDD levels; SEL1 is not used inside, because the t1 switch follows SEL2 to SEL4 and the bank unit CB4 follows SEL2 and SEL4 |
+| SEL0 to SEL4 | digital in | One-hot code lines at VDD levels; SEL1 is not used inside, because the t1 switch follows SEL2 to SEL4 |
 | VDD, VSS | supply | 1.2 V ± 10 %; VSS is the substrate |
 
 The benches drive the cell at its own output common mode through the follower `gc6_cmfollow`
@@ -189,20 +189,21 @@ schematic only, since the copy needs the subcircuit `gc6_half`.
 The rows measured on the schematic (`signoff sim signoff/gaincell6.toml BENCH --schematic`) and
 on its wiring-budget copy (`make budget`) stand as follows. The cell has no layout yet, so no row is
 signed off, and every row stays in `signoff/pending`. The sizing attempts behind these figures are
-in `doc/attempts/schematic.rst`.
+in `doc/attempts/schematic.rst`. The time of one run of each bench, and the CI time that the locked rows
+take, are in `doc/benches.rst`.
 
 | Row | Bench | Worst on the schematic | Worst on the budget copy | Limit |
 |---|---|---|---|---|
 | gain_error | ac | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | +0.530 dB, −0.461 dB | ±0.6 dB |
-| bandwidth | ac | 230.1 MHz at slow_hot code 3 (missed there only; every other point at least 252.1 MHz) | 247.8 MHz at slow_hot code 3 (missed) | at least 250 MHz |
-| peaking | ac | 0.048 dB at fast_cold code 1 | 0.862 dB at fast_cold code 1 | at most 1 dB |
-| peaking_light_load | ac | 0.735 dB at fast_cold code 1 | 2.03 dB at fast_cold code 2 (missed at codes 0 to 2) | at most 1 dB |
+| bandwidth | ac | 252.0 MHz at slow_hot code 0 | 287.2 MHz at slow_hot code 4 | at least 250 MHz |
+| peaking | ac | 0.047 dB at fast_cold code 1 | 0.862 dB at fast_cold code 1 | at most 1 dB |
+| peaking_light_load | ac | 0.734 dB at fast_cold code 1 | 2.03 dB at fast_cold code 2 (missed at codes 0 to 3) | at most 1 dB |
 | supply_current | ac | 0.945 mA at fast_cold | 0.945 mA | at most 2 mA |
-| cm_overshoot | step | 16.7 % at fast_hot code 4 | 18.4 % at fast_hot code 4 | at most 20 % |
-| dm_overshoot | step | 4.3 % at fast_cold code 4 | 12.2 % at fast_cold code 2 | at most 20 % |
-| hd3 | hd3 | −46.59 dBc at fast_hot code 0 | not run | at most −40 dBc |
+| cm_overshoot | step | 17.5 % at fast_hot code 4 | 19.2 % at fast_hot code 4 | at most 20 % |
+| dm_overshoot | step | 4.3 % at fast_cold code 3 | 12.1 % at fast_cold code 2 | at most 20 % |
 | psrr | psrr | 36.02 dB at slow_cold, worst of 30 samples | not run | at least 35 dB |
 | offset_sigma | offset | 2.651 mV at slow_cold, sigma of 30 samples | not run | at most 5 mV |
+| hd3 | hd3 | −46.59 dBc at fast_hot code 0 | not run | at most −40 dBc |
 | cascade_gain_error | cascade | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | not run | ±0.6 dB |
 
 ### Compensation
@@ -213,17 +214,21 @@ The loop M3, D3, M1, S has its dominant pole at D3, and each code takes its own 
 |---|---|---|
 | 0, 1 | CB1 (8) and CB4 (1) | 0.15 um by 0.2 um, CB4 0.3 um by 0.13 um |
 | 2 | CB2 (4) | 0.15 um by 0.2 um |
-| 3 | CB3 (1) and CB4 (1) | 0.15 um by 0.26 um, CB4 0.3 um by 0.13 um |
+| 3 | CB3 (1) and CT3, a 4 um unit | 0.15 um by 0.26 um, CT3 0.15 um by 0.2 um |
 | 4 | none | |
 
-Code 4 has the smallest R_c and so the slowest loop, and any capacitance at D3 costs it bandwidth,
-so it runs on the devices at D3 alone. CB4 is on when neither SEL2 nor SEL4 is high (`gc6_nor2`).
-At codes 0 and 1 the capacitance at S and MD forms a zero with R_c that lifts the gain near
-250 MHz at the fast corners, where the loop is fastest, so those codes need the most damping. The
-small, slightly long switches put a few kilohms in series with each unit, which damps the loop
-near its crossover at the fast corners while the unit still acts as a capacitor below it. Do not
-lengthen them further: with 0.35 um to 0.4 um switches the bank stops acting below the crossover
-and the gain sags by about 2.6 dB over the decade below the -3 dB point (slow_hot, code 1), as
+Code 4 has the smallest R_c, and its bandwidth falls fastest with capacitance at D3 (one fixed
+7 um unit cost it 60 MHz at slow_hot), so it runs on the devices at D3 alone. CB4 takes the CB1
+line. One 7 um unit more at code 3 costs 70 MHz there and one less leaves 1.07 dB of light-load
+peaking, so code 3 takes the small unit CT3, which lies outside `mimbank_d3`. At codes 0 to 2 the
+capacitance at S and MD forms a zero with R_c that lifts the gain near 250 MHz, and at the fast
+corners, where the loop is fastest, the lift shows as peaking, so those codes need the most
+damping. The small switches put a few kilohms in series with each unit (about 3.3 kohm at
+fast_cold and 6.8 kohm at slow_hot for 0.15 um by 0.2 um), which damps the peak. The price is a
+gentle droop in the band at slow_hot, where the zero of unit and switch falls near the
+crossover: the gain at code 0 is 1 dB down at 94 MHz, against 118 MHz with the 0.13 um switches
+of before. Flatness is not a row of the specification. Do not lengthen the switches further: with
+0.35 um to 0.4 um the droop reaches about 2.6 dB below the -3 dB point (slow_hot, code 1), as
 `doc/attempts/schematic.rst` records. The large devices of each half and the PMOS units of the
 bias are two-finger units (`ng=2`), which share one drain and so carry about half the drain
 capacitance of single fingers; M1, M1a and their cascodes stay single fingers as `mirror_m1` draws
@@ -300,7 +305,7 @@ on the committed printouts) and the ac bench (`benches/ac_tt.txt`) agree as foll
 | 0 | -11.792 dB | -11.768 dB | -0.024 dB |
 | 1 | -5.771 dB | -5.869 dB | +0.097 dB |
 | 2 | +0.381 dB | +0.379 dB | +0.002 dB |
-| 3 | +6.110 dB | +6.136 dB | -0.026 dB |
+| 3 | +6.110 dB | +6.137 dB | -0.027 dB |
 | 4 | +11.918 dB | +11.856 dB | +0.062 dB |
 
 The tests hold the equation to the bench within 0.1 dB at code 1, which has neither a bypass switch
