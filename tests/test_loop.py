@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from spicetext import spice_number
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "loop"
 LINEAR = CASES / "linear.spice"
@@ -51,12 +53,6 @@ def subcircuits(text):
         lines = [line.split() for line in match.group(3).splitlines() if line.strip() and not line.startswith("*")]
         cells[match.group(1)] = {"ports": match.group(2).split(), "lines": lines}
     return cells
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    number, suffix = re.fullmatch(r"([-+0-9.e]+?)(meg|[fpnumkg])?", text.lower()).groups()
-    return float(number) * scale.get(suffix, 1.0)
 
 
 def element(cell, name):

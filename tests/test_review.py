@@ -13,6 +13,8 @@ import pytest
 
 from wangaincell import netlist, review
 
+from spicetext import spice_number
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "review"
 SCHEMATIC = ROOT / "cells" / "gaincell6.spice"
@@ -25,13 +27,6 @@ def run_review(*arguments, env=None):
                             capture_output=True, text=True, timeout=900, env=env)
     print(result.stdout, result.stderr)
     return result
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    assert match, f"{text} is not a number"
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
 def cells(text):
