@@ -30,7 +30,8 @@ XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u
 XMB1 VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=2u
 XMPD VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-XCBP VBP VDD cap_cmim w=63u l=63u
+XCBP1 VBP VDD cap_cmim w=63u l=63u
+XCBP2 VBP VDD cap_cmim w=63u l=63u
 * NMOS line for MIB2: one MIB1 unit into one MIB2C and one MIB2 unit, so that MIB2 sinks
 * what MIB1 supplies. MNR is diode-connected through the follower MF, which holds N1 near
 * node S, so the PMOS unit sees the drain voltage of MIB1 and MNRC stays saturated.

@@ -66,10 +66,11 @@ First review
      - PSRR closes near 32 dB (reviewers' hand calculation)
      - major
      - CBP of about 3 pF from the PMOS bias line to VDD
-     - CBP is one cap_cmim of 63 um by 63 um, about 6 pF. The psrr row reads 36.02 dB at worst
+     - CBP is two cap_cmim of 63 um by 63 um, about 12 pF. The psrr row reads 35.94 dB at worst
        (slow_cold, 30 mismatch samples at every corner, ``signoff sim signoff/gaincell6.toml psrr
-       --schematic``), against 33.13 dB with the 0.6 pF CBP of before and 35.04 dB with 3 pF
-       (``doc/attempts/psrr.rst``). Not built yet: the long_load fault
+       --schematic``) and 35.72 dB over 300 samples, against 33.13 dB with the 0.6 pF CBP of
+       before and 35.04 dB with 3 pF (``doc/attempts/psrr.rst``). Not built yet: the long_load
+       fault
    * - R7
      - The simplified gain equation drops the R_c/A term (-0.28 dB at A = 30)
      - major
@@ -431,7 +432,7 @@ reproduced the designer's switch currents within 0.2 uA.
      - VBN follows VDD at about -19 dB at 50 MHz, which costs 4 to 11 dB of PSRR in the
        reviewer's harness (27 dB at fast_cold against 38 dB with VBN held quiet)
      - major, provisional
-     - Not taken. The psrr row is met at 36.02 dB at worst with 6 pF of CBP, and in a run of the
+     - Not taken. The psrr row is met at 35.94 dB at worst with 12 pF of CBP, and in a run of the
        worst sample with VBN, VBNC and VBC held quiet as well as VBP the figure did not rise
        (37.76 dB against 38.06 dB with VBP alone held), so VBN is not what sets it on this
        schematic

@@ -118,11 +118,11 @@ peaking at fast_cold.
      - a step of about a third of a unit at code 3
      - every row met: bandwidth 252.0 MHz at worst (slow_hot code 0), 300 MHz at slow_hot
        code 3; light-load peaking 0.734 dB (fast_cold code 1); peaking 0.047 dB; gain error
-       +0.557 dB and -0.404 dB; cm_overshoot 17.5 % (fast_hot code 4), dm_overshoot 4.3 %
-       (fast_cold code 3)
+       +0.557 dB and -0.404 dB; cm_overshoot 17.7 % (fast_hot code 4), dm_overshoot 4.3 %
+       (fast_cold code 4), with the CBP of 12 pF that the psrr row took
      - bandwidth 287.2 MHz at worst (slow_hot code 4); light-load peaking 2.03 dB (code 2),
        1.91 dB (code 1), 1.62 dB (code 3) and 1.39 dB (code 0), missed; peaking 0.862 dB; gain
-       error +0.530 dB and -0.461 dB; cm_overshoot 19.2 %, dm_overshoot 12.1 %
+       error +0.530 dB and -0.461 dB; cm_overshoot 19.4 %, dm_overshoot 12.1 %
    * - 12. As 11, with a fixed unit of 3 um or 4 um at every code
      - light-load peaking of the budget copy at code 4 (0.91 dB), and at codes 0 to 3
      - 3 um: bandwidth 243 MHz at slow_hot code 0, missed; 4 um: 235 MHz

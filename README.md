@@ -157,7 +157,7 @@ replica of one unit of the stack at node S: one MIB1 unit feeds one MIB2C unit o
 unit, and MIB2's diode connection runs through the follower MF, so that the PMOS unit sees about
 the drain voltage of MIB1. A cap_cmim at N1 sets the dominant pole of that loop. The gate of
 MIB2C follows V_GS1 through a replica of M1, and the gates of M1C and M1aC follow a replica of
-M1C. CBP, a cap_cmim of 63 um by 63 um (about 6 pF) from VBP to VDD, holds the
+M1C. CBP, two cap_cmim of 63 um by 63 um (about 12 pF) from VBP to VDD, holds the
 PMOS bias line to the supply at the ripple frequencies, which the psrr row needs.
 
 | Pin | Kind | Description |
@@ -199,10 +199,10 @@ take, are in `doc/benches.rst`.
 | peaking | ac | 0.047 dB at fast_cold code 1 | 0.862 dB at fast_cold code 1 | at most 1 dB |
 | peaking_light_load | ac | 0.734 dB at fast_cold code 1 | 2.03 dB at fast_cold code 2 (missed at codes 0 to 3) | at most 1 dB |
 | supply_current | ac | 0.945 mA at fast_cold | 0.945 mA | at most 2 mA |
-| cm_overshoot | step | 17.5 % at fast_hot code 4 | 19.2 % at fast_hot code 4 | at most 20 % |
-| dm_overshoot | step | 4.3 % at fast_cold code 3 | 12.1 % at fast_cold code 2 | at most 20 % |
-| psrr | psrr | 36.02 dB at slow_cold, worst of 30 samples | not run | at least 35 dB |
-| offset_sigma | offset | 2.651 mV at slow_cold, sigma of 30 samples | not run | at most 5 mV |
+| cm_overshoot | step | 17.7 % at fast_hot code 4 | 19.4 % at fast_hot code 4 | at most 20 % |
+| dm_overshoot | step | 4.3 % at fast_cold code 4 | 12.1 % at fast_cold code 2 | at most 20 % |
+| psrr | psrr | 35.94 dB at slow_cold, worst of 30 samples; 35.72 dB, worst of 300 | not run | at least 35 dB |
+| offset_sigma | offset | 3.159 mV at fast_cold, sigma of 30 samples (the samples of `signoff run`) | not run | at most 5 mV |
 | hd3 | hd3 | −46.59 dBc at fast_hot code 0 | not run | at most −40 dBc |
 | cascade_gain_error | cascade | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | not run | ±0.6 dB |
 
