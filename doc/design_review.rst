@@ -196,11 +196,11 @@ is not A; the op bench now prints it as ``vd3_per_vgs3`` and gives a second A by
 and the conductances at D3 (``a_hand``, 29.8 at fast_hot to 35.5 at fast_cold). The return ratio
 of the loop broken at the gates of M1 and M1a is T = A·g_m1·R/(1 + g_m3·R), with R the
 resistance that S sees, so it is smaller than A at code 4 (``a_dm``, 13.0 to 22.5) and larger in
-common mode (``a_cm``, 149 to 302), and the gain is (R_L/R_c)·T/(1 + T) times the copy ratio. The
+common mode (``a_cm``, 148 to 302), and the gain is (R_L/R_c)·T/(1 + T) times the copy ratio. The
 loop bench measures T by injecting a voltage and a current at the break and combining the two,
 because the gates of M1 and M1a are a large part of the capacitance at D3. At code 4, which takes
 no bank unit since the bank was resized, the phase margin is 53 to 69 degrees differential and
-52 to 55 degrees common mode (``benches/loop.txt``), against 63 to 76 and 52 to 56 degrees with
+51 to 54 degrees common mode (``benches/loop.txt``), against 63 to 76 and 52 to 56 degrees with
 the fixed unit CD3 of before.
 
 The string is drawn in units of 199 ohm (rppd, 1 um by 0.5 um), and R_L is eight of them. The
