@@ -90,8 +90,9 @@ step bench takes two thirds: its record runs 200 ns past each of two steps at a 
 op and loop benches have no locked row, so ``signoff run`` does not run them; ``make op`` and
 ``make loop`` do.
 
-A whole ``.ci/run`` on a clean clone with two cores took 12.4 minutes before the cascade, psrr,
-offset and hd3 benches existed, with the spec check at 460 seconds. With them the spec check is
-projected at about 700 seconds and the whole run at about 17 minutes, which leaves room under the
-60 minutes for the extracted netlists, whose runs will take longer than the schematic's. The
+A whole ``.ci/run`` on a clean clone, pinned to two cores, took 12.4 minutes before the cascade,
+psrr, offset and hd3 benches existed, with the spec check at 460 seconds. With them it took 16.0
+to 16.2 minutes, the tests 4.8 to 4.9 minutes and the spec check 653 to 654 seconds (two runs at
+the commit that refreshed the operating points for the 12 pF CBP). That leaves about 44 minutes
+under the 60 for the extracted netlists, whose runs will take longer than the schematic's. The
 closing note of each landing gives the time that CI took.

@@ -202,8 +202,8 @@ take, are in `doc/benches.rst`.
 | cm_overshoot | step | 17.7 % at fast_hot code 4 | 19.4 % at fast_hot code 4 | at most 20 % |
 | dm_overshoot | step | 4.3 % at fast_cold code 4 | 12.1 % at fast_cold code 2 | at most 20 % |
 | psrr | psrr | 35.94 dB at slow_cold, worst of 30 samples; 35.72 dB, worst of 300 | not run | at least 35 dB |
-| offset_sigma | offset | 3.159 mV at fast_cold, sigma of 30 samples (the samples of `signoff run`) | not run | at most 5 mV |
-| hd3 | hd3 | −46.59 dBc at fast_hot code 0 | not run | at most −40 dBc |
+| offset_sigma | offset | 3.048 mV at fast_cold, sigma of 30 samples (`signoff run`) | not run | at most 5 mV |
+| hd3 | hd3 | −46.62 dBc at fast_hot code 0 | not run | at most −40 dBc |
 | cascade_gain_error | cascade | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | not run | ±0.6 dB |
 
 ### Compensation
