@@ -9,3 +9,17 @@ def spice_number(text):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
     assert match, f"{text} is not a number"
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    """The token lists of a netlist's lines, with continuations joined and comments dropped."""
+    logical = []
+    for line in text.splitlines():
+        line = re.split(r"\s\$\s|;", line)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            logical[-1] += line[1:].split()
+        else:
+            logical.append(line.split())
+    return logical

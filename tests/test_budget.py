@@ -11,7 +11,7 @@ import pytest
 
 from wangaincell import netlist
 
-from spicetext import spice_number
+from spicetext import logical_lines, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "budget"
@@ -33,15 +33,7 @@ def run_budget(*arguments):
 def subcircuits(text):
     """Every .subckt of a netlist, {name: {"ports": [...], "elements": [[token, ...], ...]}}."""
     cells, current = {}, None
-    logical = []
-    for line in text.splitlines():
-        line = re.split(r"\s\$\s|;", line)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            logical[-1] += line[1:].split()
-        else:
-            logical.append(line.split())
+    logical = logical_lines(text)
     for tokens in logical:
         keyword = tokens[0].lower()
         if keyword == ".subckt":

@@ -13,7 +13,7 @@ import pytest
 
 from wangaincell import netlist, review
 
-from spicetext import spice_number
+from spicetext import logical_lines, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "review"
@@ -31,15 +31,7 @@ def run_review(*arguments, env=None):
 
 def cells(text):
     """Every .subckt of a netlist, {name: (ports, {ELEMENT: tokens})}."""
-    logical = []
-    for line in text.splitlines():
-        line = re.split(r"\s\$\s|;", line)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            logical[-1] += line[1:].split()
-        else:
-            logical.append(line.split())
+    logical = logical_lines(text)
     found, current = {}, None
     for tokens in logical:
         keyword = tokens[0].lower()
