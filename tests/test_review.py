@@ -137,9 +137,10 @@ def test_r1_halves_the_three_bypass_switches(copies):
 
 def test_r4_removes_every_bank_unit_and_nothing_else(copies):
     _, found, lines = read_copy(copies, "R4")
-    bank = [name for name in SOURCE_CELLS["gc6_half"][1] if re.fullmatch(r"X(CC|SC)\d+", name)]
-    assert len(bank) == 28
-    assert not [name for name in found["gc6_half"][1] if name.startswith(("XCC", "XSC"))]
+    # The 14 units of mimbank_d3 and the small unit CT3 of code 3, each with its switch
+    bank = [name for name in SOURCE_CELLS["gc6_half"][1] if re.fullmatch(r"X(CC|SC|CT|ST)\d+", name)]
+    assert len(bank) == 30
+    assert not [name for name in found["gc6_half"][1] if name.startswith(("XCC", "XSC", "XCT", "XST"))]
     kept = {name: tokens for name, tokens in SOURCE_CELLS["gc6_half"][1].items() if name not in bank}
     assert found["gc6_half"][1] == kept
 
@@ -230,7 +231,7 @@ def test_t4_gives_xhn_a_half_without_by4(copies):
     ("R1", "by2_without_width.spice", "XBY2 of gc6_half has no w="),
     ("R1", "by3_width_not_a_number.spice", "XBY3 of gc6_half has w=wide, which is not a number"),
     ("R1", "no_half.spice", "the schematic has no subcircuit gc6_half"),
-    ("R4", "no_bank.spice", "gc6_half has no bank unit (XCC or XSC line)"),
+    ("R4", "no_bank.spice", "gc6_half has no bank unit (XCC, XSC, XCT or XST line)"),
     ("R10", "no_mit.spice", "gc6_half has no XMIT"),
     ("R10", "no_mpb2.spice", "gc6_bias has no XMPB2"),
     ("R10", "no_bias.spice", "the schematic has no subcircuit gc6_bias"),

@@ -30,7 +30,8 @@ CLOAD = 0.2e-12
 BYPASS_SWITCHES = ("XBY2", "XBY3", "XBY4")
 SOURCES = ("XMIB1", "XMIT")
 BIAS_UNITS = ("XMPD", "XMPB1", "XMPB2", "XMPB3")
-BANK_UNIT = re.compile(r"X(?:CC|SC)\d+", re.IGNORECASE)
+# The units of mimbank_d3 (XCC, XSC) and the small unit of code 3 (XCT, XST)
+BANK_UNIT = re.compile(r"X(?:CC|SC|CT|ST)\d+", re.IGNORECASE)
 CENTRE_CAPACITOR = re.compile(r"XCEN\d+", re.IGNORECASE)
 CASCODE = "XM1C"
 CASCODE_SHORT = "VSHORT_M1C"
@@ -144,7 +145,7 @@ def halve_bypass(netlist):
 def remove_bank(netlist):
     units = [(words, tokens) for words, tokens in netlist.elements(HALF) if BANK_UNIT.fullmatch(tokens[0])]
     if not units:
-        raise ReviewError(f"{HALF} has no bank unit (XCC or XSC line)")
+        raise ReviewError(f"{HALF} has no bank unit (XCC, XSC, XCT or XST line)")
     for words, _ in units:
         netlist.drop(words)
     capacitors = sum(1 for _, tokens in units if tokens[0].upper().startswith("XCC"))
