@@ -52,8 +52,8 @@ First review
      - Each bank unit has one plate on its node and the other on an NMOS switch to VSS
      - The ``mimbank`` primitive, whose signed-off instance ``mimbank_d3`` draws every unit of
        the bank at D3 with its second plate on its own NMOS switch to VSS, and the ac bench at
-       every code on the schematic. ``make review-R4`` runs a copy without the bank: at codes 0
-       to 3 the peaking reaches 2.0 to 16.9 dB at fast_cold (16.9 dB at code 1) and 0.47 to
+       every code on the schematic. ``make review-R4`` runs a copy without the bank and CT3: at
+       codes 0 to 3 the peaking reaches 2.0 to 16.9 dB at fast_cold (16.9 dB at code 1) and 0.47 to
        11.2 dB at slow_hot, so every code that switches units in needs them
    * - R5
      - The gm-boosting loop can ring at code 0 and no row sees it (about 19 degrees of phase
@@ -240,9 +240,9 @@ Review of the revision
        cm_overshoot row, met on the schematic. Without it the code-4 common-mode overshoot was
        25 to 30 % at every corner, with it 14 to 17 % (``signoff sim signoff/gaincell6.toml step --schematic`` and the same deck
        on the schematic before the capacitor was added). On the resized schematic, whose code 4
-       takes no bank unit, ``make review-T2`` reads 14.5 to 18.1 % without the capacitor against
-       12.6 to 16.7 % with it, within the row at every corner. Listed as a miss: on this
-       schematic the run does not show the need for the capacitor, which stays for its margin
+       takes no bank unit, ``make review-T2`` reads 17.7 to 21.2 % without the capacitor against
+       14.0 to 17.7 % with it, past the row at tt (20.1 %) and fast_cold (21.2 %). Before CBP
+       grew to 12 pF the same run stayed within the row (at most 18.1 %)
    * - T3
      - Code 0 selected no tap, so the loop was open, and equal driver edges break before they make
      - blocker
@@ -256,8 +256,8 @@ Review of the revision
      - major
      - The term R_byp/(g_m1·r_3) in ``gain()`` of ``wangaincell.design`` with a hand-computed test.
        ``make review-T4`` runs a copy with BYP4 removed from one half: the code-4 gain error stays
-       within its row (-0.390 dB at slow_hot), and the bandwidth falls to 228.6 MHz at tt,
-       172.2 MHz at slow_hot and 97.0 MHz at fast_hot, so the missing_bypass fault must name
+       within its row (-0.389 dB at slow_hot), and the bandwidth falls to 225.6 MHz at tt,
+       170.3 MHz at slow_hot and 101.4 MHz at fast_hot, so the missing_bypass fault must name
        spec:bandwidth at code 4, not gain_error. Not built yet: the fault, which needs the layout
    * - T5
      - The new rows were not in the reviewer's copy of the lock
@@ -528,3 +528,6 @@ Checked and found sound by the reviewer: CB4's switch follows the SEL edge withi
 both halves of the NOR that drove it then, and the charge of the floating plates is negligible;
 5 % of switch-resistance mismatch between the halves moves the 10 MHz gain by under 0.002 dB; the
 step rows are met with 0.2 pF and with 0.1 pF; the kit model applies ``ng=2``.
+
+The figures of the review runs (``make review``) on this page are those of the schematic with the
+12 pF CBP and CT3 at code 3.
