@@ -163,6 +163,59 @@ def test_schematic_without_what_the_budget_needs_fails(case, message, tmp_path):
     assert not out.exists()
 
 
+# Names the budget adds: a capacitor on each wiring net, the centre resistor and the net it makes
+ADDED_NAMES = [f"CW{net}" for net in WIRING] + ["RWCEN", "CENR"]
+
+
+def test_added_names_are_the_ones_the_copy_adds(half):
+    before = subcircuits(SCHEMATIC.read_text())["gc6_half"]
+    old = {tokens[0] for tokens in before["elements"]} | {token for tokens in before["elements"]
+                                                          for token in tokens[1:]}
+    new_elements = {tokens[0] for tokens in half["elements"]} - old
+    new_nets = {node for tokens in half["elements"] if tokens[0] in new_elements for node in tokens[1:3]} - old
+    print(f"added elements {sorted(new_elements)}, added nets {sorted(new_nets)}")
+    assert sorted(new_elements | new_nets) == sorted(ADDED_NAMES)
+
+
+def refused(schematic, tmp_path):
+    out = tmp_path / "gaincell6.spice"
+    result = run_budget("--schematic", str(schematic), "--out", str(out))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert not out.exists()
+    return result.stderr.splitlines()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cenr_element.spice", "gc6_half already holds the element CENR, a name that the budget adds"),
+    ("cenr_global.spice", "gc6_half already holds the global net CENR, a name that the budget adds"),
+    ("cws_and_rwcen.spice", "gc6_half already holds the element CWS and the net RWCEN, "
+                            "names that the budget adds"),
+])
+def test_schematic_holding_an_added_name_fails(case, message, tmp_path):
+    schematic = f"tests/cases/budget/{case}"
+    assert refused(schematic, tmp_path) == [f"budget: {schematic}: {message}"]
+
+
+@pytest.mark.parametrize("kind", ["element", "net", "port"])
+@pytest.mark.parametrize("name", ADDED_NAMES)
+def test_every_added_name_is_refused(name, kind, tmp_path):
+    # Put the name into gc6_half of the schematic as an element, a net or one more port
+    text = SCHEMATIC.read_text()
+    if kind == "element":
+        line = f"{name} s1 VSS {'1f' if name.startswith('C') else '1k'}"
+        changed = text.replace(".ends gc6_half\n", f"{line}\n.ends gc6_half\n", 1)
+    elif kind == "net":
+        changed = text.replace(".ends gc6_half\n", f"CTAKEN s1 {name} 1f\n.ends gc6_half\n", 1)
+    else:
+        changed = text.replace(".subckt gc6_half G ", f".subckt gc6_half {name} G ", 1)
+    assert changed != text
+    schematic = tmp_path / f"{name.lower()}_{kind}.spice"
+    schematic.write_text(changed)
+    message = f"gc6_half already holds the {kind} {name}, a name that the budget adds"
+    assert refused(schematic, tmp_path) == [f"budget: {schematic}: {message}"]
+
+
 def test_missing_schematic_fails(tmp_path):
     out = tmp_path / "gaincell6.spice"
     result = run_budget("--schematic", "tests/cases/budget/absent.spice", "--out", str(out))

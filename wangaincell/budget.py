@@ -96,6 +96,38 @@ def find_half(lines):
     raise BudgetError(f"subcircuit {HALF} has no .ends")
 
 
+def names_held(lines, start, elements):
+    """Names in the half and global nets of the schematic, as {NAME: kind} in upper case.
+
+    SPICE keeps element and net names apart, but each name that the budget adds must be
+    new as both, so that it means one thing in the copy. A net of a .global line is the
+    same net in every subcircuit.
+    """
+    held = {}
+    for _, tokens in elements:
+        held[tokens[0].upper()] = "element"
+
+    # Ports of the .subckt line and its continuations
+    header = _words(lines[start])[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        header += _words(line)
+    for _, _, word in header:
+        if "=" not in word:
+            held.setdefault(word.upper(), "port")
+
+    for _, tokens in elements:
+        for position in node_positions(tokens):
+            held.setdefault(tokens[position].upper(), "net")
+    for line in lines:
+        words = _without_comment(line).split()
+        if words[:1] and words[0].lower() == ".global":
+            for word in words[1:]:
+                held.setdefault(word.upper(), "global net")
+    return held
+
+
 def spice_value(value, unit):
     if unit == "F":
         return f"{value * 1e15:g}f"
@@ -114,16 +146,16 @@ def budget_copy(text, source):
     if missing:
         raise BudgetError(f"net{'s' * (len(missing) > 1)} {', '.join(missing)} "
                           f"{'are' if len(missing) > 1 else 'is'} on no element line of {HALF}")
-    ports = {word.upper() for line in lines[start:end] if line.lstrip()[:1] in (".", "+") for word in line.split()}
-    if MOVED_NET.upper() in nets | ports:
-        raise BudgetError(f"{HALF} already has a net {MOVED_NET}")
     capacitors = [(f"CW{net}", net, WIRING_CAP_F, f"wiring on {net}") for net in WIRING_NETS]
     capacitors.append((f"CW{GATE_NET}", GATE_NET, GATE_CAP_F, "wiring at the gate of M3"))
     resistor = f"RW{CENTRE_NET}"
-    names = {tokens[0].upper() for _, tokens in elements}
-    taken = [name for name in [name for name, *_ in capacitors] + [resistor] if name.upper() in names]
+    held = names_held(lines, start, elements)
+    taken = [(name, held[name.upper()]) for name in [name for name, *_ in capacitors] + [resistor, MOVED_NET]
+             if name.upper() in held]
     if taken:
-        raise BudgetError(f"{HALF} already has an element {', '.join(taken)}")
+        listed = " and ".join(f"the {kind} {name}" for name, kind in taken)
+        raise BudgetError(f"{HALF} already holds {listed}, "
+                          f"{'names' if len(taken) > 1 else 'a name'} that the budget adds")
 
     # Find the terminal of XRS1 on the centre
     found = [(words, tokens) for words, tokens in elements if tokens[0].upper() == CENTRE_RESISTOR.upper()]

@@ -240,6 +240,9 @@ The layout will add wiring at D3, S, MD, the taps and the outputs, and resistanc
 path. `python -m wangaincell.budget` writes a bench-only copy of the schematic to
 `build/budget/gaincell6.spice` with 20 fF to VSS on D3, S, MD, T2, T3, T4 and OUT of each half,
 5 fF on the gate of M3, and 3 ohm between the string centre and the first unit of each half.
+The added elements are CWD3, CWS, CWMD, CWT2, CWT3, CWT4, CWOUT, CWG and RWCEN, and the first
+unit moves to a new net CENR. A schematic whose gc6_half already holds one of these names, as an
+element, a net or a port, or as a global net, is refused with the names it holds.
 `make budget` writes the copy and runs the ac and step benches on it through
 `signoff/budget.toml`, which includes the same locked limits. The copy is never signed off.
 
