@@ -119,12 +119,17 @@ def test_missing_end_dummy_fails(tmp_path, dummy, side):
     assert f"{side} end dummy {dummy} is missing" in result.stdout
 
 
-def test_dummy_away_from_the_end_fails(tmp_path):
+@pytest.mark.parametrize("dummy,side,place", [
+    ("MD1", "left", [1500, 0, "r0"]), ("MD2", "right", [1500, 0, "r0"]),
+    ("MD3", "left", [1515, 5000, "r0"]), ("MD4", "right", [1515, 5000, "r0"]),
+])
+def test_dummy_away_from_the_end_fails(tmp_path, dummy, side, place):
+    # Move the dummy between the two units of its row, so it has a unit on either side
     case = load("edge_pass")
-    case["placements"]["MD2"] = [1500, 0, "r0"]
+    case["placements"][dummy] = place
     result = run(draw_case(case, tmp_path))
     assert result.returncode == 1
-    assert "right end dummy MD2 is not at the end of its row" in result.stdout
+    assert f"{side} end dummy {dummy} is not at the end of its row" in result.stdout
 
 
 def test_record_row_without_end_dummy_fails(tmp_path):
