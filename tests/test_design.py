@@ -1020,6 +1020,59 @@ def test_string_gains_against_hand_calculation():
     assert gains[4].error_db == pytest.approx(-0.298, abs=1e-3)
 
 
+def op_changed_at(tmp_path, code, key, factor):
+    """good.txt with one value of the tt line of one code scaled, read back through read_op()."""
+    lines = (CASES / "good.txt").read_text().splitlines()
+    prefix = f"op tt code={code}.0: "
+    found = [index for index, line in enumerate(lines) if line.startswith(prefix)]
+    assert len(found) == 1, f"{len(found)} tt lines of code {code} in good.txt"
+    line = lines[found[0]]
+    value = re.search(rf"\b{key}=([^,]+)", line)
+    assert value, f"no {key} on the tt line of code {code}"
+    scaled = float(value.group(1)) * factor
+    lines[found[0]] = line[:value.start(1)] + f"{scaled:.9g}" + line[value.end(1):]
+    print(f"tt code {code}: {key} {value.group(1)} -> {scaled:.9g}", flush=True)
+    path = tmp_path / "op.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return design.read_op(path, CORNERS)
+
+
+def gains_of(op):
+    loop = design.read_loop(PRINTOUTS / "loop_good.txt", CORNERS)
+    gains = design.string_gains([2, 2, 4, 9], design.measured(op, loop, "tt"))
+    for row in gains:
+        print(f"code {row.code}: {row.gain_db:+.4f} dB", flush=True)
+    return {row.code: row.gain_db for row in gains}
+
+
+@pytest.mark.parametrize("changed", [0, 1])
+def test_doubled_copy_ratio_moves_its_own_code_only(tmp_path, changed):
+    # Code 0 shares the tap of code 1 but reads its own line of the op printout, so twice the copy
+    # ratio at one of the two codes adds 20 log10(2) = 6.0206 dB there and nothing at any other code
+    before = gains_of(read_cases()[0])
+    after = gains_of(op_changed_at(tmp_path, changed, "k_copy_ss", 2.0))
+    assert after[changed] - before[changed] == pytest.approx(6.0206, abs=1e-4)
+    for code in before:
+        if code != changed:
+            assert after[code] == before[code], f"code {code} moved with code {changed}"
+
+
+@pytest.mark.parametrize("key, factor, code_0_db", [
+    # g_m1 of 0.7 mS: D = 1/(0.7 mS x 60) + 3386.82 x 61/60 = 23.810 + 3443.27 = 3467.08 ohm, so
+    # G = 0.5 x 1593.80 x (288.427 + 30) uS = 0.253754, -11.912 dB
+    ("g_m1", 0.5, -11.912),
+    # g_src of 60 uS: G = 0.5 x 1593.80 x (289.421 + 60) uS = 0.278454, -11.105 dB
+    ("g_src", 2.0, -11.105),
+    # g_ds8 of 20 uS: k_copy = 1.01593797/(1 + 1593.80 x 20 uS) = 0.984554, -0.135 dB on -11.885 dB
+    ("g_ds8", 2.0, -12.020),
+])
+def test_code_0_takes_its_own_measured_values(tmp_path, key, factor, code_0_db):
+    # Code 1 stays at -5.864 dB (test_string_gains_against_hand_calculation)
+    gains = gains_of(op_changed_at(tmp_path, 0, key, factor))
+    assert gains[0] == pytest.approx(code_0_db, abs=1e-3)
+    assert gains[1] == pytest.approx(-5.864, abs=1e-3)
+
+
 @pytest.mark.parametrize("units, message", [
     ([2, 2, 4], "a string needs 4 segments"),
     ([2, 0, 4, 9], "a string needs 4 segments"),
