@@ -237,7 +237,27 @@ def spacing(shapes, rule):
     run = shapes.to_dbu(rule.run_um) + 1
 
     def pairs(distance):
-        return metal.separation_check(wide, distance, False, db.Region.Projection, None, run, None)
+        toward_wide = metal.separation_check(wide, distance, False, db.Region.Projection, None,
+                                             run, None)
+
+        # Measure wide against wide on its own, because in the check above the edge of a wide
+        # line shields every pair whose other line is wide too (the kit deck misses them alike).
+        # Drop a pair that the check above holds already, and one that other metal cuts off
+        # across the whole gap, as KLayout's own shielding does. Metal that touches an edge of
+        # the pair belongs to that line.
+        candidates = wide.space_check(distance, False, db.Region.Projection, None, run, None)
+        taken = toward_wide.polygons()
+        inside = metal & candidates.polygons()
+        both_wide = []
+        for pair in candidates.each():
+            between = db.Region(pair.polygon(0))
+            if not (between & taken).is_empty():
+                continue
+            first, second = db.Edges([pair.first]), db.Edges([pair.second])
+            free = between - (inside & between).not_interacting(first + second)
+            if not free.interacting(first).interacting(second).is_empty():
+                both_wide.append(pair)
+        return toward_wide + db.EdgePairs(both_wide)
 
     # Measure out to twice the limit so that a passing layout shows its margin
     violations = pairs(limit)
