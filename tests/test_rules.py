@@ -75,10 +75,27 @@ EXPECTED = {
     "m2e_order_worse_right": (0.23, False),
     "lub_beyond_placed": (20.305, False),
     "m5e_past_placed": (0.235, False),
+    "m1e_wide_inside": (0.22, True),
+    "m1e_wide_past": (0.215, False),
+    "m5e_wide_inside": (0.24, True),
+    "m5e_wide_past": (0.235, False),
+    "m1e_order_worse_wide": (0.21, False),
+    "m1e_order_worse_narrow": (0.21, False),
+    "m1e_wide_bump": (0.215, False),
+    "m1e_wide_notch": (0.215, False),
+    "m1f_shielded": (0.18, False),
+    "m1f_wide_stub": (0.52, False),
 }
 for n in range(2, 6):
     EXPECTED.update({f"m{n}e_inside": (0.24, True), f"m{n}e_past": (0.235, False),
                      f"m{n}e_narrow": (None, True), f"m{n}e_short": (None, True)})
+
+# Rules that a case breaks besides its own. A narrow line that shields two wide Metal1 lines
+# under the M1.f space is too near one of them for M1.e.
+ALSO_FLAGGED = {"m1f_shielded": {"M1.e"}}
+
+WIDE_PAIR_MISS = "the kit deck checks metal against wide lines, where the edge of a wide line " \
+    "shields every pair whose other line is wide too"
 
 # Cases that the kit deck passes and rules.py fails, with the reason
 DECK_MISSES = {
@@ -88,6 +105,11 @@ DECK_MISSES = {
     "lub_off_axis": "the kit deck grows ties in octagons, which reach 21.6 um at 22.5 degrees",
     "lub_ring_past": "the kit deck flags only N+ areas with no point within 20 um of a tie",
     "lub_ring_centre": "the kit deck flags only N+ areas with no point within 20 um of a tie",
+    "m1e_wide_past": WIDE_PAIR_MISS,
+    "m5e_wide_past": WIDE_PAIR_MISS,
+    "m1e_wide_bump": WIDE_PAIR_MISS,
+    "m1e_wide_notch": WIDE_PAIR_MISS,
+    "m1f_wide_stub": WIDE_PAIR_MISS,
 }
 
 DECK = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout" \
@@ -151,7 +173,7 @@ def test_case(case):
         assert result.figure_um is None
     else:
         assert result.figure_um == pytest.approx(figure, abs=1e-5)
-    assert flagged(results) <= {rule_of(case)}
+    assert flagged(results) <= {rule_of(case)} | ALSO_FLAGGED.get(case, set())
 
 
 @pytest.mark.parametrize("case, where", [
@@ -180,6 +202,34 @@ def test_spacing_picks_the_nearer_pair_in_both_orders(case, where):
     assert result.figure_um == pytest.approx(0.23, abs=1e-6)
     assert result.where_um == pytest.approx(where, abs=1e-6)
     assert result.violations == 2
+
+
+@pytest.mark.parametrize("case, where", [
+    ("m1e_order_worse_wide", (0.41, 0.502)),
+    ("m1e_order_worse_narrow", (10.41, 0.502)),
+])
+def test_spacing_picks_the_nearer_pair_of_wide_or_narrow_lines(case, where):
+    _, results = rules.check(GDS, case)
+    result = {result.rule: result for result in results}["M1.e"]
+    print(f"{case}: {result.text}", flush=True)
+    assert result.figure_um == pytest.approx(0.21, abs=1e-6)
+    assert result.where_um == pytest.approx(where, abs=1e-6)
+    assert result.violations == 2
+
+
+@pytest.mark.parametrize("case, rule, count", [
+    ("m1e_wide_past", "M1.e", 1),
+    ("m5e_wide_past", "M5.e", 1),
+    ("m1e_wide_bump", "M1.e", 1),
+    ("m1e_wide_notch", "M1.e", 1),
+    ("m1f_wide_stub", "M1.f", 1),
+    ("m1f_shielded", "M1.f", 2),
+])
+def test_pair_of_wide_lines_counts_once(case, rule, count):
+    _, results = rules.check(GDS, case)
+    result = {result.rule: result for result in results}[rule]
+    print(f"{case}: {result.rule} {result.text}", flush=True)
+    assert result.violations == count
 
 
 @pytest.mark.parametrize("case, flat", [

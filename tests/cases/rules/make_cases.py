@@ -140,6 +140,36 @@ def build():
     for n in range(2, 6):
         cases.spacing(f"m{n}e", f"Metal{n}", 0.24, 0.39, 1.0, 0.2, 2.0)
 
+    # M1.e and M5.e with both lines wide, just inside and one step past
+    for prefix, metal, space, wide in (("m1e", "Metal1", 0.22, 0.305),
+                                       ("m5e", "Metal5", 0.24, 0.395)):
+        for suffix, gap in (("inside", space), ("past", space - 0.005)):
+            cases.pair(cases.cell(f"{prefix}_wide_{suffix}"), metal, wide, 2.0, wide, 1.005, gap)
+
+    # M1.e with a pair of wide lines and a wide and a narrow line under the limit, the worse
+    # pair wide against wide and then wide against narrow
+    for name, spaces in (("m1e_order_worse_wide", (0.21, 0.215)),
+                         ("m1e_order_worse_narrow", (0.215, 0.21))):
+        cell = cases.cell(name)
+        for x, narrow, space in zip((0.0, 10.0), (0.305, 0.16), spaces):
+            cases.pair(cell, "Metal1", 0.305, 2.0, narrow, 1.005, space, x)
+
+    # M1.f between two wide lines 0.52 um apart, with a narrow line between them over the whole
+    # run, which shields the wide pair, and with a short one, which does not
+    for name, length in (("m1f_shielded", 10.005), ("m1f_wide_stub", 0.9)):
+        cell = cases.cell(name)
+        cases.pair(cell, "Metal1", 10.005, 12.0, 0.16, length, 0.18)
+        cases.box(cell, "Metal1", 10.525, 0.0, 20.53, 10.005)
+
+    # M1.e between wide lines, one with a bump too short to be wide that narrows the gap, and
+    # the two arms of a wide U
+    cell = cases.cell("m1e_wide_bump")
+    cases.pair(cell, "Metal1", 0.305, 2.0, 0.305, 2.0, 0.215)
+    cases.box(cell, "Metal1", 0.305, 0.9, 0.335, 1.1)
+    cell = cases.cell("m1e_wide_notch")
+    cases.pair(cell, "Metal1", 0.305, 2.0, 0.305, 2.0, 0.215)
+    cases.box(cell, "Metal1", 0.0, 2.0, 0.825, 2.4)
+
     # M1.f and M2.f
     cases.spacing("m1f", "Metal1", 0.6, 10.0, 10.0, 0.3, 12.0)
     cases.spacing("m2f", "Metal2", 0.6, 10.0, 10.0, 0.3, 12.0)
