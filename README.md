@@ -356,3 +356,8 @@ on every built cell.
 Note that the kit's own deck is looser on LU.b. It flags only N+ areas that have no point within
 20 um of a tie, and it grows the ties in octagons, so it passes N+ that the script fails. Six
 cases of `tests/test_rules.py` show this and stand as listed misses.
+
+The kit deck also misses every space rule pair in which both lines are wide, because it checks
+all metal against the wide lines and the wide line's own edge shields such a pair. The script
+measures the wide lines against each other as well and counts each such pair once. Five cases
+show this and stand as listed misses.
