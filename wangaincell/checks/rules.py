@@ -242,21 +242,12 @@ def spacing(shapes, rule):
 
         # Measure wide against wide on its own, because in the check above the edge of a wide
         # line shields every pair whose other line is wide too (the kit deck misses them alike).
-        # Drop a pair that the check above holds already, and one that other metal cuts off
-        # across the whole gap, as KLayout's own shielding does. Metal that touches an edge of
-        # the pair belongs to that line.
-        candidates = wide.space_check(distance, False, db.Region.Projection, None, run, None)
+        # Drop a pair whose gap overlaps a pair found above. This counts a line that is wide
+        # only in part once, and leaves out two wide lines with a reported line between them.
         taken = toward_wide.polygons()
-        inside = metal & candidates.polygons()
-        both_wide = []
-        for pair in candidates.each():
-            between = db.Region(pair.polygon(0))
-            if not (between & taken).is_empty():
-                continue
-            first, second = db.Edges([pair.first]), db.Edges([pair.second])
-            free = between - (inside & between).not_interacting(first + second)
-            if not free.interacting(first).interacting(second).is_empty():
-                both_wide.append(pair)
+        both_wide = [pair for pair in wide.space_check(distance, False, db.Region.Projection,
+                                                       None, run, None).each()
+                     if (db.Region(pair.polygon(0)) & taken).is_empty()]
         return toward_wide + db.EdgePairs(both_wide)
 
     # Measure out to twice the limit so that a passing layout shows its margin
