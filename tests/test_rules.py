@@ -81,6 +81,7 @@ EXPECTED = {
     "m5e_wide_past": (0.235, False),
     "m1e_order_worse_wide": (0.21, False),
     "m1e_order_worse_narrow": (0.21, False),
+    "m1e_wide_step": (0.215, False),
     "m1e_wide_bump": (0.215, False),
     "m1e_wide_notch": (0.215, False),
     "m1f_shielded": (0.18, False),
@@ -220,6 +221,7 @@ def test_spacing_picks_the_nearer_pair_of_wide_or_narrow_lines(case, where):
 @pytest.mark.parametrize("case, rule, count", [
     ("m1e_wide_past", "M1.e", 1),
     ("m5e_wide_past", "M5.e", 1),
+    ("m1e_wide_step", "M1.e", 1),
     ("m1e_wide_bump", "M1.e", 1),
     ("m1e_wide_notch", "M1.e", 1),
     ("m1f_wide_stub", "M1.f", 1),

@@ -161,6 +161,13 @@ def build():
         cases.pair(cell, "Metal1", 10.005, 12.0, 0.16, length, 0.18)
         cases.box(cell, "Metal1", 10.525, 0.0, 20.53, 10.005)
 
+    # M1.e between a wide line and one that is wide for half its length and narrow along the
+    # same edge after that
+    cell = cases.cell("m1e_wide_step")
+    cases.box(cell, "Metal1", 0.0, 0.0, 0.305, 1.5)
+    cases.box(cell, "Metal1", 0.145, 1.5, 0.305, 3.0)
+    cases.box(cell, "Metal1", 0.52, 0.0, 0.825, 3.0)
+
     # M1.e between wide lines, one with a bump too short to be wide that narrows the gap, and
     # the two arms of a wide U
     cell = cases.cell("m1e_wide_bump")
