@@ -237,7 +237,18 @@ def spacing(shapes, rule):
     run = shapes.to_dbu(rule.run_um) + 1
 
     def pairs(distance):
-        return metal.separation_check(wide, distance, False, db.Region.Projection, None, run, None)
+        toward_wide = metal.separation_check(wide, distance, False, db.Region.Projection, None,
+                                             run, None)
+
+        # Measure wide against wide on its own, because in the check above the edge of a wide
+        # line shields every pair whose other line is wide too (the kit deck misses them alike).
+        # Drop a pair whose gap overlaps a pair found above. This counts a line that is wide
+        # only in part once, and leaves out two wide lines with a reported line between them.
+        taken = toward_wide.polygons()
+        both_wide = [pair for pair in wide.space_check(distance, False, db.Region.Projection,
+                                                       None, run, None).each()
+                     if (db.Region(pair.polygon(0)) & taken).is_empty()]
+        return toward_wide + db.EdgePairs(both_wide)
 
     # Measure out to twice the limit so that a passing layout shows its margin
     violations = pairs(limit)
