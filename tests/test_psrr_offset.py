@@ -1,27 +1,14 @@
 """Tests of the psrr and offset benches."""
 
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/gaincell6.toml"
+from spicetext import TROUBLE, printed_figures, project_copy, signoff_sim
+
 FIGURES = {"psrr": ("vcm_in", "gain_dm_db", "gain_vdd_db", "psrr_db"),
            "offset": ("vcm_in", "gain_dc", "vos_out_mv", "vos_mv")}
-FIGURE_LINE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
-TROUBLE = re.compile(r"(?m)^\s*(Error\b.*|Warning from checkvalid.*)$")
 CELL_PINS = "XDUT INP INN OUTP OUTN IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6"
-
-
-def project_copy(folder):
-    """A copy of the cells, benches and signoff configuration, with its limits."""
-    for part in ("cells", "benches", "signoff"):
-        shutil.copytree(ROOT / part, folder / part)
-    return folder
 
 
 def replace_once(text, old, new):
@@ -39,21 +26,12 @@ def in_series(text, pin, element):
 
 def simulate(project, bench, deck_text=None):
     """Run one bench of the copy as CI does, at tt without mismatch, and read its run.log."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
     if deck_text is not None:
         (project / "benches" / f"{bench}.sp").write_text(deck_text)
-    out = project / "sim"
     print(f"running {bench} in {project.name}", flush=True)
-    run = subprocess.run(["signoff", "sim", "-j", "1", CONFIG, bench, "--schematic", "--corner", "tt",
-                          "--samples", "0", "--out", str(out)],
-                         cwd=project, capture_output=True, text=True, timeout=300)
-    logs = sorted(out.glob(f"spec/{bench}/*/run.log"))
+    run, logs = signoff_sim(project, bench, "--samples", "0")
     log = logs[0].read_text() if len(logs) == 1 else ""
-    figures = {}
-    for name, value in FIGURE_LINE.findall(log):
-        assert name not in figures, f"{name} is printed twice"
-        figures[name] = float(value)
+    figures = printed_figures(log)
     print(f"  exit {run.returncode}, {len(logs)} run folders, {figures or 'no figure'}")
     return run, logs, log, figures
 
