@@ -37,6 +37,19 @@ def in_series(text, pin, element):
     return replace_once(text, CELL_PINS + "\n", f"{moved}\n{element}\n")
 
 
+def coupled_psrr_deck(project, pin, coupling, sensed="VDD", network=()):
+    """The psrr deck of the copy with ECOUPLE, coupling times V(sensed) - V(VDD_QUIET), in series with pin."""
+    # The coupling sees VDD against a quiet copy of its DC value, to leave the operating point
+    # alone. The load stays on the cell's pin, because through the coupling it would form a
+    # divider with the cell's output impedance.
+    deck = (project / "benches" / "psrr.sp").read_text()
+    elements = [f"ECOUPLE {pin} {pin}_CELL {sensed} VDD_QUIET {coupling}", "VQUIET VDD_QUIET 0 {vdd}",
+                *network]
+    deck = in_series(deck, pin, "\n".join(elements))
+    load = f"CL{pin[-1]} {pin} 0 {{cload}}\n"
+    return replace_once(deck, load, load.replace(f" {pin} ", f" {pin}_CELL "))
+
+
 def simulate(project, bench, deck_text=None):
     """Run one bench of the copy as CI does, at tt without mismatch, and read its run.log."""
     if shutil.which("signoff") is None:
@@ -99,15 +112,8 @@ def test_offset_reads_a_series_source(tmp_path, pin, shift_mv, expected_mv):
 
 @pytest.mark.parametrize("pin, coupling", [("OUTP", 0.01), ("OUTN", 0.02)])
 def test_psrr_reads_a_coupling_from_vdd(tmp_path, plain_psrr, pin, coupling):
-    # The coupling sees VDD against a quiet copy of its DC value, to leave the operating point
-    # alone. The load stays on the cell's pin, because through the coupling it would form a
-    # divider with the cell's output impedance.
     project = project_copy(tmp_path)
-    deck = (project / "benches" / "psrr.sp").read_text()
-    deck = in_series(deck, pin, f"ECOUPLE {pin} {pin}_CELL VDD VDD_QUIET {coupling}\n"
-                                f"VQUIET VDD_QUIET 0 {{vdd}}")
-    load = f"CL{pin[-1]} {pin} 0 {{cload}}\n"
-    deck = replace_once(deck, load, load.replace(f" {pin} ", f" {pin}_CELL "))
+    deck = coupled_psrr_deck(project, pin, coupling)
     run, logs, log, figures = simulate(project, "psrr", deck)
     assert_ran("psrr", run, logs, log, figures)
 
@@ -119,6 +125,32 @@ def test_psrr_reads_a_coupling_from_vdd(tmp_path, plain_psrr, pin, coupling):
     coupling_db = 20 * math.log10(coupling)
     assert figures["gain_vdd_db"] == pytest.approx(coupling_db, abs=0.2)
     assert figures["psrr_db"] == pytest.approx(plain_psrr["gain_dm_db"] - coupling_db, abs=0.2)
+
+
+# Supply gain through a high-pass whose corner is the ripple frequency
+
+RIPPLE_HZ = 50e6
+HIGH_PASS_OHM = 1e3
+
+
+@pytest.mark.parametrize("pin, coupling", [("OUTP", 0.02), ("OUTN", 0.01)])
+def test_psrr_reads_a_high_pass_coupling_at_its_corner(tmp_path, plain_psrr, pin, coupling):
+    # feed ECOUPLE through CHP and RHP, which pass the ripple of VDD and no DC
+    capacitance = 1 / (2 * math.pi * RIPPLE_HZ * HIGH_PASS_OHM)
+    network = (f"CHP VDD VDD_RIPPLE {capacitance:.6e}", f"RHP VDD_RIPPLE VDD_QUIET {HIGH_PASS_OHM:g}")
+    project = project_copy(tmp_path)
+    deck = coupled_psrr_deck(project, pin, coupling, sensed="VDD_RIPPLE", network=network)
+    run, logs, log, figures = simulate(project, "psrr", deck)
+    assert_ran("psrr", run, logs, log, figures)
+    assert figures["gain_dm_db"] == pytest.approx(plain_psrr["gain_dm_db"], abs=0.01)
+    assert figures["vcm_in"] == pytest.approx(plain_psrr["vcm_in"], abs=1e-6)
+
+    # At its corner the high-pass passes 1/sqrt(2) of the coupling. A ripple at 1 MHz would
+    # read about 31 dB below that, and one at twice the corner about 2 dB above it.
+    expected_db = 20 * math.log10(coupling / math.sqrt(2))
+    print(f"  gain_vdd_db {figures['gain_vdd_db']:.4f}, by hand {expected_db:.4f}", flush=True)
+    assert figures["gain_vdd_db"] == pytest.approx(expected_db, abs=0.02)
+    assert figures["psrr_db"] == pytest.approx(plain_psrr["gain_dm_db"] - expected_db, abs=0.02)
 
 
 def test_psrr_without_mismatch_is_above_150_db(plain_psrr):
