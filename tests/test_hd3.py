@@ -144,23 +144,32 @@ def fourier_table(output, vector):
     return table
 
 
-def test_bench_agrees_with_fourier_at_fast_hot_code_0(tmp_path):
-    # fast_hot code 0 reads the highest hd3 of the row
+def signoff_hd3(out, corner, code):
+    """Run the hd3 bench of the schematic through signoff sim at one corner and code; its deck and figures."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    print("running the hd3 bench at fast_hot and code 0", flush=True)
-    sim = subprocess.run(["signoff", "sim", "-j", "1", "--out", str(tmp_path / "sim"),
-                          "signoff/gaincell6.toml", "hd3", "--schematic", "--corner", "fast_hot",
-                          "--at", "code=0"], cwd=ROOT, capture_output=True, text=True, timeout=900)
-    runs = sorted((tmp_path / "sim").glob("spec/hd3/fast_hot_*code_0*/run.sp"))
+    print(f"running the hd3 bench at {corner} and code {code}", flush=True)
+    sim = subprocess.run(["signoff", "sim", "-j", "1", "--out", str(out), "signoff/gaincell6.toml", "hd3",
+                          "--schematic", "--corner", corner, "--at", f"code={code}"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=900)
+    runs = sorted(out.glob(f"spec/hd3/{corner}_*code_{code}*/run.sp"))
     if sim.returncode not in (0, 1) or len(runs) != 1:
         pytest.fail(f"the hd3 bench did not run:\n{sim.stdout[-2000:]}\n{sim.stderr[-2000:]}")
-    folder = runs[0].parent
-    signed = figures_of((folder / "run.log").read_text())
-    assert set(signed) == set(FIGURES), signed
+    log = (runs[0].parent / "run.log").read_text()
+    assert not TROUBLE.findall(log), TROUBLE.findall(log)
+    figures = figures_of(log)
+    print(f"  {figures}", flush=True)
+    assert set(figures) == set(FIGURES), figures
+    return runs[0], figures
+
+
+def test_bench_agrees_with_fourier_at_fast_hot_code_0(tmp_path):
+    # fast_hot code 0 reads the highest hd3 of the row
+    deck_path, signed = signoff_hd3(tmp_path / "sim", "fast_hot", 0)
+    folder = deck_path.parent
 
     # Rerun signoff's deck with fourier on the raw transient, after the bench's own figures
-    text = runs[0].read_text()
+    text = deck_path.read_text()
     tran = re.findall(r"(?m)^tran .*$", text)
     assert len(tran) == 1 and text.count(".endc") == 1
     text = text.replace(tran[0], f"{tran[0]}\nset raw_plot = $curplot")
@@ -185,3 +194,12 @@ def test_bench_agrees_with_fourier_at_fast_hot_code_0(tmp_path):
     assert bench["hd3_dbc"] == pytest.approx(fourier_hd3, abs=0.2)
     assert bench["fund_mvpp"] == pytest.approx(fourier_mvpp, rel=5e-3)
     assert bench["hd3_dbc"] > -60
+
+
+# The drive of the bench
+
+def test_fundamental_is_200_mvpp_at_tt_code_2(tmp_path):
+    # Code 2 is the quickest run of the five at tt, with the fewest Newton iterations. The bench
+    # sets its input from the nominal gain, and the real gain there is about 0.4 dB above it.
+    _, figures = signoff_hd3(tmp_path / "sim", "tt", 2)
+    assert figures["fund_mvpp"] == pytest.approx(200, rel=0.075)
