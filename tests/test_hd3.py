@@ -198,8 +198,8 @@ def test_bench_agrees_with_fourier_at_fast_hot_code_0(tmp_path):
 
 # The drive of the bench
 
-def test_fundamental_is_200_mvpp_at_tt_code_2(tmp_path):
-    # Code 2 is the quickest run of the five at tt, with the fewest Newton iterations. The bench
-    # sets its input from the nominal gain, and the real gain there is about 0.4 dB above it.
-    _, figures = signoff_hd3(tmp_path / "sim", "tt", 2)
+def test_fundamental_is_200_mvpp_at_tt_code_3(tmp_path):
+    # The bench sets its input from the nominal gain of the code. At code 2 that gain is 0 dB, so
+    # a gain table in the wrong order would pass there; code 3 (+6 dB) reads 203.2 mVpp at tt.
+    _, figures = signoff_hd3(tmp_path / "sim", "tt", 3)
     assert figures["fund_mvpp"] == pytest.approx(200, rel=0.075)
