@@ -1,7 +1,9 @@
 gaincell6 step response
 * Overshoot of the common mode of node S after a 10 mV input common-mode step, and of
 * the differential output after a differential input step worth 20 mV at the output
-.param code=4 cload=0.2p tdm=50n tsettle=200n
+* Code 0 settles through the attenuator's RC, so its differential record runs 200 ns past
+* the step. Codes 1 to 4 settle within 25 ns, and 50 ns keeps their last 20 ns clear of the step.
+.param code=4 cload=0.2p tdm=50n tsettle={code==0 ? 200n : 50n}
 .csparam code={code}
 .param tdm0={tdm - 1n} tstop={tdm + tsettle} tend0={tdm + tsettle - 20n}
 .csparam tdm={tdm}
@@ -22,8 +24,7 @@ VS3 SEL3 0 {code==3 ? vdd : 0}
 VS4 SEL4 0 {code==4 ? vdd : 0}
 
 * input at the cell's own output common mode, common-mode step at 5 ns, differential at tdm.
-* Code 0 settles through the attenuator's RC, so the differential record runs tsettle
-* past its step and the overshoot is taken against the last 20 ns.
+* The overshoot is taken against the last 20 ns of the record.
 XCM OUTP OUTN VCM gc6_cmfollow
 VCS vcs 0 pulse(0 10m 5n 50p 50p 1 2)
 VDS vds 0 pulse(0 {vdm} {tdm} 50p 50p 1 2)
@@ -38,7 +39,10 @@ op
 let vcm_in = v(vcm)
 print vcm_in
 
-tran 10p $&tstop
+* Fix the step at 50 ps. A coarser step reads more overshoot than a 10 ps step (dm overshoot
+* +0.12 points at 50 ps, +0.48 at 100 ps), and ngspice's own step control under a TMAX of
+* 1 ns read up to 16 points more.
+tran 50p $&tstop
 let s_cm = (v(xdut.xhp.s) + v(xdut.xhn.s))/2
 let out_dm = v(outp) - v(outn)
 meas tran cm_before avg s_cm from=4n to=5n
