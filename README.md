@@ -175,7 +175,7 @@ of `benches/common.inc`, and each prints the common mode that it settles at.
 |---|---|
 | op | Device voltages, V_DS − V_dsat of every device of half P and of the bias (`sat_`), the same of half P at the negative and positive peak of the hd3 swing (`neg_`, `pos_`), DC current and on-resistance of each switch (`i_`, `r_`), the DC and the signal copy ratio (`k_copy`, `k_copy_ss`), M8's output conductance, and A by hand from g_m3 and the conductances at D3 (`a_hand`) |
 | ac | Gain error at 10 MHz, −3 dB bandwidth, peaking, supply current, and the flatness of the attenuator from 100 kHz to 100 MHz (`att_flat_db`) |
-| step | Overshoot of the common mode of S after a 10 mV input common-mode step and of the differential output after a 20 mV step, against the last 20 ns of a record that runs 200 ns past the step |
+| step | Overshoot of the common mode of S after a 10 mV input common-mode step and of the differential output after a 20 mV step, against the last 20 ns of a record that runs 200 ns past the step at code 0 and 50 ns at codes 1 to 4, on a fixed 50 ps step |
 | hd3 | Third and second harmonic of the differential output against the fundamental, with the input set for vout_pp at the code's nominal gain, from a record of four whole periods of fin after 50 ns of settling, by ngspice's fft with a rectangular window; the fundamental in mVpp |
 | psrr | Differential gain and the gain from a ripple on VDD to the differential output at fripple, and their quotient `psrr_db`, for one mismatch sample |
 | offset | DC differential gain from a sweep of ±2 mV, the differential output at zero input, and `vos_mv`, the input that explains it, for one mismatch sample |
@@ -199,8 +199,8 @@ take, are in `doc/benches.rst`.
 | peaking | ac | 0.047 dB at fast_cold code 1 | 0.862 dB at fast_cold code 1 | at most 1 dB |
 | peaking_light_load | ac | 0.734 dB at fast_cold code 1 | 2.03 dB at fast_cold code 2 (missed at codes 0 to 3) | at most 1 dB |
 | supply_current | ac | 0.945 mA at fast_cold | 0.945 mA | at most 2 mA |
-| cm_overshoot | step | 17.7 % at fast_hot code 4 | 19.4 % at fast_hot code 4 | at most 20 % |
-| dm_overshoot | step | 4.3 % at fast_cold code 4 | 12.1 % at fast_cold code 2 | at most 20 % |
+| cm_overshoot | step | 17.7 % at fast_hot code 4 | 19.4 % at fast_hot code 4 (10 ps step) | at most 20 % |
+| dm_overshoot | step | 4.4 % at fast_cold code 3 | 12.1 % at fast_cold code 2 (10 ps step) | at most 20 % |
 | psrr | psrr | 35.94 dB at slow_cold, worst of 30 samples; 35.72 dB, worst of 300 | not run | at least 35 dB |
 | offset_sigma | offset | 3.048 mV at fast_cold, sigma of 30 samples (`signoff run`) | not run | at most 5 mV |
 | hd3 | hd3 | −46.62 dBc at fast_hot code 0 | not run | at most −40 dBc |
