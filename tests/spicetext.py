@@ -1,5 +1,6 @@
 """Netlists, decks and bench runs read back in tests."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -48,8 +49,14 @@ def signoff_sim(project, bench, *options):
     out = project / "sim"
     run = subprocess.run(["signoff", "sim", "-j", "1", CONFIG, bench, "--schematic", "--corner", "tt",
                           *options, "--out", str(out)],
-                         cwd=project, capture_output=True, text=True, timeout=300)
+                         cwd=project, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
     return run, sorted(out.glob(f"spec/{bench}/*/run.log"))
+
+
+def replace_once(text, old, new):
+    assert text.count(old) == 1, f"{old!r} is in the text {text.count(old)} times"
+    return text.replace(old, new)
 
 
 def printed_figures(log):

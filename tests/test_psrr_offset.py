@@ -4,16 +4,11 @@ import math
 
 import pytest
 
-from spicetext import TROUBLE, printed_figures, project_copy, signoff_sim
+from spicetext import TROUBLE, printed_figures, project_copy, replace_once, signoff_sim
 
 FIGURES = {"psrr": ("vcm_in", "gain_dm_db", "gain_vdd_db", "psrr_db"),
            "offset": ("vcm_in", "gain_dc", "vos_out_mv", "vos_mv")}
 CELL_PINS = "XDUT INP INN OUTP OUTN IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 VDD VSS gaincell6"
-
-
-def replace_once(text, old, new):
-    assert text.count(old) == 1, f"{old!r} is in the deck {text.count(old)} times"
-    return text.replace(old, new)
 
 
 def in_series(text, pin, element):

@@ -1,16 +1,11 @@
 """Tests of the step bench."""
 
 import math
-import os
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-from test_psrr_offset import CONFIG, FIGURE_LINE, TROUBLE, project_copy, replace_once
+from spicetext import ROOT, TROUBLE, printed_figures, project_copy, replace_once, signoff_sim
 
-ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "step" / "second_order.spice"
 FIGURES = ("vcm_in", "cm_overshoot_pct", "dm_overshoot_pct", "dm_step_mv")
 CODES = (0, 1, 2, 3, 4)
@@ -22,27 +17,19 @@ def second_order_overshoot_pct(zeta):
 
 def run_standin(folder, standin_text):
     """Run the project's step bench at tt on a stand-in of gaincell6, and read each code's run.log."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
     project = project_copy(folder)
     (project / "cells" / "gaincell6.spice").write_text(standin_text)
-    out = project / "sim"
     print(f"running step on the stand-in in {folder.name}", flush=True)
-    run = subprocess.run(["signoff", "sim", "-j", "1", CONFIG, "step", "--schematic", "--corner", "tt",
-                          "--out", str(out)], cwd=project, capture_output=True, text=True, timeout=300,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    run, logs = signoff_sim(project, "step")
     assert run.returncode in (0, 1), f"step did not run:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}"
 
     # one run folder for each code
     results = {}
     for code in CODES:
-        logs = sorted(out.glob(f"spec/step/tt_*code_{code}/run.log"))
-        assert len(logs) == 1, f"code {code} left {len(logs)} run folders"
-        log = logs[0].read_text()
-        figures = {}
-        for name, value in FIGURE_LINE.findall(log):
-            assert name not in figures, f"{name} is printed twice at code {code}"
-            figures[name] = float(value)
+        found = [log for log in logs if log.parent.name.endswith(f"code_{code}")]
+        assert len(found) == 1, f"code {code} left {len(found)} run folders"
+        log = found[0].read_text()
+        figures = printed_figures(log)
         print(f"  code {code}: {figures or 'no figure'}", flush=True)
         results[code] = (log, figures)
     return results
