@@ -335,10 +335,10 @@ def figures(values, code=4):
     return {(corner, code): dict(figure) for corner, figure in values.items()}
 
 
-ROWS = review.load_rows(("gain_error", "bandwidth", "peaking", "cm_overshoot"))
+ROWS = review.load_rows(("gain_error", "bandwidth", "peaking", "supply_current", "cm_overshoot"))
 
 
-@pytest.mark.parametrize("run, code, limit", [("R1", 4, 0.05), ("R10", 1, 0.1)])
+@pytest.mark.parametrize("run, code, limit", [("R1", 4, 0.05), ("R10", 0, 0.1)])
 @pytest.mark.parametrize("past, holds", [(-0.001, True), (0.001, False)])
 def test_gain_move_limit(run, code, limit, past, holds):
     product = figures({"tt": {"g10": 11.8}, "slow_hot": {"g10": 11.7}}, code)
@@ -389,8 +389,8 @@ def test_cascode_names_the_least_move_in_either_order(order):
     product = figures({corner: {"gain_error_db": 0.1} for corner in order}, 1)
     copy = figures({corner: {"gain_error_db": 0.1 + move} for corner, move in moves.items()}, 1)
     _, verdict, summary = review.REVIEWS["S1"].judge(product, copy, ["tt", "fast_hot"], (1,), ROWS)
-    assert verdict and f"at least 0.300 dB at every corner ({order[0]})" in summary
-    assert "misses the gain_error row at 1 of 2 corners" in summary
+    assert verdict and f"at least 0.300 dB at every corner and code ({order[0]} code 1)" in summary
+    assert "misses the gain_error row at 1 of 2 corners and codes" in summary
 
 
 @pytest.mark.parametrize("overshoot, holds", [(20.01, True), (19.99, False), (20.0, False)])
@@ -402,7 +402,7 @@ def test_centre_overshoot_limit(overshoot, holds):
     lines, verdict, summary = review.REVIEWS["T2"].judge(product, copy, ["tt", "fast_hot"], (4,), ROWS)
     print("\n".join(lines), summary, sep="\n")
     assert verdict is holds
-    assert f"{overshoot:.2f} % at fast_hot against 16.00 %" in summary
+    assert f"{overshoot:.2f} % at fast_hot code 4 against 16.00 %" in summary
 
 
 @pytest.mark.parametrize("order", [("tt", "fast_hot"), ("fast_hot", "tt")])
@@ -411,17 +411,18 @@ def test_centre_names_the_largest_overshoot_in_either_order(order):
     product = figures({corner: {"cm_overshoot_pct": 15.0, "dm_overshoot_pct": 3.0} for corner in order})
     copy = figures({corner: {"cm_overshoot_pct": value, "dm_overshoot_pct": 3.0} for corner, value in values.items()})
     _, verdict, summary = review.REVIEWS["T2"].judge(product, copy, ["tt", "fast_hot"], (4,), ROWS)
-    assert verdict and f"at 2 of 2 corners, 27.00 % at {order[1]}" in summary
+    assert verdict and f"at 2 of 2 corners and codes, 27.00 % at {order[1]} code 4" in summary
 
 
-GOOD_CODE_4 = {"gain_error_db": -0.2, "bw_mhz": 400.0, "peaking_db": 0.01}
+GOOD_CODE_4 = {"gain_error_db": -0.2, "bw_mhz": 400.0, "peaking_db": 0.01, "idd_ma": 0.9}
 
 
 @pytest.mark.parametrize("figure, value, named", [
     ("gain_error_db", -0.601, "gain_error"), ("gain_error_db", -0.599, None),
     ("gain_error_db", 0.601, "gain_error"), ("gain_error_db", 0.599, None),
     ("bw_mhz", 249.9, "bandwidth"), ("bw_mhz", 250.1, None),
-    ("peaking_db", 1.01, "peaking"), ("peaking_db", 0.99, None)])
+    ("peaking_db", 1.01, "peaking"), ("peaking_db", 0.99, None),
+    ("idd_ma", 2.001, "supply_current"), ("idd_ma", 1.999, None)])
 def test_missing_bypass_rows_past_their_limits(figure, value, named):
     product = figures({"tt": GOOD_CODE_4, "slow_hot": GOOD_CODE_4})
     copy = figures({"tt": GOOD_CODE_4, "slow_hot": {**GOOD_CODE_4, figure: value}})
@@ -448,6 +449,190 @@ def test_missing_bypass_names_the_worst_gain_error_in_either_order(order):
     copy = figures({corner: {**GOOD_CODE_4, "gain_error_db": value} for corner, value in values.items()})
     _, verdict, summary = review.REVIEWS["T4"].judge(product, copy, ["tt", "slow_hot"], (4,), ROWS)
     assert verdict and f"at worst +0.400 dB at {order[1]}" in summary
+
+
+@pytest.mark.parametrize("order", [(("tt", 0), ("fast_hot", 1)), (("fast_hot", 1), ("tt", 0))])
+def test_cascode_names_the_least_move_over_codes_in_either_order(order):
+    corners, codes = ["tt", "fast_hot"], (0, 1)
+    product = {(corner, code): {"gain_error_db": 0.1} for corner in corners for code in codes}
+    copy = {point: {"gain_error_db": 0.1 + 0.55} for point in product}
+    copy[order[0]] = {"gain_error_db": 0.1 + 0.2}
+    copy[order[1]] = {"gain_error_db": 0.1 - 0.15}
+    lines, verdict, summary = review.REVIEWS["S1"].judge(product, copy, corners, codes, ROWS)
+    print("\n".join(lines), summary, sep="\n", flush=True)
+    assert len(lines) == 4
+    assert verdict
+    assert summary == (f"with M1C shorted the gain error moves by at least 0.150 dB at every corner and code "
+                       f"({order[1][0]} code {order[1][1]}), and misses the gain_error row at 2 of 4 corners and "
+                       f"codes")
+
+
+@pytest.mark.parametrize("order", [(("tt", 0), ("fast_hot", 3)), (("fast_hot", 3), ("tt", 0))])
+def test_centre_names_the_largest_overshoot_over_codes_in_either_order(order):
+    corners, codes = ["tt", "fast_hot"], (0, 3, 4)
+    product = {(corner, code): {"cm_overshoot_pct": 15.0, "dm_overshoot_pct": 3.0}
+               for corner in corners for code in codes}
+    copy = {point: {"cm_overshoot_pct": 18.0, "dm_overshoot_pct": 3.0} for point in product}
+    copy[order[0]] = {"cm_overshoot_pct": 22.0, "dm_overshoot_pct": 3.0}
+    copy[order[1]] = {"cm_overshoot_pct": 25.0, "dm_overshoot_pct": 3.0}
+    product[order[1]] = {"cm_overshoot_pct": 16.0, "dm_overshoot_pct": 3.0}
+    lines, verdict, summary = review.REVIEWS["T2"].judge(product, copy, corners, codes, ROWS)
+    print("\n".join(lines), summary, sep="\n", flush=True)
+    assert len(lines) == 6
+    assert verdict
+    assert summary == (f"without the centre capacitor cm_overshoot exceeds 20 % at 2 of 6 corners and codes, "
+                       f"25.00 % at {order[1][0]} code {order[1][1]} against 16.00 % on the product")
+
+
+# Each run against its finding
+
+FINDINGS = (ROOT / "tests" / "fixtures" / "review" / "findings.md").read_text()
+LIMITS = tomllib.loads((ROOT / "signoff" / "gaincell6.limits.toml").read_text())
+
+
+def covered_by(run):
+    paragraphs = [paragraph for paragraph in FINDINGS.split("\n\n") if paragraph.startswith(f"**{run}. ")]
+    assert len(paragraphs) == 1, run
+    text = " ".join(paragraphs[0].split())
+    assert text.count("Covered by: ") == 1, run
+    return text, text.split("Covered by: ")[1]
+
+
+def locked_row(name):
+    (row,) = [row for row in LIMITS["spec"] if row["name"] == name]
+    return row
+
+
+def row_codes(row):
+    codes = row["at"]["code"]
+    return tuple(codes) if isinstance(codes, list) else (codes,)
+
+
+def logic_levels(code):
+    """Level of every net of the select logic of gaincell6 at one code, by switch-level evaluation."""
+    # Every SEL line is high at its own code only, as the ac and step benches drive them
+    for bench in ("ac", "step"):
+        drives = re.findall(r"^VS(\d) SEL(\d) 0 \{code==(\d) \? vdd : 0\}$", (ROOT / "benches" / f"{bench}.sp")
+                            .read_text(), re.M)
+        assert sorted(drives) == [(str(line),) * 3 for line in range(5)], bench
+    levels = {"VDD": True, "VSS": False, **{f"SEL{line}": line == code for line in range(5)}}
+
+    # Flatten the MOS-only cells that the SEL lines drive, directly or through another such cell
+    ports, top = SOURCE_CELLS["gaincell6"]
+    logic = {name for name, (_, elements) in SOURCE_CELLS.items()
+             if elements and all(tokens[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for tokens in elements.values())}
+    driven, devices, placed = set(levels) - {"VDD", "VSS"}, [], set()
+    while True:
+        new = [(name, tokens) for name, tokens in top.items() if name not in placed and tokens[-1] in logic
+               and driven & set(tokens[1:-1])]
+        if not new:
+            break
+        for name, tokens in new:
+            placed.add(name)
+            cell_ports, elements = SOURCE_CELLS[tokens[-1]]
+            nets = dict(zip(cell_ports, tokens[1:-1]))
+            driven |= set(tokens[1:-1]) - {"VDD", "VSS"}
+            for element in elements.values():
+                drain, gate, source = (nets.get(net, f"{name}.{net}") for net in element[1:4])
+                devices.append((element[5] == "sg13_lv_nmos", drain, gate, source))
+    assert len(placed) >= 5, placed
+
+    # Spread each rail through the devices that conduct until nothing changes
+    changed = True
+    while changed:
+        changed = False
+        for rail, value in (("VDD", True), ("VSS", False)):
+            reached, frontier = {rail}, [rail]
+            while frontier:
+                net = frontier.pop()
+                for nmos, drain, gate, source in devices:
+                    if levels.get(gate) is nmos and net in (drain, source):
+                        other = source if net == drain else drain
+                        if other not in reached:
+                            reached.add(other)
+                            frontier.append(other)
+            for net in reached - {rail}:
+                assert levels.get(net, value) is value, f"{net} is driven both ways at code {code}"
+                changed |= net not in levels
+                levels[net] = value
+    return levels
+
+
+def bank_codes():
+    """Codes at which either half switches some unit of its compensation bank onto D3."""
+    half_ports, half = SOURCE_CELLS["gc6_half"]
+    gates = {tokens[2] for name, tokens in half.items() if re.fullmatch(r"XS[CT]\d+", name)}
+    assert gates and gates <= set(half_ports), gates
+    halves = [tokens for tokens in SOURCE_CELLS["gaincell6"][1].values() if tokens[-1] == "gc6_half"]
+    assert len(halves) == 2
+    codes = []
+    for code in range(5):
+        levels = logic_levels(code)
+        nets = {dict(zip(half_ports, tokens[1:-1]))[gate] for tokens in halves for gate in gates}
+        print(f"code {code}: bank switch gates {', '.join(f'{net}={int(levels[net])}' for net in sorted(nets))}",
+              flush=True)
+        if any(levels[net] for net in nets):
+            codes.append(code)
+    return tuple(codes)
+
+
+def what_the_finding_names(run):
+    """Edit, bench, codes, rows and gain limit of the run that a finding's Covered by sentence names."""
+    text, covered = covered_by(run)
+    if run in ("R1", "R10"):
+        match = re.search(r"a schematic run with (.+?) that must move the code-(\d) gain by less than ([\d.]+) dB",
+                          covered)
+        edits = {"the bypass switch width halved": review.halve_bypass,
+                 "MIB1's length doubled": review.lengthen_sources}
+        return edits[match[1]], "ac", (int(match[2]),), (), float(match[3])
+    if run == "R4":
+        assert "a schematic run with the bank removed that must change the response at the code that uses it" \
+               in covered
+        return review.remove_bank, "ac", bank_codes(), (), None
+    if run == "S1":
+        match = re.search(r"the (\w+) row at codes (\d) and (\d), and a schematic run with M1C shorted", covered)
+        bench = locked_row(match[1])["figure"].split(".")[0]
+        return review.short_cascode, bench, (int(match[2]), int(match[3])), (match[1],), None
+    if run == "T2":
+        # The centre capacitor loads the common mode only, so the run is judged by its row
+        assert "a capacitor from the string centre to VSS, which loads only the common mode" in text
+        match = re.search(r"the (\w+) and (\w+) rows \(20 % each\) at every code and corner", covered)
+        row = locked_row(match[1])
+        assert match[1] == "cm_overshoot"
+        return review.remove_centre, row["figure"].split(".")[0], row_codes(row), (match[1],), None
+    if run == "T4":
+        assert "Without BYP4 in one half" in text
+        match = re.search(r"the missing_bypass fault names the code-(\d) rows that the (\w+) bench shows", text)
+        code, bench = int(match[1]), match[2]
+        rows = tuple(row["name"] for row in LIMITS["spec"] if row["figure"].startswith(bench + ".")
+                     and code in row_codes(row) and row["at"].get("cload") == review.CLOAD)
+        return review.split_half, bench, (code,), rows, None
+    raise AssertionError(run)
+
+
+@pytest.mark.parametrize("run", RUNS)
+def test_review_runs_what_its_finding_names(run):
+    edit, bench, codes, rows, limit = what_the_finding_names(run)
+    spec = review.REVIEWS[run]
+    print(f"{run}: the finding names {edit.__name__}, {bench} bench, codes {codes}, rows {rows}, "
+          f"limit {limit}; REVIEWS has {spec.edit.__name__}, {spec.bench}, {spec.codes}, {spec.corners}, "
+          f"{spec.rows}", flush=True)
+    assert spec.edit is edit
+    assert spec.bench == bench
+    assert spec.codes == codes
+    assert spec.rows == rows
+
+    # No finding names a corner, so each run takes every locked corner
+    text, _ = covered_by(run)
+    assert not [corner["name"] for corner in LIMITS["corner"] if corner["name"] in text]
+    assert spec.corners is None
+
+    # The figures of the run are printed by its bench and hold those of its rows
+    printed = set(re.findall(r"\w+", (ROOT / "benches" / f"{bench}.sp").read_text()))
+    assert set(spec.figures) <= printed
+    assert {locked_row(row)["figure"].split(".", 1)[1] for row in rows} <= set(spec.figures)
+    if limit is not None:
+        assert spec.figures == ("g10",) and spec.judge.keywords["limit_db"] == limit
 
 
 # One review on the benches

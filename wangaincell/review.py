@@ -283,49 +283,50 @@ def judge_bank(product, copy, corners, codes, rows):
 
 
 def judge_cascode(product, copy, corners, codes, rows):
-    (code,) = codes
     lines, moves = [], {}
     for corner in corners:
-        before = _figure(product, corner, code, "gain_error_db")
-        after = _figure(copy, corner, code, "gain_error_db")
-        moves[corner] = after - before
-        lines.append(f"{corner}: code {code} gain_error {before:+.3f} dB, {after:+.3f} dB with M1C shorted, "
-                     f"moved {moves[corner]:+.3f} dB")
-    least = min(corners, key=lambda corner: abs(moves[corner]))
-    missed = sum(1 for corner in corners if not meets(_figure(copy, corner, code, "gain_error_db"),
-                                                      rows["gain_error"]))
+        for code in codes:
+            before = _figure(product, corner, code, "gain_error_db")
+            after = _figure(copy, corner, code, "gain_error_db")
+            moves[(corner, code)] = after - before
+            lines.append(f"{corner}: code {code} gain_error {before:+.3f} dB, {after:+.3f} dB with M1C shorted, "
+                         f"moved {moves[(corner, code)]:+.3f} dB")
+    least = min(moves, key=lambda point: abs(moves[point]))
+    where = f"{least[0]} code {least[1]}"
+    missed = sum(1 for point in moves if not meets(copy[point]["gain_error_db"], rows["gain_error"]))
     if abs(moves[least]) >= S1_MOVE_DB:
-        return lines, True, (f"with M1C shorted the code-{code} gain error moves by at least "
-                             f"{abs(moves[least]):.3f} dB at every corner ({least}), and misses the gain_error "
-                             f"row at {missed} of {len(corners)} corners")
-    short = sum(1 for corner in corners if abs(moves[corner]) < S1_MOVE_DB)
-    return lines, False, (f"with M1C shorted the code-{code} gain error moves by {moves[least]:+.3f} dB at "
-                          f"{least}, less than {S1_MOVE_DB:g} dB at {short} of {len(corners)} corners")
+        return lines, True, (f"with M1C shorted the gain error moves by at least {abs(moves[least]):.3f} dB at "
+                             f"every corner and code ({where}), and misses the gain_error row at {missed} of "
+                             f"{len(moves)} corners and codes")
+    short = sum(1 for move in moves.values() if abs(move) < S1_MOVE_DB)
+    return lines, False, (f"with M1C shorted the gain error moves by {moves[least]:+.3f} dB at {where}, less than "
+                          f"{S1_MOVE_DB:g} dB at {short} of {len(moves)} corners and codes")
 
 
 def judge_centre(product, copy, corners, codes, rows):
-    (code,) = codes
     lines = []
-    for corner in corners:
-        figures = [(_figure(runs, corner, code, "cm_overshoot_pct"), _figure(runs, corner, code, "dm_overshoot_pct"))
+    points = [(corner, code) for corner in corners for code in codes]
+    for corner, code in points:
+        figures = [(runs[(corner, code)]["cm_overshoot_pct"], runs[(corner, code)]["dm_overshoot_pct"])
                    for runs in (product, copy)]
         lines.append(f"{corner}: code {code} cm_overshoot {figures[0][0]:.2f} %, {figures[1][0]:.2f} % without "
                      f"the centre capacitor, dm_overshoot {figures[0][1]:.2f} %, {figures[1][1]:.2f} %")
-    worst = max(corners, key=lambda corner: _figure(copy, corner, code, "cm_overshoot_pct"))
-    peak = _figure(copy, worst, code, "cm_overshoot_pct")
-    against = _figure(product, worst, code, "cm_overshoot_pct")
+    worst = max(points, key=lambda point: copy[point]["cm_overshoot_pct"])
+    peak = copy[worst]["cm_overshoot_pct"]
+    against = product[worst]["cm_overshoot_pct"]
+    where = f"{worst[0]} code {worst[1]}"
     limit = rows["cm_overshoot"][1]
-    missed = [corner for corner in corners
-              if not meets(_figure(copy, corner, code, "cm_overshoot_pct"), rows["cm_overshoot"])]
+    missed = [point for point in points if not meets(copy[point]["cm_overshoot_pct"], rows["cm_overshoot"])]
     if missed:
         return lines, True, (f"without the centre capacitor cm_overshoot exceeds {limit:g} % at {len(missed)} of "
-                             f"{len(corners)} corners, {peak:.2f} % at {worst} against {against:.2f} % "
+                             f"{len(points)} corners and codes, {peak:.2f} % at {where} against {against:.2f} % "
                              f"on the product")
-    return lines, False, (f"without the centre capacitor cm_overshoot stays within {limit:g} % at every corner, "
-                          f"at most {peak:.2f} % at {worst} against {against:.2f} % on the product")
+    return lines, False, (f"without the centre capacitor cm_overshoot stays within {limit:g} % at every corner and "
+                          f"code, at most {peak:.2f} % at {where} against {against:.2f} % on the product")
 
 
-T4_ROWS = (("gain_error", "gain_error_db", "dB"), ("bandwidth", "bw_mhz", "MHz"), ("peaking", "peaking_db", "dB"))
+T4_ROWS = (("gain_error", "gain_error_db", "dB"), ("bandwidth", "bw_mhz", "MHz"), ("peaking", "peaking_db", "dB"),
+           ("supply_current", "idd_ma", "mA"))
 
 
 def judge_missing_bypass(product, copy, corners, codes, rows):
@@ -365,14 +366,13 @@ class Review:
 REVIEWS = {
     "R1": Review(halve_bypass, "ac", (4,), None, ("g10",), (),
                  partial(judge_gain_move, limit_db=R1_MOVE_DB, change="with the bypass switches at half width")),
-    "R4": Review(remove_bank, "ac", (0, 1, 2, 3), ("fast_cold", "slow_hot"), ("bw_mhz", "peaking_db"), (),
-                 judge_bank),
-    "R10": Review(lengthen_sources, "ac", (1,), None, ("g10",), (),
+    "R4": Review(remove_bank, "ac", (0, 1, 2, 3), None, ("bw_mhz", "peaking_db"), (), judge_bank),
+    "R10": Review(lengthen_sources, "ac", (0,), None, ("g10",), (),
                   partial(judge_gain_move, limit_db=R10_MOVE_DB, change="with MIB1 and MIT twice as long")),
-    "S1": Review(short_cascode, "ac", (1,), None, ("gain_error_db",), ("gain_error",), judge_cascode),
-    "T2": Review(remove_centre, "step", (4,), None, ("cm_overshoot_pct", "dm_overshoot_pct"),
+    "S1": Review(short_cascode, "ac", (0, 1), None, ("gain_error_db",), ("gain_error",), judge_cascode),
+    "T2": Review(remove_centre, "step", (0, 1, 2, 3, 4), None, ("cm_overshoot_pct", "dm_overshoot_pct"),
                  ("cm_overshoot",), judge_centre),
-    "T4": Review(split_half, "ac", (4,), None, ("gain_error_db", "bw_mhz", "peaking_db"),
+    "T4": Review(split_half, "ac", (4,), None, tuple(figure for _, figure, _ in T4_ROWS),
                  tuple(row for row, _, _ in T4_ROWS), judge_missing_bypass),
 }
 
