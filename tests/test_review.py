@@ -451,6 +451,33 @@ def test_missing_bypass_names_the_worst_gain_error_in_either_order(order):
     assert verdict and f"at worst +0.400 dB at {order[1]}" in summary
 
 
+@pytest.mark.parametrize("run, code, change", [("R1", 4, "with the bypass switches at half width"),
+                                               ("R10", 0, "with MIB1 and MIT twice as long")])
+def test_gain_move_is_copy_less_product(run, code, change):
+    # Copy 0.03 dB under the product at tt and 0.01 dB over it at slow_hot
+    product = figures({"tt": {"g10": 11.8}, "slow_hot": {"g10": 11.7}}, code)
+    copy = figures({"tt": {"g10": 11.77}, "slow_hot": {"g10": 11.71}}, code)
+    lines, verdict, _ = review.REVIEWS[run].judge(product, copy, ["tt", "slow_hot"], (code,), ROWS)
+    print("\n".join(lines), flush=True)
+    assert verdict
+    assert lines == [f"tt: code {code} g10 11.8000 dB, 11.7700 dB {change}, moved -0.0300 dB",
+                     f"slow_hot: code {code} g10 11.7000 dB, 11.7100 dB {change}, moved +0.0100 dB"]
+
+
+@pytest.mark.parametrize("run, code, limit", [("R1", 4, 0.05), ("R10", 0, 0.1)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gain_move_past_its_limit_keeps_its_sign(run, code, limit, sign):
+    move = sign * (limit + 0.02)
+    product = figures({"tt": {"g10": 11.8}, "slow_hot": {"g10": 11.7}}, code)
+    copy = figures({"tt": {"g10": 11.8 + move}, "slow_hot": {"g10": 11.7 + 0.01}}, code)
+    lines, verdict, summary = review.REVIEWS[run].judge(product, copy, ["tt", "slow_hot"], (code,), ROWS)
+    print("\n".join(lines), summary, sep="\n", flush=True)
+    assert not verdict
+    assert lines[0].split(", moved ")[1] == f"{move:+.4f} dB"
+    assert summary == (f"the code-{code} gain moves by {move:+.4f} dB at tt, {limit:g} dB or more at 1 of 2 "
+                       f"corners")
+
+
 @pytest.mark.parametrize("order", [(("tt", 0), ("fast_hot", 1)), (("fast_hot", 1), ("tt", 0))])
 def test_cascode_names_the_least_move_over_codes_in_either_order(order):
     corners, codes = ["tt", "fast_hot"], (0, 1)
@@ -482,6 +509,16 @@ def test_centre_names_the_largest_overshoot_over_codes_in_either_order(order):
     assert verdict
     assert summary == (f"without the centre capacitor cm_overshoot exceeds 20 % at 2 of 6 corners and codes, "
                        f"25.00 % at {order[1][0]} code {order[1][1]} against 16.00 % on the product")
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_hot"), ("slow_hot", "tt")])
+def test_missing_bypass_names_a_negative_worst_gain_error_in_either_order(order):
+    values = dict(zip(order, (-0.45, 0.3)))
+    product = figures({corner: GOOD_CODE_4 for corner in order})
+    copy = figures({corner: {**GOOD_CODE_4, "gain_error_db": value} for corner, value in values.items()})
+    _, verdict, summary = review.REVIEWS["T4"].judge(product, copy, ["tt", "slow_hot"], (4,), ROWS)
+    print(summary, flush=True)
+    assert verdict and f"at worst -0.450 dB at {order[0]}, " in summary
 
 
 # Each run against its finding
