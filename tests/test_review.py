@@ -1,6 +1,7 @@
 """Review copies of the gaincell6 schematic."""
 
 import difflib
+import json
 import os
 import re
 import shutil
@@ -519,6 +520,204 @@ def test_missing_bypass_names_a_negative_worst_gain_error_in_either_order(order)
     _, verdict, summary = review.REVIEWS["T4"].judge(product, copy, ["tt", "slow_hot"], (4,), ROWS)
     print(summary, flush=True)
     assert verdict and f"at worst -0.450 dB at {order[0]}, " in summary
+
+
+# Reviews against a stand-in signoff
+
+STAND_IN = """
+import json, os, pathlib, sys, tomllib
+
+# Parse the command line that review.simulate gives
+arguments = sys.argv[1:]
+if arguments[:1] != ["sim"]:
+    sys.exit(f"stand-in signoff: no sim in {arguments}")
+values, positional, schematic_only = {}, [], False
+words = iter(arguments[1:])
+for word in words:
+    if word in ("-j", "--out", "--corner"):
+        values[word] = next(words)
+    elif word == "--at":
+        name, value = next(words).split("=", 1)
+        values[name] = value
+    elif word == "--schematic":
+        schematic_only = True
+    elif word.startswith("-"):
+        sys.exit(f"stand-in signoff: unknown option {word}")
+    else:
+        positional.append(word)
+configuration, bench = positional
+
+# Take the figures of the product or of the copy by the schematic that the configuration names
+schematic = tomllib.loads(pathlib.Path(configuration).read_text())["cell"][0]["schematic"]
+side = "product" if schematic == os.environ["STAND_IN_PRODUCT"] else "copy"
+table = json.loads(pathlib.Path(os.environ["STAND_IN_FIGURES"]).read_text())[side]
+corners, codes = values["--corner"].split(","), values["code"].split(",")
+with open(os.environ["STAND_IN_CALLS"], "a") as calls:
+    calls.write(json.dumps({"side": side, "bench": bench, "corners": corners, "codes": codes,
+                            "cload": values["cload"], "schematic_only": schematic_only}) + "\\n")
+
+# Write one run folder for each corner and code that the table holds
+for corner in corners:
+    for code in codes:
+        figures = table.get(corner, {}).get(code)
+        if figures is None:
+            continue
+        folder = pathlib.Path(values["--out"]) / "spec" / bench / f"{corner}_cload_{values['cload']}_code_{float(code)}"
+        folder.mkdir(parents=True, exist_ok=True)
+        printed = "".join(f"{name} = {value}\\n" for name, value in figures.items())
+        (folder / "run.log").write_text(f"Circuit: * run at {corner}\\n" + printed)
+print(f"stand-in signoff: {side} {bench} {','.join(corners)} code={','.join(codes)}")
+
+# Exit as asked, a negative code by that signal
+code = json.loads(os.environ.get("STAND_IN_EXIT", "{}")).get(side, 0)
+if code < 0:
+    os.kill(os.getpid(), -code)
+sys.exit(code)
+"""
+
+LOCKED = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
+PRODUCT = {"g10": 11.8, "gain_error_db": -0.2, "bw_mhz": 400.0, "peaking_db": 0.5, "idd_ma": 0.9,
+           "cm_overshoot_pct": 15.0, "dm_overshoot_pct": 3.0}
+COPY = {"g10": 11.83, "gain_error_db": 0.35, "bw_mhz": 200.0, "peaking_db": 0.5, "idd_ma": 0.9,
+        "cm_overshoot_pct": 18.0, "dm_overshoot_pct": 3.1}
+
+# Points where the copy stands apart, so that each summary names one corner and code
+COPY_APART = {("slow_cold", 4): {"g10": 11.74}, ("slow_cold", 0): {"g10": 11.74},
+              ("fast_hot", 0): {"gain_error_db": -0.05}, ("tt", 1): {"gain_error_db": 0.65},
+              ("slow_hot", 4): {"gain_error_db": -0.45}, ("fast_cold", 4): {"cm_overshoot_pct": 21.2},
+              ("fast_cold", 2): {"bw_mhz": 390.0, "peaking_db": 0.55}}
+
+
+def stand_in_table(skip=()):
+    table = {"product": {}, "copy": {}}
+    for corner in LOCKED:
+        for code in range(5):
+            if (corner, code) in skip:
+                continue
+            table["product"].setdefault(corner, {})[str(code)] = dict(PRODUCT)
+            table["copy"].setdefault(corner, {})[str(code)] = {**COPY, **COPY_APART.get((corner, code), {})}
+    return table
+
+
+def run_on_stand_in(tmp_path, run, table, exits=None):
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    script = folder / "signoff"
+    script.write_text(f"#!{sys.executable}" + STAND_IN)
+    script.chmod(0o755)
+    (tmp_path / "figures.json").write_text(json.dumps(table))
+    env = {**os.environ, "PATH": f"{folder}{os.pathsep}{os.environ['PATH']}",
+           "STAND_IN_PRODUCT": "cells/gaincell6.spice", "STAND_IN_FIGURES": str(tmp_path / "figures.json"),
+           "STAND_IN_CALLS": str(tmp_path / "calls.jsonl"), "STAND_IN_EXIT": json.dumps(exits or {})}
+    print(f"review {run} against a stand-in signoff", flush=True)
+    result = run_review(run, "--out", tmp_path / "out", env=env)
+    calls_file = tmp_path / "calls.jsonl"
+    calls = [json.loads(line) for line in calls_file.read_text().splitlines()] if calls_file.exists() else []
+    return result, calls
+
+
+FIRST_LINES = {
+    "R1": "review R1 tt: code 4 g10 11.8000 dB, 11.8300 dB with the bypass switches at half width, "
+          "moved +0.0300 dB",
+    "R4": "review R4 tt code 0: bandwidth 400.0 MHz with the bank, 200.0 MHz without (-50.0 %), peaking "
+          "0.500 dB with, 0.500 dB without",
+    "R10": "review R10 tt: code 0 g10 11.8000 dB, 11.8300 dB with MIB1 and MIT twice as long, moved +0.0300 dB",
+    "S1": "review S1 tt: code 0 gain_error -0.200 dB, +0.350 dB with M1C shorted, moved +0.550 dB",
+    "T2": "review T2 tt: code 0 cm_overshoot 15.00 %, 18.00 % without the centre capacitor, dm_overshoot "
+          "3.00 %, 3.10 %",
+    "T4": "review T4 tt: code 4 gain_error -0.2 dB, 0.35 dB, bandwidth 400 MHz, 200 MHz, peaking 0.5 dB, "
+          "0.5 dB, supply_current 0.9 mA, 0.9 mA, the second of each without XBY4 in XHN",
+}
+
+# Summaries worked by hand from PRODUCT, COPY and COPY_APART
+SUMMARIES = {
+    "R1": "review R1: misses, the code-4 gain moves by -0.0600 dB at slow_cold, 0.05 dB or more at 1 of 5 corners",
+    "R4": "review R4: misses, the bandwidth moves by less than 5 % and the peaking by less than 0.1 dB at "
+          "fast_cold code 2 (1 of 20)",
+    "R10": "review R10: holds, the code-0 gain moves by at most 0.0600 dB (slow_cold), under 0.1 dB at every "
+           "corner",
+    "S1": "review S1: holds, with M1C shorted the gain error moves by at least 0.150 dB at every corner and code "
+          "(fast_hot code 0), and misses the gain_error row at 1 of 10 corners and codes",
+    "T2": "review T2: holds, without the centre capacitor cm_overshoot exceeds 20 % at 1 of 25 corners and codes, "
+          "21.20 % at fast_cold code 4 against 15.00 % on the product",
+    "T4": "review T4: holds, without XBY4 in XHN the code-4 gain error stays within its row, at worst -0.450 dB "
+          "at slow_hot, so the missing_bypass fault can pass the gain row and must name bandwidth (tt, slow_hot, "
+          "slow_cold, fast_cold, fast_hot)",
+}
+
+
+@pytest.mark.parametrize("run", RUNS)
+def test_review_judges_the_copy_against_the_product(run, tmp_path):
+    result, calls = run_on_stand_in(tmp_path, run, stand_in_table())
+    assert result.returncode == 0, result.stderr
+    spec = review.REVIEWS[run]
+    points = len(LOCKED) * len(spec.codes)
+    lines = result.stdout.splitlines()
+    assert lines[-points - 1] == FIRST_LINES[run]
+    assert lines[-1] == SUMMARIES[run]
+    assert (tmp_path / "out" / run / "result.txt").read_text().splitlines() == lines[-points - 1:]
+
+    # One bench run of the product and one of the copy, at the run's codes and every corner
+    assert sorted(call["side"] for call in calls) == ["copy", "product"]
+    for call in calls:
+        assert call == {"side": call["side"], "bench": spec.bench, "corners": list(LOCKED),
+                        "codes": [str(code) for code in spec.codes], "cload": "2e-13", "schematic_only": True}
+
+
+def test_r1_prints_each_move_as_copy_less_product(tmp_path):
+    table = stand_in_table()
+    for corner, move in zip(LOCKED, (0.03, -0.02, 0.045, -0.049, 0.0)):
+        table["copy"][corner]["4"]["g10"] = 11.8 + move
+    result, _ = run_on_stand_in(tmp_path, "R1", table)
+    assert result.returncode == 0, result.stderr
+    change = "with the bypass switches at half width"
+    assert result.stdout.splitlines()[-6:] == [
+        f"review R1 tt: code 4 g10 11.8000 dB, 11.8300 dB {change}, moved +0.0300 dB",
+        f"review R1 slow_hot: code 4 g10 11.8000 dB, 11.7800 dB {change}, moved -0.0200 dB",
+        f"review R1 slow_cold: code 4 g10 11.8000 dB, 11.8450 dB {change}, moved +0.0450 dB",
+        f"review R1 fast_cold: code 4 g10 11.8000 dB, 11.7510 dB {change}, moved -0.0490 dB",
+        f"review R1 fast_hot: code 4 g10 11.8000 dB, 11.8000 dB {change}, moved +0.0000 dB",
+        "review R1: holds, the code-4 gain moves by at most 0.0490 dB (fast_cold), under 0.05 dB at every corner"]
+
+
+@pytest.mark.parametrize("side", ["product", "copy"])
+@pytest.mark.parametrize("code", [2, 3, -9])
+def test_signoff_exit_past_1_fails_though_it_left_figures(side, code, tmp_path):
+    result, calls = run_on_stand_in(tmp_path, "R1", stand_in_table(), exits={side: code})
+    assert result.returncode == 2
+    assert f"ac exited {code}:" in result.stderr
+    assert not (tmp_path / "out" / "R1" / "result.txt").exists()
+    assert not [line for line in result.stdout.splitlines() if line.startswith("review R1: ")
+                and ("holds" in line or "misses" in line)]
+
+    # The runs of that signoff were written all the same
+    assert calls[-1]["side"] == side
+    assert (tmp_path / "out" / "R1" / side / "spec" / "ac" / "tt_cload_2e-13_code_4.0" / "run.log").exists()
+
+
+def test_signoff_exit_1_is_a_missed_row_and_is_read(tmp_path):
+    result, _ = run_on_stand_in(tmp_path, "R1", stand_in_table(), exits={"product": 1, "copy": 1})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == SUMMARIES["R1"]
+
+
+@pytest.mark.parametrize("run, point", [("S1", ("fast_hot", 0)), ("T2", ("slow_cold", 2))])
+def test_copy_without_a_run_at_one_code_fails(run, point, tmp_path):
+    table = stand_in_table()
+    del table["copy"][point[0]][str(point[1])]
+    result, _ = run_on_stand_in(tmp_path, run, table)
+    assert result.returncode == 2
+    assert f"copy/spec/{review.REVIEWS[run].bench} has no run at {point[0]} code {point[1]}" in result.stderr
+    assert not (tmp_path / "out" / run / "result.txt").exists()
+
+
+def test_garbled_figure_from_signoff_fails(tmp_path):
+    table = stand_in_table()
+    table["copy"]["slow_hot"]["4"]["bw_mhz"] = "2O0.0"
+    result, _ = run_on_stand_in(tmp_path, "T4", table)
+    assert result.returncode == 2
+    assert result.stderr.splitlines()[-1].endswith("copy/spec/ac prints no bw_mhz")
+    assert not (tmp_path / "out" / "T4" / "result.txt").exists()
 
 
 # Each run against its finding
