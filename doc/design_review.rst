@@ -52,9 +52,10 @@ First review
      - Each bank unit has one plate on its node and the other on an NMOS switch to VSS
      - The ``mimbank`` primitive, whose signed-off instance ``mimbank_d3`` draws every unit of
        the bank at D3 with its second plate on its own NMOS switch to VSS, and the ac bench at
-       every code on the schematic. ``make review-R4`` runs a copy without the bank and CT3: at
-       codes 0 to 3 the peaking reaches 2.0 to 16.9 dB at fast_cold (16.9 dB at code 1) and 0.47 to
-       11.2 dB at slow_hot, so every code that switches units in needs them
+       every code on the schematic. ``make review-R4`` runs a copy without the bank and CT3 at
+       codes 0 to 3, the codes that switch units in, and every corner: the bandwidth rises by 28 %
+       (fast_cold code 3) to 286 % (slow_hot code 0), and the peaking reaches 0.14 dB (fast_hot
+       code 3) to 16.9 dB (fast_cold code 1), so every such code needs its units
    * - R5
      - The gm-boosting loop can ring at code 0 and no row sees it (about 19 degrees of phase
        margin by the reviewers' hand calculation)
@@ -100,7 +101,7 @@ First review
      - Sources with output resistance above about 100 R_c,max, saturated over the code-0 swing
      - The gain_error row at code 0, met on the schematic, and the hd3 row, met on the
        schematic. ``make review-R10`` runs a copy with MIB1, MIT and the PMOS bias units at twice
-       their length: the code-1 gain moves by -0.128 dB (fast_hot) to -0.365 dB (slow_cold),
+       their length: the code-0 gain moves by -0.129 dB (fast_hot) to -0.363 dB (slow_cold),
        past the 0.1 dB of the finding at every corner. Listed as a miss: the 1 um sources still
        shunt R_c, and the ninth string unit offsets their conductance, so longer sources
        over-correct
@@ -123,10 +124,12 @@ Second review
      - major
      - M1C and M1aC on the shared VBC in ``cells/gaincell6.spice``, and the gain_error row at
        codes 0 and 1, met on the schematic (``signoff sim signoff/gaincell6.toml ac
-       --schematic``). ``make review-S1`` runs a copy with M1C shorted: the code-1 gain error
-       moves by 0.078 dB (fast_hot) to 0.447 dB (slow_cold, +0.375 to -0.072 dB) and stays
-       within the row. Listed as a miss: the run does not show the 0.7 to 1.3 dB of the review,
-       which was worked on the old code 0 without the attenuator
+       --schematic``). ``make review-S1`` runs a copy with M1C shorted at codes 0 and 1: the gain
+       error falls by 0.105 dB (fast_hot) to 0.474 dB (slow_cold, +0.557 to +0.082 dB) at code 0
+       and by 0.078 dB (fast_hot) to 0.447 dB (slow_cold, +0.375 to -0.072 dB) at code 1, and
+       stays within the row. Listed as a miss: the move is under 0.1 dB at fast_cold and fast_hot
+       code 1, and the run does not show the 0.7 to 1.3 dB of the review, which was worked on the
+       old code 0 without the attenuator
    * - S2
      - The common-mode loop has more gain and a lower pole at S than the differential one, and a
        balanced ringing cancels in every differential row. T2 gives its size.
@@ -240,9 +243,11 @@ Review of the revision
        cm_overshoot row, met on the schematic. Without it the code-4 common-mode overshoot was
        25 to 30 % at every corner, with it 14 to 17 % (``signoff sim signoff/gaincell6.toml step --schematic`` and the same deck
        on the schematic before the capacitor was added). On the resized schematic, whose code 4
-       takes no bank unit, ``make review-T2`` reads 17.7 to 21.2 % without the capacitor against
-       14.0 to 17.7 % with it, past the row at tt (20.1 %) and fast_cold (21.2 %). Before CBP
-       grew to 12 pF the same run stayed within the row (at most 18.1 %)
+       takes no bank unit, ``make review-T2`` runs every code and reads 17.7 to 21.2 % at code 4
+       without the capacitor against 14.0 to 17.7 % with it, past the row at tt (20.1 %) and
+       fast_cold (21.2 %). At codes 0 to 3 it reads at most 13.1 % without the capacitor
+       (fast_cold code 3) against 7.4 % with it (fast_hot code 3). Before CBP grew to 12 pF the
+       code-4 run stayed within the row (at most 18.1 %)
    * - T3
      - Code 0 selected no tap, so the loop was open, and equal driver edges break before they make
      - blocker
@@ -258,7 +263,9 @@ Review of the revision
        ``make review-T4`` runs a copy with BYP4 removed from one half: the code-4 gain error stays
        within its row (-0.389 dB at slow_hot), and the bandwidth falls to 225.6 MHz at tt,
        170.3 MHz at slow_hot and 101.4 MHz at fast_hot, so the missing_bypass fault must name
-       spec:bandwidth at code 4, not gain_error. Not built yet: the fault, which needs the layout
+       spec:bandwidth at code 4, not gain_error. Peaking stays at most 0.032 dB (fast_hot) and the
+       supply current moves by 0.0001 mA at most. The run loads each output with 0.2 pF, so it
+       does not judge peaking_light_load. Not built yet: the fault, which needs the layout
    * - T5
      - The new rows were not in the reviewer's copy of the lock
      - checked, not taken
