@@ -243,10 +243,10 @@ Review of the revision
        cm_overshoot row, met on the schematic. Without it the code-4 common-mode overshoot was
        25 to 30 % at every corner, with it 14 to 17 % (``signoff sim signoff/gaincell6.toml step --schematic`` and the same deck
        on the schematic before the capacitor was added). On the resized schematic, whose code 4
-       takes no bank unit, ``make review-T2`` runs every code and reads 17.7 to 21.2 % at code 4
-       without the capacitor against 14.0 to 17.7 % with it, past the row at tt (20.1 %) and
-       fast_cold (21.2 %). At codes 0 to 3 it reads at most 13.1 % without the capacitor
-       (fast_cold code 3) against 7.4 % with it (fast_hot code 3). Before CBP grew to 12 pF the
+       takes no bank unit, ``make review-T2`` runs every code (step deck on its 50 ps step) and reads
+       17.7 to 21.2 % at code 4 without the capacitor against 14.1 to 17.7 % with it, past the row
+       at tt (20.1 %) and fast_cold (21.2 %). At codes 0 to 3 it reads at most 13.2 % without the
+       capacitor (fast_cold code 3) against 7.5 % with it (fast_hot code 3). Before CBP grew to 12 pF the
        code-4 run stayed within the row (at most 18.1 %)
    * - T3
      - Code 0 selected no tap, so the loop was open, and equal driver edges break before they make
