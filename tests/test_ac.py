@@ -19,7 +19,7 @@ TOLERANCE = {"vcm_in": 1e-6, "idd_ma": 1e-6, "gain_error_db": 0.005, "bw_mhz": 0
              "att_flat_db": 0.005}
 
 # The deck sweeps 40 points a decade from 100 kHz, and its flatness band is points 0 to 120
-SWEEP = 1e5 * 10 ** (np.arange(401) / 40)
+SWEEP = 1e5 * 10 ** (np.arange(201) / 40)
 BAND = SWEEP[:121]
 
 
