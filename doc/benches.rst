@@ -99,6 +99,10 @@ under the 60 for the extracted netlists, whose runs will take longer than the sc
 closing note of each landing gives the time that CI took. Both CI times were taken while the step
 bench still ran a 10 ps step over 250 ns.
 
+With the step bench on its 50 ps step and its shorter record at codes 1 to 4, a whole ``.ci/run``
+on a clean clone of the commit that opened the cascade_peaking row on the schematic, with an empty
+HOME and pinned to two cores, took 7.8 minutes (470 s), the tests 208 s and the spec check 242 s.
+
 Time step of the step bench
 ---------------------------
 
