@@ -42,13 +42,19 @@ let vcm_dut_in = (v(inp) + v(inn))/2
 let vcm_dut_out = (v(outp) + v(outn))/2
 print vcm_drv_in vcm_dut_in vcm_dut_out
 
-* Measure each cell from its own input pins at 10 MHz
-ac dec 40 100k 1G
+* Measure each cell from its own input pins at 10 MHz. The sweep runs to 10 GHz so that
+* the driver's peak lies inside it.
+ac dec 40 100k 10G
 let dut_db = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 let drv_db = db((v(inp) - v(inn))/(v(dinp) - v(dinn)))
 meas ac g10 find dut_db at=10e6
 meas ac driver_gain_db find drv_db at=10e6
 let gain_error_db = g10 - (-12 + 6*code)
 print gain_error_db
+
+* Find the driver's largest gain over the whole sweep, as the ac bench does
+meas ac driver_max_db max drv_db
+let driver_peaking_db = driver_max_db - driver_gain_db
+print driver_peaking_db
 .endc
 .end
