@@ -8,7 +8,11 @@ run of each bench on the schematic at each corner, in seconds. It was measured o
 the project at the commit that enlarged CBP, as the time from a run folder's command file to its
 log. Two runs shared the two cores, and other work ran on the machine's remaining cores. The
 step row was measured again in the same way on a copy of the project with the step deck on its
-50 ps step, and gives the mean of the five codes (see Time step of the step bench below).
+50 ps step, and gives the mean of the five codes (see Time step of the step bench below). The
+cascade and cascade_step rows were measured with ``signoff sim -j 3 signoff/gaincell6.toml cascade
+cascade_step --schematic`` after the cascade deck's sweep was taken to 10 GHz, with three runs on
+six cores, and give the mean of the five codes. A first run of the same command took 43 and 119
+core-seconds for the two benches.
 
 .. list-table::
    :header-rows: 1
@@ -39,13 +43,21 @@ step row was measured again in the same way on a copy of the project with the st
      - 25
      - 93
    * - cascade
-     - 1.51
-     - 1.53
-     - 1.94
-     - 2.19
-     - 1.31
+     - 1.16
+     - 1.14
+     - 1.82
+     - 2.16
+     - 1.47
      - 25
-     - 42
+     - 39
+   * - cascade_step
+     - 3.8
+     - 3.2
+     - 4.3
+     - 3.4
+     - 3.4
+     - 25
+     - 91
    * - psrr
      - 1.02
      - 0.92
@@ -87,8 +99,8 @@ step row was measured again in the same way on a copy of the project with the st
      - no locked row
      - 
 
-The locked rows take about 570 core-seconds, or 4.8 minutes of the two cores. The hd3 and psrr
-benches now take the most, and the step bench a sixth. The op and loop benches have no locked row, so ``signoff run`` does not run them; ``make op`` and
+The locked rows take about 660 core-seconds, or 5.5 minutes of the two cores. The hd3 and psrr
+benches now take the most, and the step and cascade_step benches about a seventh each. The op and loop benches have no locked row, so ``signoff run`` does not run them; ``make op`` and
 ``make loop`` do.
 
 A whole ``.ci/run`` on a clean clone, pinned to two cores, took 12.4 minutes before the cascade,
@@ -98,6 +110,16 @@ the commit that refreshed the operating points for the 12 pF CBP). That leaves a
 under the 60 for the extracted netlists, whose runs will take longer than the schematic's. The
 closing note of each landing gives the time that CI took. Both CI times were taken while the step
 bench still ran a 10 ps step over 250 ns.
+
+Sweep of the cascade bench
+--------------------------
+
+The cascade bench sweeps from 100 kHz to 10 GHz, as the ac bench does, so that the driving cell's
+peak lies inside the sweep. On a copy of the project whose cascade deck also measured the frequency
+of the driver's largest gain and its gain at 10 GHz, ``signoff sim -j 3 signoff/gaincell6.toml
+cascade --schematic --corner fast_cold`` put the peak at 355 MHz (code 1), 299 MHz (code 3) and
+266 MHz (code 4), and the driver's gain at 10 GHz between −42.2 and −44.4 dB at every code. At
+codes 0 and 2 the measure of the frequency found none.
 
 Time step of the step bench
 ---------------------------

@@ -179,7 +179,8 @@ of `benches/common.inc`, and each prints the common mode that it settles at.
 | hd3 | Third and second harmonic of the differential output against the fundamental, with the input set for vout_pp at the code's nominal gain, from a record of four whole periods of fin after 50 ns of settling, by ngspice's fft with a rectangular window; the fundamental in mVpp |
 | psrr | Differential gain and the gain from a ripple on VDD to the differential output at fripple, and their quotient `psrr_db`, for one mismatch sample |
 | offset | DC differential gain from a sweep of ±2 mV, the differential output at zero input, and `vos_mv`, the input that explains it, for one mismatch sample |
-| cascade | Gain error of the cell at 10 MHz from its own input pins, while a second gaincell6 at code 2 drives it from the driver's own output common mode; the driver's gain and the common mode at the cell's input |
+| cascade | Gain error of the cell at 10 MHz from its own input pins, while a second gaincell6 at code 2 drives it from the driver's own output common mode; the driver's gain at 10 MHz and its peaking (`driver_peaking_db`), its largest gain from 100 kHz to 10 GHz less that gain, and the common mode at the cell's input |
+| cascade_step | Overshoot of the common mode of S after a 10 mV common-mode step inserted between such a driver and the cell, one series source in each line, measured as the step bench does on its 50 ps step, with no differential step and a record that ends 45 ns after the step |
 | loop | A = g_m3·r_3 with the gates of M1 and M1a open for signals (`a_follower`), the return ratio of the loop broken there, differential and common mode, and that of the bias follower MF broken at its gate, each with crossover and phase margin |
 
 The loop bench is a command bench (`benches/loop.py`), because it opens the loop in a copy of the
@@ -205,6 +206,8 @@ take, are in `doc/benches.rst`.
 | offset_sigma | offset | 3.048 mV at fast_cold, sigma of 30 samples (`signoff run`) | not run | at most 5 mV |
 | hd3 | hd3 | −46.62 dBc at fast_hot code 0 | not run | at most −40 dBc |
 | cascade_gain_error | cascade | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | not run | ±0.6 dB |
+| cascade_peaking | cascade | 1.542 dB at fast_cold code 1 (missed at fast_cold codes 1 to 3) | not run | at most 1 dB |
+| cascade_cm_overshoot | cascade_step | 25.74 % at fast_hot code 4 (missed at code 4 at every corner) | not run | at most 20 % |
 
 ### Compensation
 
