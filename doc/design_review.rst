@@ -538,3 +538,186 @@ step rows are met with 0.2 pF and with 0.1 pF; the kit model applies ``ng=2``.
 
 The figures of the review runs (``make review``) on this page are those of the schematic with the
 12 pF CBP and CT3 at code 3.
+
+Found at the review of the closed schematic
+-------------------------------------------
+
+The findings of this section and the two after it are those of "Design review of the plan"
+(sections Found at the review of the closed schematic, Review of the well and bias plan, and Audit
+of the closed schematic), and the figures of each failing case are the finding's own. A fix marked
+"in the plan" is written into "wangaincell architecture" and is not built yet. "Being built" means
+that an open issue holds the part and that none of it is in the repository yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L6
+     - The n-well to substrate junction is in neither the transistor models nor the kit's
+       extraction rules, while every M3 unit, SW1 and the bypass switches have their wells on S
+       and SW2 to SW4 on the taps. With 70 fF at S and 8 fF at each tap the schematic reads
+       2.86 dB of light-load peaking and 1.69 dB of peaking at fast_cold code 1, and an extracted
+       cell with the same wells would still pass
+     - blocker
+     - In the plan (section The layout): a well script adds the junction of every well to bench
+       copies of the schematic and of the extracted netlist, every row must hold on those
+       copies, and the open list keeps a row whose reason begins with "tool:" while the
+       extraction cannot see the wells. How far the wells on S are merged is left to the remedy
+       of node S (W2)
+     - Being built, in the issue of the n-well script, the well copy of the budget and the
+       benches of a cell driven by a cell: ``wangaincell/wells.py`` and the well copy of the
+       budget. Not built yet: the well copy of the extracted netlist, which needs the gaincell6
+       layout. ``signoff/pending`` does not hold the row
+       ``wangaincell:check:well_capacitance`` yet
+   * - L7
+     - Tracks of the two halves run side by side in the first ``ccpair_m3``, whose extracted
+       netlist holds about 16 fF from D3N to SP, from D3N to D3P and from SN to SP, and 18 fF
+       between the gates. A capacitance between the halves sees twice the signal in the
+       differential mode and lies outside the wiring budget
+     - major
+     - In the plan (section The layout): each pair between the halves (D3 of one half to S or
+       D3 of the other, and the gates of M3) is kept under 2 fF, read from each block's
+       extracted netlist
+     - Not built yet: the block tests of the extracted coupling, in the issues on the layout
+       blocks. No test of this project reads a coupling capacitance from an extracted netlist
+       today
+
+Review of the well and bias plan
+--------------------------------
+
+The reviewer emulated a constant-gm bias by scaling IBIAS over the corners, to 0.69 of today's
+current at slow_cold and 1.41 at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A constant-gm bias starves the headroom at slow_cold. At 0.69 of today's current the
+       output common mode falls from 0.185 to 0.137 V, M1C leaves saturation at the negative
+       peak (-0.122 V), SW1 saturates again and HD3 reads -20.5 dBc at code 1. At fast_hot
+       MIB2C falls to -61 mV of margin
+     - blocker
+     - In the plan (section Node S): the constant-gm bias is not among the candidates, and
+       every candidate is judged by the op margins at every corner and code as well as by the
+       ac, step, hd3 and cascade rows
+     - Not built yet: the study of node S, in the issue on node S
+   * - W2
+     - With the merged-well floor (45 fF per half at S, 5 fF at each tap) the schematic reads
+       2.10 dB of light-load peaking at fast_cold code 1, 1.86 dB with the bias lever, and the
+       budget copy 2.95 dB. The corners cap the fast-to-slow ratio of the loop near 1.5, so no
+       choice of bias removes the peak
+     - blocker
+     - None yet. Node S needs a remedy of its own, to be chosen among the candidates of
+       "wangaincell architecture", section Node S, on a well copy with every row
+     - Not built yet: the study of node S, in the issue on node S. The well copy of the budget
+       that it runs on is being built (L6)
+   * - W3
+     - The plan's well figures were low, and a plain diode drops the fixed corner term of the
+       kit's isolation-box junction subcircuit (14.4 um of edge, about 35 % of a small well).
+       Per half, wells of their own on S give 113 fF at S's rest voltage by area and edge alone
+       and 177 fF with the kit's subcircuit, and the merged floor 45 fF and 62 fF
+     - major
+     - In the plan (section The layout): the well script places one instance of the kit's
+       junction subcircuit for each well, from its net to VSS. The plan quotes the figures of
+       this finding, and no well has been measured by this project yet
+     - Being built, in the issue of the n-well script, the well copy of the budget and the
+       benches of a cell driven by a cell: ``wangaincell/wells.py`` and the well copy of the
+       budget. The finding asks for a hand-calculated case of the script
+   * - W4
+     - S, D3 and MD each join three or four blocks, whose routes and the plates over them exist
+       only in the assembly. 100 um of D3 route is 7 to 15 fF, and a TopMetal2 strap over one
+       half's bank adds up to about 25 fF on D3 at every code
+     - major
+     - In the plan (section The layout): the budget copy keeps the 20 fF reserve on each net
+       for the routes between blocks and adds each drawn block's own extracted wiring to it,
+       and TopMetal2 stays off the bank
+     - Not built yet: the budget copy from the drawn blocks, which the plan places with the
+       blocks on S and the string ("wangaincell architecture", section Order of work).
+       ``python -m wangaincell.budget`` adds 20 fF on D3, S, MD, T2, T3, T4 and OUT of each
+       half and nothing from a drawn block. The mimbank generator draws no TopMetal2 of its
+       own, and no test checks that
+   * - W5
+     - One step run took 33 s on one core with a fixed 10 ps step over 250 ns, so 25 cases
+       were 13.8 core-minutes per netlist, and the extracted netlist, its well copy, the
+       schematic and the missing_bypass run about 45 of the 120 core-minutes of two cores
+     - moderate
+     - Taken: the step bench runs on a fixed 50 ps step, within 0.2 points of the 10 ps step,
+       and records 200 ns after the differential step at code 0 and 50 ns at codes 1 to 4. The
+       bench times are recorded before the well copy exists
+     - The tran line of ``benches/step.sp`` and its comparison in "Bench time budget" (section
+       Time step of the step bench), from ``signoff sim signoff/gaincell6.toml step
+       --schematic`` as that section gives it. Against the 10 ps step on 250 ns, the 50 ps step
+       with the shorter records moves the worst cm_overshoot by +0.003 points and the worst
+       dm_overshoot by +0.114, and no point by more than +0.013 (cm) and +0.116 (dm). The 25
+       runs take 93 core-seconds against 766 before. Both CI times in that document were taken
+       with the 10 ps step, and it gives none with the 50 ps step
+
+Audit of the closed schematic
+-----------------------------
+
+The auditor drove and loaded the cell as it is used, with decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A6
+     - The step bench drives the inputs from ideal sources. With a second gaincell6 at code 2
+       ahead of the cell and the 10 mV common-mode step between them, cm_overshoot at code 4
+       reads 25.7 % at fast_hot, 24.3 % at fast_cold and 24.2 % at tt, against 20 %, because
+       M3's gate-source capacitance couples S back to a gate that is no longer held
+     - major
+     - Taken: the binding row cascade_cm_overshoot (20 %) is in the locked specification, and
+       the remedy of node S is to be judged by it
+     - Being built, in the issue of the n-well script, the well copy of the budget and the
+       benches of a cell driven by a cell: the bench cascade_step. ``signoff/pending`` lists
+       the row as not built yet
+   * - A7
+     - At codes 1 to 4 the input of a gaincell6 at fast_cold is 93 to 142 fF per side in
+       parallel with -80 to -117 uS at 300 MHz, the negative input conductance of a follower
+       loaded at its source. A code-2 cell driving one peaks 1.54 dB (following cell at code 1),
+       1.39 dB (code 2) and 1.19 dB (code 3), against 0.73 dB into 0.1 pF
+     - major
+     - Taken: the binding row cascade_peaking (1 dB), the driving cell's own peaking while it
+       drives the cell at each code, is in the locked specification
+     - Being built, in the same issue: the driver peaking of the cascade bench
+       (``cascade.driver_peaking_db``). ``benches/cascade.sp`` prints the driver's gain at
+       10 MHz but not its peaking yet, and ``signoff/pending`` lists the row as not built yet
+   * - A8
+     - The light-load peak of the budget copy is a zero at MD, S and T2. 20 fF at MD alone
+       takes code 2 from 0.73 to 1.50 dB, at S to 1.14 dB and at T2 to 1.13 dB, while the
+       loop's phase margin falls only from 60.0 to 55.8 degrees, and the same zero carries the
+       slow_hot code-0 bandwidth. Of the changes tried, only 5 fF of wiring on MD, S and the
+       taps met both rows, with the bandwidth exactly at its limit
+     - major
+     - None yet: the remedy of node S, to be chosen by its study
+     - Not built yet: the study of node S, in the issue on node S. The budget copy still reads
+       2.03 dB at fast_cold code 2 (``make budget``), and peaking_light_load stays in
+       ``signoff/pending``
+   * - A9
+     - With ff devices, wcs passives, 1.32 V and 85 °C, MIB2C is out of saturation at every
+       code (-54 mV at rest). With ss devices, bcs passives, 1.08 V and 85 °C, M3 is at -53 mV
+       at the negative peak of codes 0 and 1, HD3 reads -42.65 dBc at code 0 and the code-4
+       gain error -0.593 dB. At fast_hot N1 sits at 0.398 V against 0.617 V at S, so the bias
+       follower does not hold N1 near S
+     - moderate
+     - None yet. The remedy of node S is to be run at these crossings and must keep the stack
+       under D3 in saturation
+     - Not built yet: the study of node S, in the issue on node S, and later the crossing study
+       (``wangaincell:study:crossings`` in ``signoff/pending``)
