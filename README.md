@@ -28,6 +28,12 @@ it. `make budget` runs the ac and step benches on the wiring-budget copy of the 
 Gain cell). `make review` (or `make review-R1` and so on) runs the design-review runs R1, R4, R10,
 S1, T2 and T4, each on a copy of the schematic in `build/review/` against the schematic itself,
 and `doc/design_review.rst` gives each result.
+`python -m wangaincell.wells gds build/gds/CELL.gds` lists the n-wells of a built cell with the
+net that each well's tie reaches, and `python -m wangaincell.wells schematic --grouping unit` (or
+`merged`) writes a copy of the schematic to `build/wells/` with one kit junction (`ddnwpsub`) from
+each well of `gc6_half` on a signal net to VSS, because neither the transistor models nor the
+kit's extraction carry that junction. `signoff sim` refuses `ddnwpsub` as an unknown subcircuit, so
+add `--form isolbox` for a copy that the benches run on. It holds the same junction.
 `.ci/run` runs `make test`, then `make signoff`, and prints the open list.
 
 ## Sign-off
