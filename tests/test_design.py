@@ -419,9 +419,9 @@ def test_attenuator_against_hand_calculation():
     att = design.attenuator(1600.0, 120e3, 80e3, 150e-15, 30e-15)
     assert att.ratio == pytest.approx(0.4)
     assert att.ratio_db == pytest.approx(-7.9588, abs=1e-4)
-    assert att.c_b == pytest.approx(180e-15)
-    assert att.c_b_drawn == pytest.approx(150e-15)
-    assert att.c_a == pytest.approx(120e-15)
+    assert att.c_b == pytest.approx(180e-15, rel=1e-6, abs=0)
+    assert att.c_b_drawn == pytest.approx(150e-15, rel=1e-6, abs=0)
+    assert att.c_a == pytest.approx(120e-15, rel=1e-6, abs=0)
     assert att.tau == pytest.approx(14.4e-9)
     assert att.r_a * att.c_a == pytest.approx(att.r_b * att.c_b)
     assert att.corner_hz == pytest.approx(11.052e6, rel=1e-4)
@@ -431,7 +431,7 @@ def test_attenuator_against_hand_calculation():
 def test_attenuator_of_the_plan_halves_the_input():
     att = design.attenuator(1600.0, 80e3, 80e3, 100e-15, 20e-15)
     assert att.ratio == 0.5
-    assert att.c_a == pytest.approx(att.c_b)
+    assert att.c_a == pytest.approx(att.c_b, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("scale, accepted", [(1 - 1e-6, False), (1.0, True), (1 + 1e-6, True)])
@@ -464,8 +464,8 @@ def test_attenuator_units_against_hand_calculation():
     att = design.attenuator(1600.0, 120e3, 80e3, 150e-15, 30e-15)
     units = design.attenuator_units(att, 25e-15)
     assert (units.units_a, units.units_b) == (5, 6)
-    assert units.c_a == pytest.approx(125e-15)
-    assert units.c_b == pytest.approx(180e-15)
+    assert units.c_a == pytest.approx(125e-15, rel=1e-6, abs=0)
+    assert units.c_b == pytest.approx(180e-15, rel=1e-6, abs=0)
     assert units.tau_error == pytest.approx(0.041667, abs=1e-6)
     assert units.high_db == pytest.approx(0.2110, abs=1e-4)
 
@@ -1360,10 +1360,10 @@ def test_printed_attenuator_against_hand_calculation(printed):
 
 def test_cmim_fit_reproduces_the_kit():
     # ngspice at tt: 74.6 fF at 7 x 7 um and 151.6 fF at 10 x 10 um
-    assert design.cmim_farads(7.0, 7.0) == pytest.approx(74.6e-15, rel=1e-9)
-    assert design.cmim_farads(10.0, 10.0) == pytest.approx(151.6e-15, rel=1e-9)
-    assert design.CMIM_AREA == pytest.approx(1.500952e-15, rel=1e-6)
-    assert design.CMIM_PERIMETER == pytest.approx(0.0376190e-15, rel=1e-5)
+    assert design.cmim_farads(7.0, 7.0) == pytest.approx(74.6e-15, rel=1e-9, abs=0)
+    assert design.cmim_farads(10.0, 10.0) == pytest.approx(151.6e-15, rel=1e-9, abs=0)
+    assert design.CMIM_AREA == pytest.approx(1.500952e-15, rel=1e-6, abs=0)
+    assert design.CMIM_PERIMETER == pytest.approx(0.0376190e-15, rel=1e-5, abs=0)
 
     # A rectangle uses both sides: 1.50095 x 70 + 0.037619 x 34 = 106.35 fF
     assert design.cmim_farads(7.0, 10.0) == pytest.approx(106.346e-15, abs=1e-18)
@@ -1386,9 +1386,9 @@ def test_drawn_attenuator_compensates():
     att = design.drawn_attenuator()
     assert att.r_a * att.c_a == pytest.approx(att.r_b * att.c_b)
     assert att.ratio == 0.5
-    assert att.c_a == pytest.approx(design.cmim_farads(15.7, 15.7))
-    assert att.c_b_drawn == pytest.approx(design.cmim_farads(14.0, 14.0))
-    assert att.c_gate == pytest.approx(att.c_a - att.c_b_drawn)
+    assert att.c_a == pytest.approx(design.cmim_farads(15.7, 15.7), rel=1e-6, abs=0)
+    assert att.c_b_drawn == pytest.approx(design.cmim_farads(14.0, 14.0), rel=1e-6, abs=0)
+    assert att.c_gate == pytest.approx(att.c_a - att.c_b_drawn, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("side, accepted", [(14.005, True), (14.0, False)])
