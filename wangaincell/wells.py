@@ -49,7 +49,8 @@ GROUPINGS = ("unit", "merged")
 # The isolbox form holds the same ddnwpsub with the inner p-well tied to the n-well, which
 # shorts its inner diode. signoff's schematic reader knows isolbox as a kit device but not
 # ddnwpsub. The shorted diode is given the well's own size, so that no area in it is negative.
-FORMS = (JUNCTION, "isolbox")
+ISOLBOX = "isolbox"
+FORMS = (ISOLBOX, JUNCTION)
 
 # Layers that carry a well's tie up to its label, from the n+ tie to TopMetal2
 EXTRA_LAYERS = {"TopVia2": (133, 0), "TopMetal2.text": (134, 25)}
@@ -532,7 +533,7 @@ def _spice(value, scale, suffix):
     return f"{value / scale:.10g}{suffix}"
 
 
-def instance_line(name, well, form=JUNCTION):
+def instance_line(name, well, form=ISOLBOX):
     """One junction instance from the well's net to ground, with its source as a comment."""
     if form not in FORMS:
         raise WellError(f"unknown form {form!r}; known: {', '.join(FORMS)}")
@@ -544,7 +545,7 @@ def instance_line(name, well, form=JUNCTION):
     return f"{name} {well.net} {well.net} {GROUND} {form} {size} aw={area} pw={perimeter} $ {well.source}"
 
 
-def well_copy(text, subckt, wells, header, form=JUNCTION):
+def well_copy(text, subckt, wells, header, form=ISOLBOX):
     """The netlist with one junction per well on a signal net ahead of the subcircuit's .ends."""
     lines = text.splitlines()
     start, end = find_subckt(lines, subckt)
@@ -680,8 +681,9 @@ def main(argv=None):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--bias", type=float, help="reverse bias in V (default: S at rest at tt, from the op printout)")
     common.add_argument("--op", type=Path, help="op printout (default benches/op.txt)")
-    common.add_argument("--form", choices=FORMS, default=JUNCTION,
-                        help=f"kit subcircuit of each junction (default {JUNCTION}; isolbox for signoff sim)")
+    common.add_argument("--form", choices=FORMS, default=ISOLBOX,
+                        help=f"kit subcircuit of each junction (default {ISOLBOX}, which signoff sim takes; "
+                             f"{JUNCTION} for plain ngspice)")
     modes = parser.add_subparsers(dest="mode", required=True)
     gds = modes.add_parser("gds", parents=[common], help="wells of a built cell")
     gds.add_argument("gds", type=Path)
