@@ -351,7 +351,7 @@ def test_follower_pair_copy_adds_its_signal_wells(follower_pair, tmp_path):
     assert result.returncode == 0
     added = [tokens for tokens in logical_lines(copy.read_text()) if tokens[0].startswith("XNW")]
     assert sorted(tokens[1] for tokens in added) == ["SN"] * 4 + ["SP"] * 4
-    assert all(tokens[2:4] == ["VSS", "ddnwpsub"] for tokens in added)
+    assert all(tokens[1] == tokens[2] and tokens[3:5] == ["VSS", "isolbox"] for tokens in added)
     assert result.stdout.count("on a supply, no instance") == 4
 
 
