@@ -71,21 +71,26 @@ gain: $(STAMP)
 	$(PRINTOUT) ac $(RUNS).ac/spec/ac --only cload=2e-13 >> benches/ac_tt.txt.new || { rm -f benches/ac_tt.txt.new; exit 1; }
 	mv benches/ac_tt.txt.new benches/ac_tt.txt
 
-# Gain and step response of the schematic with the layout's wiring budget added, at every
-# corner and code. signoff sim exits 1 when a row is missed, and the printout must still be
-# made then, so only a higher exit stops the target. The printout refuses a run whose log
-# holds an ngspice error.
-BUDGET_RUNS := build/signoff/budget.sim.ac+step
-BUDGET_TXT := build/budget/budget.txt
+# Benches of the schematic with the layout's wiring budget and the junctions of its n-wells
+# added, at every corner and code. WELLS picks how the wells of each half are grouped: unit (one
+# well a device unit, as the kit's PCell draws it) or merged (the merged floor of the plan).
+# signoff sim exits 1 when a row is missed, and the printout must still be made then, so only a
+# higher exit stops the target. The printout refuses a run whose log holds an ngspice error.
+WELLS ?= unit
+BUDGET_BENCHES := ac step hd3 cascade cascade_step
+BUDGET_RUNS := build/budget/runs.$(WELLS)
+BUDGET_TXT := build/budget/budget.$(WELLS).txt
 
 budget: $(STAMP)
-	$(PYTHON) -m wangaincell.budget
-	signoff sim -j $(SIM_CORES) signoff/budget.toml ac step --schematic; status=$$?; [ $$status -le 1 ] || exit $$status
-	echo "# written by make budget from signoff sim signoff/budget.toml ac step --schematic and python -m wangaincell.printout; do not edit" > $(BUDGET_TXT).new
-	$(PRINTOUT) ac $(BUDGET_RUNS)/spec/ac >> $(BUDGET_TXT).new || { rm -f $(BUDGET_TXT).new; exit 1; }
-	$(PRINTOUT) step $(BUDGET_RUNS)/spec/step >> $(BUDGET_TXT).new || { rm -f $(BUDGET_TXT).new; exit 1; }
+	$(PYTHON) -m wangaincell.budget --out build/budget/wiring.spice
+	$(PYTHON) -m wangaincell.wells schematic --grouping $(WELLS) --schematic build/budget/wiring.spice --out build/budget/gaincell6.spice
+	signoff sim -j $(SIM_CORES) --out $(BUDGET_RUNS) signoff/budget.toml $(BUDGET_BENCHES) --schematic; status=$$?; [ $$status -le 1 ] || exit $$status
+	echo "# written by make budget WELLS=$(WELLS) from signoff sim signoff/budget.toml $(BUDGET_BENCHES) --schematic and python -m wangaincell.printout; do not edit" > $(BUDGET_TXT).new
+	for bench in $(BUDGET_BENCHES); do \
+	    $(PRINTOUT) $$bench $(BUDGET_RUNS)/spec/$$bench >> $(BUDGET_TXT).new || { rm -f $(BUDGET_TXT).new; exit 1; }; \
+	done
 	mv $(BUDGET_TXT).new $(BUDGET_TXT)
-	cat $(BUDGET_TXT)
+	cat $(BUDGET_TXT) $(BUDGET_RUNS)/spec/table.md
 
 # Review runs of the design review, each on its own bench copy of the schematic in
 # build/review/RUN and on the schematic itself. A run exits 0 whether or not its finding holds.
