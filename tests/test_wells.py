@@ -615,3 +615,29 @@ def test_command_fails_without_its_op_printout(tmp_path):
 def test_gds_copy_needs_an_output(tmp_path):
     result = run_wells("gds", rectangle(tmp_path), "--bias", 0.7, "--netlist", CASES / "rect.spice", "--subckt", "rect")
     assert result.returncode == 2 and "--netlist needs --out" in result.stderr
+
+
+# The well copy of the budget, as make budget writes it
+
+@pytest.mark.parametrize("grouping", wells.GROUPINGS)
+def test_budget_well_copy_holds_the_wiring_and_the_wells(tmp_path, grouped, grouping):
+    wiring = tmp_path / "wiring.spice"
+    budget = subprocess.run([sys.executable, "-m", "wangaincell.budget", "--out", wiring], cwd=ROOT,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, timeout=60)
+    assert budget.returncode == 0, budget.stderr
+    result, out = copy_of(tmp_path, grouping, "isolbox", wiring)
+    assert result.returncode == 0
+    found, _ = grouped[grouping]
+
+    # Every wiring element and every well junction in the half, each once
+    half = out.read_text().split(".subckt gc6_half", 1)[1].split(".ends gc6_half", 1)[0]
+    elements = [tokens for tokens in logical_lines(half) if tokens[0][0] in "XCR"]
+    names = [tokens[0] for tokens in elements]
+    wiring_names = ["CWD3", "CWS", "CWMD", "CWT2", "CWT3", "CWT4", "CWOUT", "CWG", "RWCEN"]
+    assert all(names.count(name) == 1 for name in wiring_names), names
+    junctions = [tokens for tokens in elements if tokens[0].startswith("XNW")]
+    assert [tokens[1] for tokens in junctions] == [well.net for well in found]
+    on_s = sum(1 for well in found if well.net == "S")
+    print(f"{grouping}: {len(junctions)} junctions, {on_s} on S, beside the wiring of {len(wiring_names)} elements",
+          flush=True)
+    assert on_s == {"unit": 15, "merged": 4}[grouping]
