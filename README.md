@@ -24,16 +24,15 @@ environment.
 `benches/op.txt`, `make loop` saves the loop bench's to `benches/loop.txt`, and `make gain` saves
 the ac bench's at the typical corner to `benches/ac_tt.txt`. The design package reads all three,
 so run them after every change of the schematic. `make common` writes `benches/common.inc` from
-it. `make budget` runs the ac and step benches on the wiring-budget copy of the schematic (see
-Gain cell). `make review` (or `make review-R1` and so on) runs the design-review runs R1, R4, R10,
+it. `make budget` runs the ac, step, hd3 and both cascade benches on the well copy of the
+schematic, which holds the wiring budget and the n-well junctions (see Gain cell). `make review` (or `make review-R1` and so on) runs the design-review runs R1, R4, R10,
 S1, T2 and T4, each on a copy of the schematic in `build/review/` against the schematic itself,
 and `doc/design_review.rst` gives each result.
 `python -m wangaincell.wells gds build/gds/CELL.gds` lists the n-wells of a built cell with the
 net that each well's tie reaches, and `python -m wangaincell.wells schematic --grouping unit` (or
-`merged`) writes a copy of the schematic to `build/wells/` with one kit junction (`ddnwpsub`) from
-each well of `gc6_half` on a signal net to VSS, because neither the transistor models nor the
-kit's extraction carry that junction. `signoff sim` refuses `ddnwpsub` as an unknown subcircuit, so
-add `--form isolbox` for a copy that the benches run on. It holds the same junction.
+`merged`) writes a copy of the schematic to `build/wells/` with one kit junction (`isolbox`, with
+its inner p-well tied to the n-well) from each well of `gc6_half` on a signal net to VSS, because
+neither the transistor models nor the kit's extraction carry that junction (see Wells below).
 `.ci/run` runs `make test`, then `make signoff`, and prints the open list.
 
 ## Sign-off
@@ -51,9 +50,10 @@ The specification is `signoff/gaincell6.limits.toml`, a copy of the locked file.
 | Path | Contents |
 |---|---|
 | `cells/gaincell6.spice` | Hand-written schematic of the gain cell |
-| `benches/` | ngspice decks (op, ac, step), the generated `common.inc`, the op printout `op.txt` |
+| `benches/` | ngspice decks (op, ac, step, hd3, psrr, offset, cascade, cascade_step) and the loop bench, the generated `common.inc`, the op printout `op.txt` |
 | `wangaincell/design/` | Gain equation, string segments, attenuator and minimum supply (`equations.py`), the bench printouts and the locked limits (`printouts.py`), window of node S per corner (`window.py`), bench constants and printed tables (`report.py`) |
 | `wangaincell/budget.py` | Writes the wiring-budget copy of the schematic to `build/budget/`, run by `make budget` through `signoff/budget.toml` |
+| `wangaincell/wells.py` | N-wells of a built GDS or of the kit's PCells at the schematic's sizes, and bench copies with the kit's junction for each well |
 | `wangaincell/pdk.py` | SG13G2 layers, the 5 nm grid, SG13_dev PCells, ties, vias and port labels |
 | `wangaincell/primitives/` | Generators of the primitives |
 | `wangaincell/checks/` | The matching checker and the kit rule script |
@@ -194,26 +194,27 @@ cell that `benches/open_loop.py` writes from the netlist that signoff gives. It 
 schematic only, since the copy needs the subcircuit `gc6_half`.
 
 The rows measured on the schematic (`signoff sim signoff/gaincell6.toml BENCH --schematic`) and
-on its wiring-budget copy (`make budget`) stand as follows. The cell has no layout yet, so no row is
+on its well copy (`make budget WELLS=unit` and `make budget WELLS=merged`, wiring budget and wells
+together) stand as follows. The cell has no layout yet, so no row is
 signed off, and every row stays in `signoff/pending`. The sizing attempts behind these figures are
 in `doc/attempts/schematic.rst`. The time of one run of each bench, and the CI time that the locked rows
 take, are in `doc/benches.rst`.
 
-| Row | Bench | Worst on the schematic | Worst on the budget copy | Limit |
+| Row | Bench | Worst on the schematic | Worst on the well copy, unit / merged | Limit |
 |---|---|---|---|---|
-| gain_error | ac | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | +0.530 dB, −0.461 dB | ±0.6 dB |
-| bandwidth | ac | 252.0 MHz at slow_hot code 0 | 287.2 MHz at slow_hot code 4 | at least 250 MHz |
-| peaking | ac | 0.047 dB at fast_cold code 1 | 0.862 dB at fast_cold code 1 | at most 1 dB |
-| peaking_light_load | ac | 0.734 dB at fast_cold code 1 | 2.03 dB at fast_cold code 2 (missed at codes 0 to 3) | at most 1 dB |
+| gain_error | ac | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | +0.536 / +0.532 dB at fast_cold code 2, −0.459 / −0.460 dB at slow_hot code 4 | ±0.6 dB |
+| bandwidth | ac | 252.0 MHz at slow_hot code 0 | 311.8 / 299.7 MHz at slow_hot code 4 | at least 250 MHz |
+| peaking | ac | 0.047 dB at fast_cold code 1 | 4.62 / 2.42 dB at fast_cold code 1 (missed at codes 0 to 3) | at most 1 dB |
+| peaking_light_load | ac | 0.734 dB at fast_cold code 1 | 5.82 / 3.60 dB at fast_cold code 1 (missed at every code) | at most 1 dB |
 | supply_current | ac | 0.945 mA at fast_cold | 0.945 mA | at most 2 mA |
-| cm_overshoot | step | 17.7 % at fast_hot code 4 | 19.4 % at fast_hot code 4 (10 ps step) | at most 20 % |
-| dm_overshoot | step | 4.4 % at fast_cold code 3 | 12.1 % at fast_cold code 2 (10 ps step) | at most 20 % |
+| cm_overshoot | step | 17.67 % at fast_hot code 4 | 21.73 / 20.48 % at fast_hot code 4 | at most 20 % |
+| dm_overshoot | step | 4.42 % at fast_cold code 3 | 48.66 / 26.08 % at fast_cold code 1 | at most 20 % |
 | psrr | psrr | 35.94 dB at slow_cold, worst of 30 samples; 35.72 dB, worst of 300 | not run | at least 35 dB |
 | offset_sigma | offset | 3.048 mV at fast_cold, sigma of 30 samples (`signoff run`) | not run | at most 5 mV |
-| hd3 | hd3 | −46.62 dBc at fast_hot code 0 | not run | at most −40 dBc |
-| cascade_gain_error | cascade | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | not run | ±0.6 dB |
-| cascade_peaking | cascade | 1.542 dB at fast_cold code 1 (missed at fast_cold codes 1 to 3) | not run | at most 1 dB |
-| cascade_cm_overshoot | cascade_step | 25.74 % at fast_hot code 4 (missed at code 4 at every corner) | not run | at most 20 % |
+| hd3 | hd3 | −46.62 dBc at fast_hot code 0 | −45.92 / −46.43 dBc at fast_hot code 0 | at most −40 dBc |
+| cascade_gain_error | cascade | +0.557 dB at slow_cold code 0, −0.404 dB at slow_hot code 4 | as gain_error | ±0.6 dB |
+| cascade_peaking | cascade | 1.542 dB at fast_cold code 1 (missed at fast_cold codes 1 to 3) | 6.58 / 4.47 dB at fast_cold code 1 | at most 1 dB |
+| cascade_cm_overshoot | cascade_step | 25.74 % at fast_hot code 4 (missed at code 4 at every corner) | 30.56 / 28.89 % at fast_hot code 4 | at most 20 % |
 
 ### Compensation
 
@@ -243,17 +244,30 @@ bias are two-finger units (`ng=2`), which share one drain and so carry about hal
 capacitance of single fingers; M1, M1a and their cascodes stay single fingers as `mirror_m1` draws
 them.
 
-### Wiring budget
+### Wiring budget and wells
 
 The layout will add wiring at D3, S, MD, the taps and the outputs, and resistance in the string
-path. `python -m wangaincell.budget` writes a bench-only copy of the schematic to
-`build/budget/gaincell6.spice` with 20 fF to VSS on D3, S, MD, T2, T3, T4 and OUT of each half,
-5 fF on the gate of M3, and 3 ohm between the string centre and the first unit of each half.
-The added elements are CWD3, CWS, CWMD, CWT2, CWT3, CWT4, CWOUT, CWG and RWCEN, and the first
-unit moves to a new net CENR. A schematic whose gc6_half already holds one of these names, as an
-element, a net or a port, or as a global net, is refused with the names it holds.
-`make budget` writes the copy and runs the ac and step benches on it through
-`signoff/budget.toml`, which includes the same locked limits. The copy is never signed off.
+path. `python -m wangaincell.budget` writes a bench-only copy of the schematic with 20 fF to VSS
+on D3, S, MD, T2, T3, T4 and OUT of each half, 5 fF on the gate of M3, and 3 ohm between the
+string centre and the first unit of each half. The added elements are CWD3, CWS, CWMD, CWT2,
+CWT3, CWT4, CWOUT, CWG and RWCEN, and the first unit moves to a new net CENR. A schematic whose
+gc6_half already holds one of these names, as an element, a net or a port, or as a global net, is
+refused with the names it holds.
+
+Every M3 unit, SW1 and the bypass switches have their n-wells on S, and SW2 to SW4 on the taps.
+The n-well to substrate junction is in neither the transistor models nor the kit's extraction, so
+`python -m wangaincell.wells` adds the kit's isolation-box junction for each well, from its net to
+VSS, with its area and perimeter. Before the blocks exist the wells are those of the kit's PCell at
+each device's size, grouped by `--grouping unit` (one well a device unit) or `merged` (M3 of a half
+in three wells of 3, 3 and 2 units, the switches on S in one well, each tap switch in its own).
+Each printed line names the well's source and its capacitance at S's rest voltage at tt.
+
+`make budget` writes the wiring copy to `build/budget/wiring.spice`, adds the wells to it in
+`build/budget/gaincell6.spice` (`WELLS=unit`, the default, or `WELLS=merged`), and runs the ac,
+step, hd3, cascade and cascade_step benches on that well copy through `signoff/budget.toml`, which
+includes the same locked limits. It prints every run and signoff's table of worst values, and
+keeps the printout in `build/budget/budget.WELLS.txt`. The well copy is never signed off. Its rows
+are in the table above and in `doc/attempts/node_s.rst`.
 
 ## Design equations
 
