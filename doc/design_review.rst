@@ -545,8 +545,7 @@ Found at the review of the closed schematic
 The findings of this section and the two after it are those of "Design review of the plan"
 (sections Found at the review of the closed schematic, Review of the well and bias plan, and Audit
 of the closed schematic), and the figures of each failing case are the finding's own. A fix marked
-"in the plan" is written into "wangaincell architecture" and is not built yet. "Being built" means
-that an open issue holds the part and that none of it is in the repository yet.
+"in the plan" is written into "wangaincell architecture" and is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -569,11 +568,13 @@ that an open issue holds the part and that none of it is in the repository yet.
        copies, and the open list keeps a row whose reason begins with "tool:" while the
        extraction cannot see the wells. How far the wells on S are merged is left to the remedy
        of node S (W2)
-     - Being built, in the issue of the n-well script, the well copy of the budget and the
-       benches of a cell driven by a cell: ``wangaincell/wells.py`` and the well copy of the
-       budget. Not built yet: the well copy of the extracted netlist, which needs the gaincell6
-       layout. ``signoff/pending`` does not hold the row
-       ``wangaincell:check:well_capacitance`` yet
+     - ``python -m wangaincell.wells``, which measures the wells of a built GDS or of the kit's
+       PCells at the schematic's sizes and adds the kit's isolation-box junction for each well,
+       and the well copy of the budget (``make budget WELLS=unit`` or ``WELLS=merged``). On the
+       well copy of the schematic at 95a03b4 the light-load peaking reads 5.82 dB (one well a
+       unit) and 3.60 dB (merged floor) at fast_cold code 1, and five rows miss ("Node S", the
+       attempts). The open list holds ``wangaincell:check:well_capacitance``. Not built yet: the
+       well copy of the extracted netlist, which needs the gaincell6 layout
    * - L7
      - Tracks of the two halves run side by side in the first ``ccpair_m3``, whose extracted
        netlist holds about 16 fF from D3N to SP, from D3N to D3P and from SN to SP, and 18 fF
@@ -621,7 +622,7 @@ current at slow_cold and 1.41 at fast_hot.
      - None yet. Node S needs a remedy of its own, to be chosen among the candidates of
        "wangaincell architecture", section Node S, on a well copy with every row
      - Not built yet: the study of node S, in the issue on node S. The well copy of the budget
-       that it runs on is being built (L6)
+       that it runs on is built (L6)
    * - W3
      - The plan's well figures were low, and a plain diode drops the fixed corner term of the
        kit's isolation-box junction subcircuit (14.4 um of edge, about 35 % of a small well).
@@ -631,9 +632,12 @@ current at slow_cold and 1.41 at fast_hot.
      - In the plan (section The layout): the well script places one instance of the kit's
        junction subcircuit for each well, from its net to VSS. The plan quotes the figures of
        this finding, and no well has been measured by this project yet
-     - Being built, in the issue of the n-well script, the well copy of the budget and the
-       benches of a cell driven by a cell: ``wangaincell/wells.py`` and the well copy of the
-       budget. The finding asks for a hand-calculated case of the script
+     - ``python -m wangaincell.wells`` and its tests, which hold a drawn rectangle to a hand
+       calculation of the subcircuit's area, edge and corner terms and to ngspice within 1 %.
+       Per half at S's rest voltage at tt (0.688 V), one well a unit gives 158.2 fF and the
+       merged floor 62.5 fF (``make budget WELLS=unit`` and ``WELLS=merged``), against the
+       finding's 177 and 62 fF. The kit's PCell draws its well without a tie, so both are low
+       for a drawn block
    * - W4
      - S, D3 and MD each join three or four blocks, whose routes and the plates over them exist
        only in the assembly. 100 um of D3 route is 7 to 15 fF, and a TopMetal2 strap over one
@@ -660,8 +664,8 @@ current at slow_cold and 1.41 at fast_hot.
        --schematic`` as that section gives it. Against the 10 ps step on 250 ns, the 50 ps step
        with the shorter records moves the worst cm_overshoot by +0.003 points and the worst
        dm_overshoot by +0.114, and no point by more than +0.013 (cm) and +0.116 (dm). The 25
-       runs take 93 core-seconds against 766 before. Both CI times in that document were taken
-       with the 10 ps step, and it gives none with the 50 ps step
+       runs take 93 core-seconds against 766 before, and a whole ``.ci/run`` on two cores took
+       7.8 minutes with the 50 ps step against 16.0 to 16.2 minutes with the 10 ps step
 
 Audit of the closed schematic
 -----------------------------
@@ -685,9 +689,10 @@ The auditor drove and loaded the cell as it is used, with decks of its own.
      - major
      - Taken: the binding row cascade_cm_overshoot (20 %) is in the locked specification, and
        the remedy of node S is to be judged by it
-     - Being built, in the issue of the n-well script, the well copy of the budget and the
-       benches of a cell driven by a cell: the bench cascade_step. ``signoff/pending`` lists
-       the row as not built yet
+     - The bench cascade_step, held to a second-order stand-in by its tests. It reads 25.74 % at
+       fast_hot code 4 on the schematic (``signoff sim signoff/gaincell6.toml cascade_step
+       --schematic``) and misses at code 4 at every corner, so the row stays in
+       ``signoff/pending`` for the study of node S
    * - A7
      - At codes 1 to 4 the input of a gaincell6 at fast_cold is 93 to 142 fF per side in
        parallel with -80 to -117 uS at 300 MHz, the negative input conductance of a follower
@@ -696,9 +701,10 @@ The auditor drove and loaded the cell as it is used, with decks of its own.
      - major
      - Taken: the binding row cascade_peaking (1 dB), the driving cell's own peaking while it
        drives the cell at each code, is in the locked specification
-     - Being built, in the same issue: the driver peaking of the cascade bench
-       (``cascade.driver_peaking_db``). ``benches/cascade.sp`` prints the driver's gain at
-       10 MHz but not its peaking yet, and ``signoff/pending`` lists the row as not built yet
+     - The driver peaking of the cascade bench (``cascade.driver_peaking_db``), held to a
+       stand-in of known peak by its tests. It reads 1.542 dB at fast_cold code 1, 1.393 dB at
+       code 2 and 1.189 dB at code 3 on the schematic (``signoff sim signoff/gaincell6.toml
+       cascade --schematic``), so the row stays in ``signoff/pending`` for the study of node S
    * - A8
      - The light-load peak of the budget copy is a zero at MD, S and T2. 20 fF at MD alone
        takes code 2 from 0.73 to 1.50 dB, at S to 1.14 dB and at T2 to 1.13 dB, while the
@@ -707,9 +713,9 @@ The auditor drove and loaded the cell as it is used, with decks of its own.
        taps met both rows, with the bandwidth exactly at its limit
      - major
      - None yet: the remedy of node S, to be chosen by its study
-     - Not built yet: the study of node S, in the issue on node S. The budget copy still reads
-       2.03 dB at fast_cold code 2 (``make budget``), and peaking_light_load stays in
-       ``signoff/pending``
+     - Not built yet: the study of node S, in the issue on node S. With the wells counted the
+       well copy reads 5.82 dB (one well a unit) and 3.60 dB (merged floor) at fast_cold code 1
+       (``make budget``), and peaking_light_load stays in ``signoff/pending``
    * - A9
      - With ff devices, wcs passives, 1.32 V and 85 °C, MIB2C is out of saturation at every
        code (-54 mV at rest). With ss devices, bcs passives, 1.08 V and 85 °C, M3 is at -53 mV
