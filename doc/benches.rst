@@ -114,7 +114,9 @@ bench still ran a 10 ps step over 250 ns.
 With the step bench on its 50 ps step and its shorter record at codes 1 to 4, a whole ``.ci/run``
 on a clean clone of the commit that opened the cascade_peaking row on the schematic, with an empty
 HOME and pinned to two cores, took 7.8 minutes (470 s), the tests 208 s and the spec check 242 s.
-That run had no cascade_step bench yet.
+That run had no cascade_step bench yet. With it, and with the well script's tests, the same run on
+the commit that brought the design review rows of the wells up to date took 10.4 minutes (621 s),
+the tests 263 s and the spec check 332 s.
 
 Sweep of the cascade bench
 --------------------------
