@@ -174,8 +174,9 @@ PMOS bias line to the supply at the ripple frequencies, which the psrr row needs
 | SEL0 to SEL4 | digital in | One-hot code lines at VDD levels; SEL1 is not used inside, because the t1 switch follows SEL2 to SEL4 |
 | VDD, VSS | supply | 1.2 V ± 10 %; VSS is the substrate |
 
-The benches drive the cell at its own output common mode through the follower `gc6_cmfollow`
-of `benches/common.inc`, and each prints the common mode that it settles at.
+The benches drive the inputs from ideal voltage sources at the cell's own output common mode,
+which the averaging element `gc6_cmfollow` of `benches/common.inc` sets, and each prints that
+common mode. Only the cascade benches drive the cell from a second gaincell6.
 
 | Bench | Prints |
 |---|---|
@@ -207,8 +208,8 @@ take, are in `doc/benches.rst`.
 | peaking | ac | 0.047 dB at fast_cold code 1 | 4.62 / 2.42 dB at fast_cold code 1 (missed at codes 0 to 3) | at most 1 dB |
 | peaking_light_load | ac | 0.734 dB at fast_cold code 1 | 5.82 / 3.60 dB at fast_cold code 1 (missed at every code) | at most 1 dB |
 | supply_current | ac | 0.945 mA at fast_cold | 0.945 mA | at most 2 mA |
-| cm_overshoot | step | 17.67 % at fast_hot code 4 | 21.73 / 20.48 % at fast_hot code 4 | at most 20 % |
-| dm_overshoot | step | 4.42 % at fast_cold code 3 | 48.66 / 26.08 % at fast_cold code 1 | at most 20 % |
+| cm_overshoot | step | 17.67 % at fast_hot code 4 from an ideal source; missed at code 4 behind a driving gaincell6 (cascade_cm_overshoot) | 21.73 / 20.48 % at fast_hot code 4 | at most 20 % |
+| dm_overshoot | step | 4.42 % at fast_cold code 3 from an ideal source | 48.66 / 26.08 % at fast_cold code 1 | at most 20 % |
 | psrr | psrr | 35.94 dB at slow_cold, worst of 30 samples; 35.72 dB, worst of 300 | not run | at least 35 dB |
 | offset_sigma | offset | 3.048 mV at fast_cold, sigma of 30 samples (`signoff run`) | not run | at most 5 mV |
 | hd3 | hd3 | −46.62 dBc at fast_hot code 0 | −45.92 / −46.43 dBc at fast_hot code 0 | at most −40 dBc |
